@@ -1,0 +1,67 @@
+namespace eval ::lawvce::schematic {}
+
+proc ::lawvce::schematic::header {} {
+    return "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+}
+
+proc ::lawvce::schematic::pin {kind name x y} {
+    return "C {$kind.sym} $x $y 0 0 {name=p_$name lab=$name}\n"
+}
+
+proc ::lawvce::schematic::wire {x1 y1 x2 y2 net} {
+    return "N $x1 $y1 $x2 $y2 {lab=$net}\n"
+}
+
+proc ::lawvce::schematic::npn_cell {target} {
+    set emitters [dict get $target cell_emitters]
+    set text [header]
+    append text "C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1\nmodel=npn13G2\nspiceprefix=X\nNx=$emitters\n}\n"
+
+    append text [pin iopin c 60 -60]
+    append text [wire 20 -30 20 -60 c]
+    append text [wire 20 -60 60 -60 c]
+
+    append text [pin ipin b -60 0]
+    append text [wire -60 0 -20 0 b]
+
+    append text [pin iopin e 60 60]
+    append text [wire 20 30 20 60 e]
+    append text [wire 20 60 60 60 e]
+
+    append text [pin iopin sub 60 0]
+    append text [wire 20 0 60 0 sub]
+    return $text
+}
+
+# xschem exits 1 without a netlist when HOME has no .xschem, and runs started
+# together need the undo buffer in memory
+proc ::lawvce::schematic::netlist {schematic folder name} {
+    ::lawvce::kit_environment
+    set rcfile [file join [::lawvce::kit_root] libs.tech xschem xschemrc]
+    file mkdir [file join $::env(HOME) .xschem] $folder
+    set output [file join $folder $name.spice]
+    file delete -force $output
+    if {[catch {
+        exec xschem -n -s -q -x --rcfile $rcfile \
+            --tcl {set undo_type memory; set top_is_subckt 1} \
+            -o [file normalize $folder] -N $name.spice [file normalize $schematic] 2>@1
+    } message]} {
+        file delete -force $output
+        error "xschem failed on $schematic: $message"
+    }
+    if {![file exists $output]} {
+        error "xschem wrote no netlist for $schematic"
+    }
+    set text [::lawvce::read_file $output]
+    if {![regexp -line "^\\.subckt $name " $text]} {
+        file delete -force $output
+        error "netlist $output has no .subckt $name"
+    }
+    return $output
+}
+
+proc ::lawvce::schematic::write {target build} {
+    set path [file join $build xschem npn_cell.sch]
+    ::lawvce::write_file $path [npn_cell $target]
+    netlist $path [file join $build netlist] npn_cell
+}

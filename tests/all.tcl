@@ -1,0 +1,50 @@
+package require tcltest 2.5
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+# known misses stay in the suite and are printed, but do not fail the run
+set misses {}
+if {[file exists [file join $here misses]]} {
+    set channel [open [file join $here misses] r]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        dict set misses [lindex $line 0] [lrange $line 1 end]
+    }
+    close $channel
+}
+
+set passed 0
+set failed {}
+foreach file [lsort [glob -directory $here *.test]] {
+    catch {exec [info nameofexecutable] $file 2>@1} output
+    foreach line [split $output \n] {
+        if {[regexp {^==== (\S+) FAILED$} $line -> name]} {
+            lappend failed $name
+        }
+        if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> total pass skip fail]} {
+            incr passed $pass
+            if {$skip > 0} {
+                puts "[file tail $file]: $skip skipped, which counts as failed"
+                lappend failed "[file tail $file]:skipped"
+            }
+        }
+    }
+    if {![regexp {Total\s+\d+} $output]} {
+        puts $output
+        lappend failed "[file tail $file]:no_summary"
+    }
+}
+
+set unlisted {}
+foreach name $failed {
+    if {[dict exists $misses $name]} {
+        puts "known miss: $name: [dict get $misses $name]"
+    } else {
+        lappend unlisted $name
+        puts "FAILED: $name"
+    }
+}
+puts "[expr {$passed}] passed, [llength $failed] failed"
+exit [expr {[llength $unlisted] > 0}]

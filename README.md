@@ -1,0 +1,18 @@
+# lawvce
+
+lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulation. It sweeps one npn13G2 cell over collector current density and collector-emitter voltage, extracts the two-port noise parameters from ngspice `.noise` runs, and chooses the current density, the emitter count and the lowest safe VCE, a little above the edge where the base-collector junction turns on. Its proof block is a two-stage resistive-feedback LNA for 1.8 to 3.6 GHz at 0.9 V, biased by CMOS mirrors from an rppd reference and laid out from the kit's SG13_dev PCells.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): schematic, netlist, layout plan and GDS |
+| `make test` | every test: the unit tests, then `signoff run signoff/lna.toml` |
+
+`bin/lawvce schematic TARGET` and `bin/lawvce plan TARGET` run single steps. Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk.
+
+## Tools
+
+The project needs Tcl 8.6 with tcllib, ngspice, xschem, KLayout with the kit's SG13_dev PCells, gnuplot, and the sign-off command `signoff`. `signoff` judges the cells in DRC, LVS and extraction and holds the block to the specification in signoff/lna.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Every row of the specification that is not met or not built yet stands in signoff/pending, and CI prints that list. Test cases that fail and stay in the suite are listed in tests/misses.
+
+`.ci/run` installs the Debian packages that the project calls (tcl8.6, tcllib, make, rsync and gnuplot-nox) and runs `make` and `make test`. gnuplot comes as gnuplot-nox, because plots are only written to files.
