@@ -1,15 +1,16 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable usage "usage: lawvce schematic|plan TARGET"
+    variable commands {schematic plan sweep choose check-noise}
+    variable usage "usage: lawvce schematic|plan|sweep|choose|check-noise TARGET"
 }
 
-foreach part {util target schematic plan} {
+foreach part {util target noise sweep choose checks schematic plan} {
     source [file join $::lawvce::home $part.tcl]
 }
 
 proc ::lawvce::main {arguments} {
     variable usage
-    set commands {schematic plan}
+    variable commands
     if {[llength $arguments] != 2 || [lindex $arguments 0] ni $commands} {
         puts stderr $usage
         return 2
@@ -19,8 +20,11 @@ proc ::lawvce::main {arguments} {
     if {[catch {
         set target [::lawvce::target::read $path]
         switch -- $command {
-            schematic { ::lawvce::schematic::write $target $build }
-            plan      { ::lawvce::plan::write $target $build }
+            schematic   { ::lawvce::schematic::write $target $build }
+            plan        { ::lawvce::plan::write $target $build }
+            sweep       { ::lawvce::sweep::run $target $build }
+            choose      { ::lawvce::choose::run $target $build }
+            check-noise { ::lawvce::checks::run $target $build }
         }
     } message]} {
         puts stderr "lawvce $command: $message"
