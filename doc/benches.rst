@@ -1,0 +1,222 @@
+LNA benches
+===========
+
+The LNA is signed off on six benches in benches/, each a plain ngspice deck
+with a title line. A deck instantiates ``lna`` by name, feeds it from
+``{vdd}`` and prints each figure as ``name = value``. signoff supplies the
+models, the extracted netlist, the temperature, the seed and the corner, so a
+deck holds no model or cell of its own. Runs outside ``make`` need
+``PDK=ihp-sg13g2`` in the environment, because the default kit of the machine
+is another one. Every ngspice run is single-threaded.
+
+None of these benches is built yet. This page describes them as planned and
+quotes no result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 40 28 22
+
+   * - bench
+     - analysis
+     - short form in CI
+     - figures
+   * - sp
+     - ``.sp`` with two 50 ohm ports
+     - 19 points over the band and 10 more from 0.1 to 20 GHz
+     - s21_min_db, s11_max_db, s22_max_db, mu_min
+   * - nf
+     - ``.noise`` with a noisy 50 ohm source at 290 K and a 50 ohm load
+     - 19 points over the band
+     - nf_max_db
+   * - supply
+     - operating point at 0.9 V and at 0.75 V, gain at 2.7 GHz at both
+     - as planned
+     - idd_ma, gain_drop_db
+   * - step
+     - transient without RF, with two power-up ramps and two supply steps
+     - as planned
+     - idd_on_ma, settle_us
+   * - p1db
+     - single-tone transient at 2.7 GHz, input power stepped by 2 dB
+     - 8 powers
+     - ip1db_dbm
+   * - iip3
+     - two tones at 2.65 and 2.75 GHz, -40 dBm each, 20 ns window after
+       5 ns of settling
+     - one run
+     - iip3_dbm
+
+The band is 1.8 to 3.6 GHz. Each short form must take under a minute a corner
+on the extracted netlist on one core.
+
+Rows
+----
+
+The rows below hold on the extracted netlist at each of the five corners of
+signoff/lna.limits.toml (typical, slow_hot, fast_cold, slow_cold and
+fast_hot) unless the last column says otherwise. The two rows marked as added
+are not in the locked file and are carried by signoff/lna.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 16 44
+
+   * - row
+     - figure
+     - limit
+     - where
+   * - s21
+     - sp.s21_min_db
+     - at least 16 dB
+     - over the band
+   * - s11
+     - sp.s11_max_db
+     - at most -10 dB
+     - over the band
+   * - s22
+     - sp.s22_max_db
+     - at most -8 dB
+     - over the band
+   * - stability
+     - sp.mu_min
+     - at least 1
+     - 0.1 to 20 GHz
+   * - nf
+     - nf.nf_max_db
+     - at most 3.5 dB
+     - over the band
+   * - idd
+     - supply.idd_ma
+     - at most 2 mA
+     - VDD = 0.9 V at each corner
+   * - startup
+     - step.idd_on_ma
+     - at least 0.5 mA
+     - after the 1 us and the 10 ms ramp
+   * - settle
+     - step.settle_us
+     - at most 2 us
+     - longer of the step down and the step up
+   * - s21_mismatch
+     - sp.s21_min_db
+     - at least 16 dB
+     - 30 samples at typical
+   * - idd_mismatch
+     - supply.idd_ma
+     - at most 2 mA
+     - 30 samples at typical, VDD = 0.9 V
+   * - added
+     - sp.s21_min_db
+     - at least 16 dB
+     - 30 samples at the corner of least S21
+   * - added
+     - supply.idd_ma
+     - at most 2 mA
+     - 30 samples at fast_hot, VDD = 0.9 V
+   * - gain_at_075
+     - supply.gain_drop_db
+     - at most 1 dB
+     - stretch, 0.9 V to 0.75 V at 2.7 GHz
+   * - ip1db
+     - p1db.ip1db_dbm
+     - at least -25 dBm
+     - stretch, 2.7 GHz
+
+IIP3 is recorded as a goal with no bound, because the specification gives it
+no limit.
+
+Small-signal benches
+--------------------
+
+The sp bench drives rfin and loads rfout through 50 ohm ports. It prints the
+least S21 and the largest S11 and S22 over the band, and the least
+Edwards-Sinsky mu from 0.1 to 20 GHz.
+
+The nf bench prints the largest noise figure over the band. Its noisy 50 ohm
+source resistor is held at 290 K (``temp=16.85``). ngspice scales the noise
+of a resistor with the circuit temperature, and without this the NF would
+read low at the hot corners.
+
+Supply bench
+------------
+
+The supply bench takes the operating point at VDD = 0.9 V at every corner,
+whatever the VDD of the corner itself, and prints the supply current as
+idd_ma. It repeats the operating point at 0.75 V and prints the fall of S21
+at 2.7 GHz between the two supplies as gain_drop_db. The collector currents
+of Q1 and Q2 are printed as well, so that the tracking of the replicas can be
+followed over the corners.
+
+Step bench
+----------
+
+The step bench is a transient without RF at the VDD of each corner, run at
+every corner. It checks that the beta multiplier leaves its zero-current
+state at power-up and that the supply current settles after a supply step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
+
+   * - phase
+     - stimulus
+     - reading
+   * - fast power-up
+     - VDD rises from 0 V to the corner VDD in 1 us
+     - idd_on_ma, 1 us after the ramp ends (2 us after its start)
+   * - step down
+     - VDD falls to 0.95 VDD once the current has settled
+     - settle time of the supply current
+   * - step up
+     - VDD returns to the corner VDD once the current has settled again
+     - settle time of the supply current
+   * - slow power-up
+     - a second run in which VDD rises from 0 V to the corner VDD in 10 ms
+     - idd_on_ma, 1 us after the ramp ends
+
+Both ramps start from the discharged state, with every node at 0 V. The deck
+sets no ``.ic`` or ``.nodeset`` on the bias network, because either would
+lift the beta multiplier out of its zero-current state and hide a start-up
+leg that does not work. The slow ramp is needed because the dV/dt of the fast
+ramp through node capacitance can start a weak start-up leg. The start-up leg
+must therefore work at DC.
+
+The bench prints idd_on_ma after each ramp, and both values are judged
+against the startup limit. Reading later than 1 us after the ramp would pass
+a reference that starts too late.
+
+The settle time runs from the step edge until the supply current stays
+within 1 % of its settled value. The window after each step must be long
+enough for the current to reach that value, otherwise the 1 % band is drawn
+around a current that is still moving. A current that is not inside the band
+by the end of the window is a failed measurement, which voids the run. The
+bench prints the longer of the two times as settle_us.
+
+The step up is usually the slower one, because only base current pulls the
+bases down against the Miller-multiplied base capacitance. If it misses 2 us,
+a small current sink is added at the base-bias node.
+
+Large-signal benches
+--------------------
+
+The p1db bench steps the input power of a single 2.7 GHz tone by 2 dB over
+8 powers and prints the input 1 dB compression point. The eight powers must
+span the compression point, because a point outside them would be an
+extrapolation.
+
+The iip3 bench applies two tones at 2.65 and 2.75 GHz of -40 dBm each,
+discards the first 5 ns and takes the third-order products from the following
+20 ns window.
+
+Mismatch
+--------
+
+Mismatch runs the sp and supply benches on 30 fixed seeds. A sample is one
+run, and every sample must hold its limit. The locked rows s21_mismatch and
+idd_mismatch take their samples at the typical corner, where neither limit
+binds. signoff/lna.toml therefore adds two rows with the same limits. One
+runs the 30 idd samples at fast_hot with VDD = 0.9 V, and the other runs the
+30 S21 samples at the corner of least S21 in the corner runs (slow_hot in the
+plan). The bias mirrors run in weak inversion, where threshold mismatch moves
+the current strongly, so the typical current budget must leave room for this
+spread at fast_hot.

@@ -1,0 +1,219 @@
+Design review
+=============
+
+The plan of lawvce was read against the requirements for faults in ordinary
+operation, at limits and errors, and against the budgets. Findings R1 to R14
+below are the faults that this reading found, each with the fix that the plan
+now carries. The figures in the failing cases are those of the review, and no
+run in this repository has reproduced them yet.
+
+Each row names the test or run that covers it, or says plainly that it is
+not built yet. The only part signed off so far is npn_cell, which passes
+drc, lvs and pex in ``signoff run signoff/lna.toml``, and no row below rests
+on it.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The termination equations carried the correlation terms with the
+       opposite sign to (A.1) of the Appendix of Performance Analysis of
+       Transimpedance Amplifiers in Various Technologies, so the Nx = 4 cell
+       at 0.43 mA/um2 and 2.7 GHz gave Yopt = 0.164 + j0.272 mS instead of
+       0.164 - j0.272 mS, and the planted Bcor flip would have restored the
+       correct value unnoticed. The review's own figures disagree here:
+       its Zopt of 1785 + j933 ohm is not the inverse of
+       0.164 - j0.272 mS, which is 1626 + j2696 ohm, the value R2 quotes.
+     - high
+     - The resistive run uses -2 R0 Re(C) and the reactive run
+       +2 X0 Im(C). A unit case asserts Bopt < 0 for the cell at 2.7 GHz.
+     - The termination solve in both signs of Bcor and the inductive-source
+       case (noise-r1-inductive-source in tests/noise.test). Not built yet:
+       the Yopt check on the simulated cell and the bcor_sign fault entry.
+   * - R2
+     - The direct-NF check used 30 + j20, 80 - j40 and 150 + j60 ohm, all far
+       from Zopt (about 1.6 + j2.7 kohm), where the wrong-sign extraction is
+       off by at most 0.14 dB and passes the 0.2 dB bound.
+     - high
+     - The check compares F at Zopt, conj(Zopt) and 50 ohm at 2.7 GHz.
+     - Not built yet: the direct-NF check and its test at the three
+       impedances.
+   * - R3
+     - The NF budget took RF1 as 50/RF1 (0.35 dB at 596 ohm) where the
+       shunt-feedback stage gives about 0.8 dB, and the match with
+       RF1 = 596 ohm needs RL1' = 584 ohm, which leaves VCE1 at 0.19 V at
+       0.855 V and 70 degrees C.
+     - high
+     - RL1 is set from the headroom first and RF1 from the match. The NF
+       budget closes at 2.95 dB with RF1 at 0.6 dB and RL1 at 0.2 dB.
+     - Not built yet: schematic nf bench with the noise of each device at
+       typical and slow_hot.
+   * - R4
+     - The headroom limit in ``choose`` needs VBE at 0 degrees C with
+       hbt_wcs, which the sweep did not write, and at 1 mA/um2 this VBE is
+       0.813 V against 0.775 V typical.
+     - medium
+     - ``sweep`` writes the column vbe_cold_wcs for each density.
+     - Not built yet: choose test with vbe_cold_wcs missing, which must
+       fail.
+   * - R5
+     - A 60 mV headroom allowance admitted only 0.43 mA/um2, so Q1 needed
+       37 emitters and their Cmu (77 fF) held S21 at 14.3 dB at 3.6 GHz.
+     - high
+     - The allowance is the base-resistor drop plus 15 mV for the pass
+       device. ``size`` checks S21 at 3.6 GHz and moves to the next density
+       in noise-measure order when it misses.
+     - Not built yet: the sizing attempts in sizing.csv and the schematic sp
+       bench.
+   * - R6
+     - The replica did not carry the IB1 RB1 drop (6.4 mV at typical), so
+       IC1 fell to 0.68 of its mirrored value at wcs and 70 degrees C and
+       S21 lost 2.4 dB from typical to slow_hot.
+     - high
+     - The replica base is fed through ratio times RB from the same
+       pass-device node as Q1.
+     - Not built yet: stage currents from the supply bench at all corners
+       and the s21 row at slow_hot.
+   * - R7
+     - The PTAT reference scales the currents with T/R, so 1.8 mA at
+       27 degrees C reaches 2.27 mA at 70 degrees C with rppd bcs, and no
+       corner paired hot with bcs.
+     - high
+     - The typical total budget is 1.55 mA. The locked corner fast_hot
+       (ff, bcs, 70 degrees C) takes idd at 0.9 V, and slow_cold holds the
+       headroom.
+     - Not built yet: the idd row at fast_hot in each CI run.
+   * - R8
+     - ngspice gives the 50 ohm source its noise at the circuit
+       temperature, so at 70 degrees C a block whose true NF is 3.5 dB reads
+       3.11 dB.
+     - medium
+     - Noisy source resistors are held at 290 K (temp=16.85) in the nf bench
+       and the direct-NF check, and T0 is 290 K throughout.
+     - Not built yet: the nf bench and a direct-NF test at a 70 degrees C
+       point.
+   * - R9
+     - The Verilog-A fit needs build/extracted/lna.spice and the datasheet
+       needs spec/values.csv, and both appear only when ``signoff run`` has
+       run in ``make test``, after ``make``.
+     - medium
+     - The model is fitted after ``signoff extract`` and the datasheet is
+       written after ``signoff run``. The datasheet is not under
+       ``rebuilt``.
+     - Not built yet: CI on a clean clone in the planned order.
+   * - R10
+     - S11 at 1.8 GHz is -9.83 dB with a 10 pF CIN and -10.27 dB with
+       20 pF, COUT needs about 20 pF for S22, and with the other capacitors
+       the block comes to about 47,000 um2 against 40,000 um2.
+     - medium
+     - CIN and COUT are sized from S11 and S22 at 1.8 GHz. The area row is a
+       stretch row, expected unmet, and its figure is printed.
+     - Not built yet: the area row on the LNA layout.
+   * - R11
+     - Ropt = 50 ohm at 2.7 GHz needs about 130 emitters and 3.5 mA in Q1,
+       1.75 times the 2 mA supply limit, where 37 emitters give Zopt of
+       about 201 + j266 ohm.
+     - medium
+     - emitter_count.csv gives N50, its current and the budget-limited
+       count, and the proof block uses the budget-limited count.
+     - Not built yet: emitter-count test with the budget binding and not
+       binding.
+   * - R12
+     - Fmin - 1 at 2.7 GHz is 1.40 times the low-frequency limit, so a
+       correct extraction fails a 1.3 bound there, while a bound on Fmin
+       itself lets a doubled Fmin - 1 pass.
+     - medium
+     - Fmin - 1 from an extraction at 10 MHz is compared with
+       1/beta + sqrt((1 + 2 gm rb)/beta) within a factor of 1.3.
+     - Not built yet: the hand-calculation test.
+   * - R13
+     - The metal-spacing patch named no build step, so the copied GDS stayed
+       clean and drc could not fail, and a patch on the generated plan is
+       overwritten by ``lawvce plan``.
+     - medium
+     - The feedback_short and metal_spacing faults both patch
+       lawvce/plan.tcl and rebuild with ``make layout``.
+     - Not built yet: the faults check in each CI run.
+   * - R14
+     - The kit's VBIC card was fitted for VCE 0.4 to 2.0 V and VBE 0.65 to
+       0.96 V, and a floor plus margin under 0.4 V would bias the block
+       outside that range.
+     - medium
+     - Points outside the range carry the flag outside_model. The bias VCE
+       is at least model_vce_min (0.40 V), and vce_floor.csv names the rule
+       that set it.
+     - Not built yet: floor test with the floor under and over 0.40 V.
+
+Second reading of the benches
+-----------------------------
+
+A second reading of the plan and the specification, with nothing simulated,
+found cases S1 to S4. All four concern the step, supply and sp benches of the
+LNA, which are not built yet, so the fix is the rule that the bench must
+follow. The figures in the failing cases are estimates from that reading. The
+rules are written into the bench descriptions in doc/benches.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 28 16 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - S1
+     - The step bench read the supply current 4 us after the start of a 1 us
+       ramp, 3 us after the ramp ends, so a weak-inversion beta multiplier
+       that leaves its zero-current state late (0.1 mA at 2 us, 1.4 mA at
+       3 us) passes, although the locked row asks for the current 1 us after
+       the ramp.
+     - high
+     - step.idd_on_ma is read 1 us after the ramp ends (2 us after its
+       start). The limit stays at 0.5 mA.
+     - Not built yet: the startup row on the step bench.
+     - not built yet
+   * - S2
+     - Mismatch runs only at typical, so a sample over 2 mA at fast_hot
+       passes both idd rows, because the 1.55 mA budget rises about 26 % to
+       1.95 mA hot with low rppd and 3 mV of threshold mismatch in a
+       weak-inversion mirror at 70 degrees C moves the current by about 8 %.
+       S21 has the same gap at its worst corner.
+     - high
+     - signoff/lna.toml adds rows that run the 30 idd samples at fast_hot
+       and the 30 S21 samples at the corner of least S21, with the limits
+       unchanged. The typical current budget must leave room for mismatch.
+     - Not built yet: the two added mismatch rows on the supply and sp
+       benches.
+     - not built yet
+   * - S3
+     - Start-up is shown only with a 1 us ramp, whose dV/dt injects about
+       90 nA through about 100 fF and can start a beta multiplier whose
+       start-up leg is too weak, while a 10 ms ramp injects only 9 pA.
+     - high
+     - The start-up leg must work at DC. The step bench adds a 10 ms ramp
+       from the discharged state at every corner with the same 0.5 mA
+       limit.
+     - Not built yet: the startup row on the step bench with both ramps.
+     - not built yet
+   * - S4
+     - The step bench steps the supply only down (VDD to 0.95 VDD), while
+       after a step up only base current (about 0.5 uA at fast_cold) pulls
+       the bases down against about 70 pF of Miller-multiplied base
+       capacitance.
+     - medium
+     - The supply steps down to 0.95 VDD and back up to VDD, each step
+       settles, and the longer time is reported. If the rise misses 2 us, a
+       small sink is added at the base-bias node.
+     - Not built yet: the settle row on the step bench with both steps.
+     - not built yet
