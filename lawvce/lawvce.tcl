@@ -1,7 +1,7 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic plan sweep choose check-noise}
-    variable usage "usage: lawvce schematic|plan|sweep|choose|check-noise TARGET"
+    variable commands {schematic plan sweep choose check-noise check-yopt}
+    variable usage "usage: lawvce schematic|plan|sweep|choose|check-noise|check-yopt TARGET"
 }
 
 foreach part {util target noise sweep choose checks schematic plan} {
@@ -25,6 +25,7 @@ proc ::lawvce::main {arguments} {
             sweep       { ::lawvce::sweep::run $target $build }
             choose      { ::lawvce::choose::run $target $build }
             check-noise { ::lawvce::checks::run $target $build }
+            check-yopt  { ::lawvce::checks::run $target $build {yopt} }
         }
     } message]} {
         puts stderr "lawvce $command: $message"

@@ -44,3 +44,46 @@ proc ::lawvce::kit_environment {} {
     variable kit
     set ::env(PDK) $kit
 }
+
+# one single-threaded ngspice in its own folder; returns what it printed
+proc ::lawvce::ngspice {folder deck} {
+    kit_environment
+    copy_spiceinit $folder
+    set log [file join $folder [file rootname $deck].out]
+    set status [catch {
+        exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck > $log 2>@1
+    } message]
+    set text [expr {[file exists $log] ? [read_file $log] : ""}]
+    if {$status} {
+        error "ngspice failed on [file join $folder $deck]: $message"
+    }
+    return $text
+}
+
+# name = value lines, every name required once, any ngspice error fatal
+proc ::lawvce::parse_values {text names source} {
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Error\M} $line] || [regexp {^\s*(\S+)\s+simulation\(s\) aborted} $line]} {
+            error "$source: ngspice error: [string trim $line]"
+        }
+    }
+    set values {}
+    foreach name $names {
+        set matches [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*\$" $text]
+        if {[llength $matches] == 0} {
+            error "$source: no value for $name"
+        }
+        if {[llength $matches] > 2} {
+            error "$source: $name printed more than once"
+        }
+        set value [lindex $matches 1]
+        if {![string is double -strict $value]} {
+            error "$source: $name = '$value' is not a number"
+        }
+        if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$source: $name = '$value' is not finite"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
