@@ -7,9 +7,9 @@ LAWVCE := tclsh bin/lawvce
 KLAYOUT := klayout -zz
 TCLSH := tclsh
 
-.PHONY: all netlist layout unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted unit test clean
 
-all: netlist layout
+all: netlist layout sweep choose
 
 netlist: build/netlist/npn_cell.spice
 
@@ -23,6 +23,28 @@ build/layout/npn_cell.json: $(TARGET) lawvce/plan.tcl lawvce/target.tcl
 
 build/gds/%.gds: build/layout/%.json layout/place.py
 	$(KLAYOUT) -r layout/place.py -rd plan=$< -rd gds=$@
+
+sweep: build/lawvce/noise_parameters.csv
+
+build/lawvce/noise_parameters.csv: build/netlist/npn_cell.spice $(TARGET) lawvce/sweep.tcl lawvce/noise.tcl benches/npn_noise.sp
+	$(LAWVCE) sweep $(TARGET)
+
+choose: build/lawvce/bias_point.csv
+
+build/lawvce/bias_point.csv: build/lawvce/noise_parameters.csv lawvce/choose.tcl
+	$(LAWVCE) choose $(TARGET)
+
+check-noise: build/netlist/npn_cell.spice
+	$(LAWVCE) check-noise $(TARGET)
+
+check-yopt: build/netlist/npn_cell.spice
+	$(LAWVCE) check-yopt $(TARGET)
+
+check-extracted: build/extracted/npn_cell.spice
+	$(LAWVCE) check-extracted $(TARGET)
+
+build/extracted/npn_cell.spice: build/gds/npn_cell.gds build/netlist/npn_cell.spice signoff/lna.toml
+	signoff extract signoff/lna.toml npn_cell
 
 unit:
 	$(TCLSH) tests/all.tcl

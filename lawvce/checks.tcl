@@ -319,6 +319,32 @@ proc ::lawvce::checks::scaling {target build} {
     return [expr {[report scaling_rn_deviation $rn_deviation [judge_scaling $rn_deviation]] && $passed}]
 }
 
+# the check point on the extracted cell against the schematic cell; a report, with no bound
+proc ::lawvce::checks::extracted {target build} {
+    variable check_density
+    set voltage [dict get $target vce_reference]
+    set layout_netlist [file join $build extracted npn_cell.spice]
+    if {![file readable $layout_netlist]} {
+        error "no extracted cell at $layout_netlist (signoff extract signoff/lna.toml npn_cell)"
+    }
+    foreach frequency [dict get $target frequencies] {
+        set label [format %.1f [expr {$frequency / 1e9}]]
+        foreach view {schematic extracted} netlist [list [file join $build netlist npn_cell.spice] $layout_netlist] {
+            set options [dict merge [options $target $build] [dict create netlist $netlist]]
+            set $view [extract $target $check_density $voltage $frequency $options \
+                [file join $build lawvce checks ${view}_$label]]
+            foreach name {Fmin_dB Ropt Xopt Rn} {
+                puts [format "%s_%s_%sg = %.6g" [string tolower $name] $view $label [dict get [set $view] $name]]
+            }
+        }
+        puts [format "fmin_change_db_%sg = %.4f" $label \
+            [expr {[dict get $extracted Fmin_dB] - [dict get $schematic Fmin_dB]}]]
+        puts [format "ropt_change_%sg = %.4f" $label \
+            [expr {[dict get $extracted Ropt] / [dict get $schematic Ropt] - 1.0}]]
+    }
+    return 1
+}
+
 proc ::lawvce::checks::run {target build {names {direct yopt hand scaling}}} {
     set failed {}
     foreach name $names {

@@ -1,7 +1,7 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic plan sweep choose check-noise check-yopt}
-    variable usage "usage: lawvce schematic|plan|sweep|choose|check-noise|check-yopt TARGET"
+    variable commands {schematic plan sweep choose check-noise check-yopt check-extracted}
+    variable usage "usage: lawvce schematic|plan|sweep|choose|check-noise|check-yopt|check-extracted TARGET"
 }
 
 foreach part {util target noise sweep choose checks schematic plan} {
@@ -26,6 +26,7 @@ proc ::lawvce::main {arguments} {
             choose      { ::lawvce::choose::run $target $build }
             check-noise { ::lawvce::checks::run $target $build }
             check-yopt  { ::lawvce::checks::run $target $build {yopt} }
+            check-extracted { ::lawvce::checks::run $target $build {extracted} }
         }
     } message]} {
         puts stderr "lawvce $command: $message"

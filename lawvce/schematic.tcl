@@ -1,4 +1,6 @@
-namespace eval ::lawvce::schematic {}
+namespace eval ::lawvce::schematic {
+    variable label 0
+}
 
 proc ::lawvce::schematic::header {} {
     return "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -30,6 +32,68 @@ proc ::lawvce::schematic::npn_cell {target} {
 
     append text [pin iopin sub 60 0]
     append text [wire 20 0 60 0 sub]
+    return $text
+}
+
+# pin centres of a kit symbol, by pin name
+proc ::lawvce::schematic::symbol_pins {symbol} {
+    set path [file join [::lawvce::kit_root] libs.tech xschem $symbol]
+    if {![file readable $path]} {
+        error "no symbol $symbol in the kit"
+    }
+    set pins {}
+    foreach line [split [::lawvce::read_file $path] \n] {
+        if {[regexp {^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)} $line -> x1 y1 x2 y2 name]} {
+            dict set pins $name [list [expr {round(($x1 + $x2) / 2.0)}] [expr {round(($y1 + $y2) / 2.0)}]]
+        }
+    }
+    if {[dict size $pins] == 0} {
+        error "symbol $symbol has no pins"
+    }
+    return $pins
+}
+
+# a sheet of kit devices joined by net labels on their pins; each device is a
+# dict of name, symbol, properties (ordered key value list) and pins (pin net)
+proc ::lawvce::schematic::sheet {ports devices} {
+    set text [header]
+    set y 0
+    foreach {port kind} $ports {
+        append text [pin $kind $port -400 $y]
+        incr y 40
+    }
+
+    set column 0
+    set row 0
+    foreach device $devices {
+        set x [expr {$column * 240}]
+        set y [expr {$row * 160}]
+        set symbol [dict get $device symbol]
+        set properties "name=[dict get $device name]"
+        foreach {key value} [dict get $device properties] {
+            append properties "\n$key=$value"
+        }
+        append text "C {$symbol} $x $y 0 0 {$properties\n}\n"
+
+        set pins [symbol_pins $symbol]
+        foreach {name net} [dict get $device pins] {
+            if {![dict exists $pins $name]} {
+                error "symbol $symbol has no pin $name"
+            }
+            lassign [dict get $pins $name] px py
+            set flip [expr {$px < 0 ? 0 : 1}]
+            append text "C {lab_pin.sym} [expr {$x + $px}] [expr {$y + $py}] 0 $flip {name=l[incr ::lawvce::schematic::label] sig_type=std_logic lab=$net}\n"
+        }
+        if {[dict size $pins] != [llength [dict get $device pins]] / 2} {
+            error "device [dict get $device name] leaves pins of $symbol unconnected"
+        }
+
+        incr column
+        if {$column == 8} {
+            set column 0
+            incr row
+        }
+    }
     return $text
 }
 

@@ -15,17 +15,36 @@ if {[file exists [file join $here misses]]} {
     close $channel
 }
 
+# tclsh tests/all.tcl ?FILE.test? ?PATTERN? runs one file, or the matching cases of it
+lassign $argv only pattern
+set files [lsort [glob -directory $here *.test]]
+if {$only ne ""} {
+    set files [list [file join $here $only]]
+    if {![file exists [lindex $files 0]]} {
+        puts "no test file $only"
+        exit 1
+    }
+}
+set options {}
+if {$pattern ne ""} {
+    set options [list -match $pattern]
+}
+
 set passed 0
 set failed {}
-foreach file [lsort [glob -directory $here *.test]] {
-    catch {exec [info nameofexecutable] $file 2>@1} output
+foreach file $files {
+    catch {exec [info nameofexecutable] $file {*}$options 2>@1} output
     foreach line [split $output \n] {
         if {[regexp {^==== (\S+) FAILED$} $line -> name]} {
             lappend failed $name
         }
         if {[regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $line -> total pass skip fail]} {
             incr passed $pass
-            if {$skip > 0} {
+            if {$pattern ne "" && $total == $skip} {
+                puts "[file tail $file]: no case matches $pattern"
+                lappend failed "[file tail $file]:no_match"
+            }
+            if {$skip > 0 && $pattern eq ""} {
                 puts "[file tail $file]: $skip skipped, which counts as failed"
                 lappend failed "[file tail $file]:skipped"
             }

@@ -1,0 +1,274 @@
+Noise-parameter extraction
+==========================
+
+``lawvce sweep`` characterises the cell npn_cell, one npn13G2 with Nx = 4,
+over the current density and VCE grid of the target, and writes
+build/lawvce/noise_parameters.csv with one row per density, VCE and band
+frequency. The noise parameters come from four ``.noise`` runs per point and
+the relations of the Appendix of Performance Analysis of Transimpedance
+Amplifiers in Various Technologies, (A.1) to (A.3). The method follows the
+paper on SiGe HBT noise at low collector-emitter voltage, Sections III.A and
+III.B.
+
+Bench
+-----
+
+The deck is benches/npn_noise.sp, filled in once per density. Current density
+is the collector current at VCE = vce_reference divided by the drawn emitter
+area, 0.063 um2 per emitter (0.07 um by 0.90 um), so 4 emitters at 1 mA/um2
+carry 0.252 mA.
+
+The cell is biased through ideal tees. A 1 H inductor from each terminal's
+bias source to ground carries the DC, and the bias sources float in the signal
+path instead of sitting behind a 1 F coupling capacitor. At 2.7 GHz such a
+capacitor stamps about 1e10 S beside the device's mS, which cost 1 % of the
+open-termination density in double precision. The 1 H feed still shunts the
+open termination at low frequency, so the solve for Sv and Si models the feed
+exactly (it matters below about 100 MHz, where the 10 MHz hand check runs).
+These ideal elements belong to the characterisation bench only.
+
+At each density VBE is found at vce_reference by a secant search on the
+collector current, at most 40 steps, to a relative error of 1e-4, with each
+step limited to 0.1 V. VBE is then held while VCE steps down the grid, as in
+the paper's terminal measurements. One ngspice process runs each density in
+its own folder under build/lawvce/runs/, single-threaded, with the kit's
+.spiceinit beside the deck, and at most ``LAWVCE_JOBS`` processes run at once
+(default ``nproc``). Each density also gets one operating point at 0 degrees C
+with hbt_wcs at vce_reference, which gives the column vbe_cold_wcs.
+
+Terminations
+------------
+
+Four noiseless source terminations (``noisy=0``) give the four real noise
+parameters at each point and frequency. ngspice prints the input-referred
+density of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 25 60
+
+   * - run
+     - Zs
+     - density referred to the source
+   * - short
+     - 1 mohm
+     - Sv + Si |Zs|^2 - 2 Re(C Zs), nearly Sv
+   * - open
+     - 1 Gohm
+     - nearly Si |Zs|^2
+   * - resistive
+     - R0 = 50 ohm
+     - Sv + Si R0^2 - 2 R0 Re(C)
+   * - reactive
+     - jX0, X0 = 50 ohm at each frequency
+     - Sv + Si X0^2 + 2 X0 Im(C)
+
+C = conj(en) in is the cross spectrum. Sv and Si are solved from all four runs
+with the real series resistance of the short and reactive terminations and the
+feed inductance included. Re(C) and Im(C) then follow from the resistive and
+reactive runs. The Y parameters come from two ``.ac`` runs at the same point,
+one driven at the base and one at the collector, solved exactly for the
+terminal currents and voltages, so they do not depend on the terminations.
+This takes the place of a separate ``.sp`` run.
+
+Relations
+---------
+
+The sign convention is F(Ys) = 1 + |in - en Ys|^2 / (4 k T0 Gs), with
+T0 = 290 K.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - figure
+     - relation
+   * - Rn, Gn
+     - Sv / (4 k T0), Si / (4 k T0)
+   * - Ycor = Gcor + jBcor
+     - C / Sv
+   * - Bopt
+     - Bcor
+   * - Gopt
+     - sqrt(Gn / Rn - Bcor^2)
+   * - Fmin
+     - 1 + 2 Rn (Gopt - Gcor)
+   * - Ga at Yopt
+     - |y21|^2 Gopt / (|y11 + Yopt|^2 Re(y22 - y12 y21 / (y11 + Yopt)))
+   * - M
+     - (Fmin - 1) / (1 - 1 / Ga)
+
+Statuses
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - status
+     - meaning
+   * - ok
+     - every figure of the row is written
+   * - no_bias
+     - the secant search did not converge, stalled, or found IC <= 0
+   * - sim_error
+     - ngspice failed, printed a line that cannot be parsed, or left out a
+       value
+   * - invalid
+     - Gn/Rn < Bcor^2, Fmin < 1, or Ga <= 1 at Yopt, with the reason
+
+A row that is not ok carries no figure. The flag ``outside_model`` marks a
+point with VCE under model_vce_min (0.40 V) or VBE under model_vbe_min
+(0.65 V), where the kit's VBIC card was not fitted. ``lawvce sweep`` exits
+non-zero when any density's run failed outright, after writing the rows it
+has.
+
+Checks
+------
+
+The checks run at the check point: 1 mA/um2, VCE = 0.9 V and 2.7 GHz, on the
+typical corner. ``make check-noise`` runs the first four and fails when any
+bound is missed, and ``make check-yopt`` runs the Yopt check alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - check
+     - method
+     - bound
+   * - direct NF
+     - F from the noise parameters against ngspice's own noise figure with a
+       noisy source at Zopt, conj(Zopt) and 50 ohm, at 27 and 70 degrees C
+       (benches/npn_direct_nf.sp)
+     - 0.2 dB at the worst of the six
+   * - Yopt
+     - direct NF at Yopt against Yopt with G and B each moved by 10 %
+     - no neighbour lower by more than 0.01 dB, and Bopt < 0
+   * - hand
+     - Rn against rbx + rbi + re + 1/(2 gm) from the model card at Nx = 4.
+       Fmin - 1 extracted at 10 MHz against 1/beta + sqrt((1 + 2 gm rb)/beta)
+     - factor 1.3 on each
+   * - scaling
+     - two cells in parallel against one
+     - Yopt within 2 %, Rn within 2 % of half
+
+The source resistor of a direct-NF run is held at 290 K with
+``dtemp = 16.85 - T``, where T is the circuit temperature in degrees C.
+ngspice 45 gives a resistor with ``temp=16.85`` the noise of about
+temp + 300 K, which is far too high, and ``dtemp`` written as an expression of
+``temper`` evaluates to zero, so neither holds the source at 290 K.
+
+At 10 MHz the cell's output conductance is negative in the model (self-heating
+of the VBIC card), so Ga at Yopt is not defined there. The hand check takes
+Fmin from such a point and uses no gain.
+
+The planted fault tests/faults/bcor_sign.patch flips the sign of Bcor in
+lawvce/noise.tcl. The [[fault]] entry bcor_sign of signoff/lna.toml runs
+``make check-yopt`` on the patched copy, which then finds a neighbour of the
+reported Yopt 0.035 dB quieter and a positive Bopt (run of
+``make check-yopt`` on a patched copy of this tree).
+
+Figures at the check point
+--------------------------
+
+Made by ``make check-noise`` and by ``::lawvce::checks::extract`` at the check
+point, typical corner, 27 degrees C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - figure
+     - value
+   * - VBE
+     - 0.7767 V
+   * - IC, IB
+     - 252.0 uA, 0.316 uA
+   * - Rn
+     - 101.97 ohm
+   * - Gn
+     - 14.14 uS
+   * - Gcor, Bcor
+     - -8.71 uS, -248.5 uS
+   * - Gopt, Bopt
+     - 277.5 uS, -248.5 uS
+   * - Zopt
+     - 2000 + j1791 ohm
+   * - Fmin
+     - 0.246 dB
+   * - Ga at Yopt
+     - 22.56 dB
+   * - M
+     - 0.0587
+   * - direct_nf_error_db
+     - 0.0017 (27 degrees C), 0.0025 (70 degrees C)
+   * - yopt_margin_db
+     - 0.0009
+   * - rn_ratio, fmin_ratio
+     - 1.155, 1.182
+   * - scaling deviation of Yopt, of Rn
+     - 0.18 %, -0.008 %
+
+Extracted cell
+--------------
+
+``signoff extract signoff/lna.toml npn_cell`` writes
+build/extracted/npn_cell.spice, which adds the wiring capacitances of the
+layout (about 1.5 fF from the base and 1.6 fF from the collector to the
+grounded emitter and substrate). ``make check-extracted`` runs the check point
+on both netlists at each band frequency.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - f
+     - Fmin, schematic
+     - change of Fmin
+     - Ropt, schematic
+     - change of Ropt
+   * - 1.8 GHz
+     - 0.2335 dB
+     - -0.0001 dB
+     - 2726 ohm
+     - -5.9 %
+   * - 2.7 GHz
+     - 0.2463 dB
+     - +0.0001 dB
+     - 2000 ohm
+     - -8.9 %
+   * - 3.6 GHz
+     - 0.2637 dB
+     - +0.0004 dB
+     - 1502 ohm
+     - -10.8 %
+
+The wiring capacitance at the base adds susceptance to the cell's input, so
+Ropt falls with frequency while Fmin does not move.
+
+Speed
+-----
+
+The default target sweeps 16 densities by 33 voltages by 3 frequencies, with
+four ``.noise`` and two ``.ac`` runs per frequency, plus 16 cold operating
+points. Both runs below were made on this machine, pinned to two cores with
+``taskset -c 2,3``, with ``LAWVCE_JOBS=2``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 15
+
+   * - command
+     - processes
+     - elapsed
+   * - ``/usr/bin/time tclsh bin/lawvce sweep targets/lna_1g8_3g6.tcl``
+     - 32
+     - 3.77 s
+   * - ``/usr/bin/time tclsh benches/sweep_per_point.tcl targets/lna_1g8_3g6.tcl /tmp/per_point``
+     - 528
+     - 10.25 s
+
+The second run leaves out the 16 cold operating points. One process per
+density is 2.7 times faster than one per bias point, because
+each process loads the kit's models once and finds its bias once.
