@@ -49,7 +49,7 @@ build/extracted/npn_cell.spice: build/gds/npn_cell.gds build/netlist/npn_cell.sp
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit
+test: unit check-noise check-extracted
 	signoff run signoff/lna.toml
 
 clean:

@@ -37,16 +37,18 @@ Findings on the plan
      - The resistive run uses -2 R0 Re(C) and the reactive run
        +2 X0 Im(C). A unit case asserts Bopt < 0 for the cell at 2.7 GHz.
      - The termination solve in both signs of Bcor and the inductive-source
-       case (noise-r1-inductive-source in tests/noise.test). Not built yet:
-       the Yopt check on the simulated cell and the bcor_sign fault entry.
+       case (noise-r1-inductive-source in tests/noise.test). ``make
+       check-yopt`` gives Bopt = -0.248 mS for the cell at 1 mA/um2 and
+       2.7 GHz, and the bcor_sign fault of ``signoff run`` is caught.
    * - R2
      - The direct-NF check used 30 + j20, 80 - j40 and 150 + j60 ohm, all far
        from Zopt (about 1.6 + j2.7 kohm), where the wrong-sign extraction is
        off by at most 0.14 dB and passes the 0.2 dB bound.
      - high
      - The check compares F at Zopt, conj(Zopt) and 50 ohm at 2.7 GHz.
-     - Not built yet: the direct-NF check and its test at the three
-       impedances.
+     - ``make check-noise``: direct_nf_error_db = 0.0033 at Zopt,
+       conj(Zopt) and 50 ohm. With the Bcor sign flipped, the Yopt check
+       finds a neighbour 0.030 dB quieter.
    * - R3
      - The NF budget took RF1 as 50/RF1 (0.35 dB at 596 ohm) where the
        shunt-feedback stage gives about 0.8 dB, and the match with
@@ -63,8 +65,10 @@ Findings on the plan
        0.813 V against 0.775 V typical.
      - medium
      - ``sweep`` writes the column vbe_cold_wcs for each density.
-     - Not built yet: choose test with vbe_cold_wcs missing, which must
-       fail.
+     - ``make sweep`` writes vbe_cold_wcs (0.806 V at 0.79 mA/um2).
+       choose-read-density_no_cold and choose-run-fails-density_no_cold in
+       tests/choose.test read a table without the column and expect a
+       failure with no table written.
    * - R5
      - A 60 mV headroom allowance admitted only 0.43 mA/um2, so Q1 needed
        37 emitters and their Cmu (77 fF) held S21 at 14.3 dB at 3.6 GHz.
@@ -99,8 +103,10 @@ Findings on the plan
      - medium
      - Noisy source resistors are held at 290 K (temp=16.85) in the nf bench
        and the direct-NF check, and T0 is 290 K throughout.
-     - Not built yet: the nf bench and a direct-NF test at a 70 degrees C
-       point.
+     - The direct-NF check at 70 degrees C (error 0.0027 dB). The source is
+       held with dtemp, because ngspice 45 gives a resistor with
+       ``temp=16.85`` the noise of about temp + 300 K. Not built yet: the nf
+       bench of the LNA.
    * - R9
      - The Verilog-A fit needs build/extracted/lna.spice and the datasheet
        needs spec/values.csv, and both appear only when ``signoff run`` has
@@ -134,7 +140,8 @@ Findings on the plan
      - medium
      - Fmin - 1 from an extraction at 10 MHz is compared with
        1/beta + sqrt((1 + 2 gm rb)/beta) within a factor of 1.3.
-     - Not built yet: the hand-calculation test.
+     - ``make check-noise``: fmin_ratio = 1.18 at 10 MHz, rn_ratio = 1.15
+       at 2.7 GHz.
    * - R13
      - The metal-spacing patch named no build step, so the copied GDS stayed
        clean and drc could not fail, and a patch on the generated plan is
@@ -151,7 +158,9 @@ Findings on the plan
      - Points outside the range carry the flag outside_model. The bias VCE
        is at least model_vce_min (0.40 V), and vce_floor.csv names the rule
        that set it.
-     - Not built yet: floor test with the floor under and over 0.40 V.
+     - The outside_model flag in noise_parameters.csv, and
+       choose-floor-model-min in tests/choose.test with the floor under and
+       over 0.40 V.
 
 Second reading of the benches
 -----------------------------

@@ -166,7 +166,7 @@ Fmin from such a point and uses no gain.
 The planted fault tests/faults/bcor_sign.patch flips the sign of Bcor in
 lawvce/noise.tcl. The [[fault]] entry bcor_sign of signoff/lna.toml runs
 ``make check-yopt`` on the patched copy, which then finds a neighbour of the
-reported Yopt 0.035 dB quieter and a positive Bopt (run of
+reported Yopt 0.030 dB quieter and a positive Bopt (run of
 ``make check-yopt`` on a patched copy of this tree).
 
 Figures at the check point
@@ -186,29 +186,29 @@ point, typical corner, 27 degrees C.
    * - IC, IB
      - 252.0 uA, 0.316 uA
    * - Rn
-     - 101.97 ohm
+     - 101.96 ohm
    * - Gn
      - 14.14 uS
    * - Gcor, Bcor
-     - -8.71 uS, -248.5 uS
+     - -8.94 uS, -248.2 uS
    * - Gopt, Bopt
-     - 277.5 uS, -248.5 uS
+     - 277.7 uS, -248.2 uS
    * - Zopt
-     - 2000 + j1791 ohm
+     - 2002 + j1790 ohm
    * - Fmin
-     - 0.246 dB
+     - 0.247 dB
    * - Ga at Yopt
      - 22.56 dB
    * - M
-     - 0.0587
+     - 0.0588
    * - direct_nf_error_db
-     - 0.0017 (27 degrees C), 0.0025 (70 degrees C)
+     - 0.0033 (27 degrees C), 0.0027 (70 degrees C)
    * - yopt_margin_db
      - 0.0009
    * - rn_ratio, fmin_ratio
      - 1.155, 1.182
    * - scaling deviation of Yopt, of Rn
-     - 0.18 %, -0.008 %
+     - 1e-5 %, 2e-12 %
 
 Extracted cell
 --------------
@@ -229,20 +229,20 @@ on both netlists at each band frequency.
      - Ropt, schematic
      - change of Ropt
    * - 1.8 GHz
-     - 0.2335 dB
-     - -0.0001 dB
-     - 2726 ohm
+     - 0.2336 dB
+     - under 0.0001 dB
+     - 2727 ohm
      - -5.9 %
    * - 2.7 GHz
-     - 0.2463 dB
-     - +0.0001 dB
-     - 2000 ohm
-     - -8.9 %
+     - 0.2467 dB
+     - under 0.0001 dB
+     - 2002 ohm
+     - -9.0 %
    * - 3.6 GHz
-     - 0.2637 dB
-     - +0.0004 dB
+     - 0.2638 dB
+     - under 0.0001 dB
      - 1502 ohm
-     - -10.8 %
+     - -10.9 %
 
 The wiring capacitance at the base adds susceptance to the cell's input, so
 Ropt falls with frequency while Fmin does not move.

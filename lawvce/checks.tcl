@@ -186,7 +186,7 @@ proc ::lawvce::checks::card_value {card name emitters} {
         && ![regexp -line "^\\+\\s*$name\\s*=\\s*(\\S+)" $body -> formula]} {
         error "model card has no $name for npn13G2"
     }
-    set formula [regsub -all {\mNx\M} $formula $emitters]
+    set formula [regsub -all {\mNx\M} $formula "double($emitters)"]
     set formula [regsub -all {\mvbic_\w+} $formula 1.0]
     if {[catch {expr "double($formula)"} value]} {
         error "cannot evaluate $name = $formula"

@@ -97,6 +97,37 @@ proc ::lawvce::schematic::sheet {ports devices} {
     return $text
 }
 
+# block symbol: inputs on the left, outputs on the right, supplies on top and bottom
+proc ::lawvce::schematic::symbol {ports} {
+    set text "v {xschem version=3.4.7 file_version=1.2}\n"
+    append text "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\n"
+    append text "G {}\nV {}\nS {}\nE {}\n"
+    append text "P 4 5 -80 -60 80 -60 80 60 -80 60 -80 -60 {}\n"
+    set places {in {-100 0 -80 0} out {100 0 80 0}}
+    set supplies {{0 -80 0 -60} {0 80 0 60}}
+    set supply 0
+    foreach {port kind} $ports {
+        switch -- $kind {
+            ipin { lassign [dict get $places in] x y inner_x inner_y }
+            opin { lassign [dict get $places out] x y inner_x inner_y }
+            iopin {
+                if {$supply > 1} {
+                    error "more than two supply ports"
+                }
+                lassign [lindex $supplies $supply] x y inner_x inner_y
+                incr supply
+            }
+            default { error "unknown port kind $kind" }
+        }
+        set direction [dict get {ipin in opin out iopin inout} $kind]
+        append text "L 4 $x $y $inner_x $inner_y {}\n"
+        append text "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}] [expr {$y + 2.5}] {name=$port dir=$direction}\n"
+        append text "T {$port} [expr {$inner_x + ($x < 0 ? 5 : ($x > 0 ? -5 : 5))}] [expr {$inner_y + ($y < 0 ? 5 : ($y > 0 ? -15 : -5))}] 0 [expr {$x > 0 ? 1 : 0}] 0.2 0.2 {}\n"
+    }
+    append text "T {@symname} -30 -10 0 0 0.3 0.3 {}\nT {@name} 85 -75 0 0 0.2 0.2 {}\n"
+    return $text
+}
+
 # xschem exits 1 without a netlist when HOME has no .xschem, and runs started
 # together need the undo buffer in memory
 proc ::lawvce::schematic::netlist {schematic folder name} {

@@ -201,7 +201,14 @@ proc ::lawvce::sweep::blocks {text} {
 proc ::lawvce::sweep::block_values {block names kind} {
     set bad [dict get $block bad]
     if {[llength $bad] > 0} {
-        error "unparsed line '[lindex $bad 0]' in block [dict get $block name]"
+        set first [lindex $bad 0]
+        if {[string match "block * printed twice" $first]} {
+            error $first
+        }
+        if {[string match "* printed twice" $first]} {
+            error "$first in block [dict get $block name]"
+        }
+        error "unparsed line '$first' in block [dict get $block name]"
     }
     set values [dict get $block values]
     if {[dict exists $values status] && [dict get $values status] ne "0"} {
@@ -262,15 +269,27 @@ proc ::lawvce::sweep::spectra {f measured} {
         }
         lappend scales $largest
     }
+    # rows are equilibrated too, because the open termination's density is
+    # eleven decades above the others and would otherwise win every pivot
     set scaled {}
-    foreach row $matrix {
+    set balanced {}
+    foreach row $matrix value $right {
         set values {}
-        foreach value $row scale $scales {
-            lappend values [expr {$value / $scale}]
+        foreach entry $row scale $scales {
+            lappend values [expr {$entry / $scale}]
         }
-        lappend scaled $values
+        set largest 0.0
+        foreach entry $values {
+            set largest [expr {max($largest, abs($entry))}]
+        }
+        set normalised {}
+        foreach entry $values {
+            lappend normalised [expr {$entry / $largest}]
+        }
+        lappend scaled $normalised
+        lappend balanced [expr {$value / $largest}]
     }
-    set solution [::math::linearalgebra::solvePGauss $scaled $right]
+    set solution [::math::linearalgebra::solvePGauss $scaled $balanced]
     set Sv [expr {[lindex $solution 0] / [lindex $scales 0]}]
     set Si [expr {[lindex $solution 1] / [lindex $scales 1]}]
     list $Sv $Si
@@ -354,7 +373,7 @@ proc ::lawvce::sweep::parse {text J options} {
         set bias_failed sim_error
         set bias_reason $search
     } elseif {[dict get $search search_state] != 1} {
-        set bias_failed no_bias
+        set bias_failed [expr {int([dict get $search search_state]) == 3 ? "sim_error" : "no_bias"}]
         set bias_reason [search_reason $search]
     }
     if {$bias_reason ne ""} {
@@ -532,33 +551,36 @@ proc ::lawvce::sweep::collect {target J options folder exit} {
     set text [expr {[file exists $path] ? [::lawvce::read_file $path] : ""}]
     set result [parse $text $J $options]
     set failure ""
+    set errors [file join $folder ngspice.err]
+    set first ""
+    if {[file exists $errors]} {
+        set first [lsearch -inline -regexp [split [::lawvce::read_file $errors] \n] {[Ee]rror}]
+    }
     if {$exit ne "0"} {
         set failure "ngspice stopped with $exit"
     } elseif {[string trim $text] eq ""} {
         set failure "ngspice wrote nothing"
     } elseif {![dict get $result complete]} {
         set failure "ngspice output ends early"
+    } elseif {$first ne ""} {
+        set failure "ngspice reported an error"
     }
     if {$failure ne ""} {
-        set errors [file join $folder ngspice.err]
-        if {[file exists $errors]} {
-            set first [lsearch -inline -regexp [split [::lawvce::read_file $errors] \n] {[Ee]rror}]
-            if {$first ne ""} {
-                append failure " ([string trim $first])"
-            }
+        if {$first ne ""} {
+            append failure " ([string trim $first])"
         }
+        # no point of a failed run is trusted, even one that parsed
         set points {}
         foreach point [dict get $result points] {
             if {[dict get $point status] eq "ok"} {
-                lappend points $point
-            } else {
-                dict set point status sim_error
-                if {[dict get $point reason] ne ""} {
-                    dict append point reason "; "
-                }
-                dict append point reason $failure
-                lappend points $point
+                dict set point reason ""
             }
+            dict set point status sim_error
+            if {[dict get $point reason] ne ""} {
+                dict append point reason "; "
+            }
+            dict append point reason $failure
+            lappend points $point
         }
         dict set result points $points
     }

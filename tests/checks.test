@@ -1,0 +1,132 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# impedances of the direct_27 run the captured output comes from
+set ::impedances {{2000.228 1790.9} {2000.228 -1790.9} {50.0 0.0}}
+
+proc checks_path {name} {
+    file join $::cases checks_$name
+}
+
+proc direct_case {name} {
+    set path [checks_path direct_$name.out]
+    ::lawvce::checks::direct_factors [::lawvce::read_file $path] $::impedances $path
+}
+
+proc card {name} {
+    ::lawvce::read_file [checks_path $name.lib]
+}
+
+# factor of x dB
+proc factor {decibels} {
+    expr {10.0 ** ($decibels / 10.0)}
+}
+
+proc rounded {values {digits 6}} {
+    lmap value $values {format %.${digits}g $value}
+}
+
+# direct NF
+
+test checks-worst-error-largest-first "the largest dB error wins when it comes first" -body {
+    format %.4f [::lawvce::checks::worst_error {2.0 2.0 2.0} \
+        [list [expr {2.0 * [factor 0.15]}] [expr {2.0 * [factor -0.05]}] [expr {2.0 * [factor 0.1]}]]]
+} -result 0.1500
+
+test checks-worst-error-largest-last "the largest dB error wins when it comes last, whatever its sign" -body {
+    format %.4f [::lawvce::checks::worst_error {2.0 2.0 2.0} \
+        [list [expr {2.0 * [factor 0.05]}] [expr {2.0 * [factor 0.1]}] [expr {2.0 * [factor -0.15]}]]]
+} -result 0.1500
+
+test checks-worst-error-lengths "predicted and direct lists of different length, or empty, fail" -body {
+    list [catch {::lawvce::checks::worst_error {1.2 1.3 1.4} {1.2 1.3}} message] $message \
+        [catch {::lawvce::checks::worst_error {} {}} message] $message
+} -result {1 {predicted and direct noise factors do not pair up} 1 {predicted and direct noise factors do not pair up}}
+
+test checks-judge-direct "0.1999 dB passes the 0.2 dB bound and 0.2001 dB fails" -body {
+    list [::lawvce::checks::judge_direct 0.1999] [::lawvce::checks::judge_direct 0.2001]
+} -result {1 0}
+
+test checks-direct-factors-good "captured s_N densities give F = s^2 / (4 k T0 Rs)" -body {
+    # 4 k T0 = 4 * 1.380649e-23 * 290 = 1.60155284e-20 W/Hz
+    # s_1: 5.82297e-9^2 = 3.39070e-17, over 1.60155e-20 * 2000.228 = 3.20347e-17, F = 1.05845
+    # s_2: 6.0684e-9^2  = 3.68255e-17, over 3.20347e-17, F = 1.14955
+    # s_3: 1.56071e-9^2 = 2.43582e-18, over 1.60155e-20 * 50 = 8.00776e-19, F = 3.04182
+    rounded [direct_case good]
+} -result {1.05845 1.14955 3.04182}
+
+foreach {name pattern} {
+    error      {*checks_direct_error.out: ngspice error: Error: no such vector inoise_spectrum}
+    missing    {*checks_direct_missing.out: no value for s_2}
+    nan        {*checks_direct_nan.out: s_2 = 'nan' is not finite}
+    duplicate  {*checks_direct_duplicate.out: s_3 printed more than once}
+} {
+    test checks-direct-factors-$name "direct output with a bad s_N line fails ($name)" -body {
+        list [catch {direct_case $name} message] [string match $pattern $message] $message
+    } -match glob -result [list 1 1 *]
+}
+
+# Yopt
+
+test checks-yopt-margin-least-first "the least neighbour margin is taken when it comes first" -body {
+    format %.4f [::lawvce::checks::yopt_margin 1.2 [list [expr {1.2 * [factor -0.005]}] \
+        [expr {1.2 * [factor 0.02]}] [expr {1.2 * [factor 0.03]}] [expr {1.2 * [factor 0.001]}]]]
+} -result -0.0050
+
+test checks-yopt-margin-least-last "the least neighbour margin is taken when it comes last" -body {
+    format %.4f [::lawvce::checks::yopt_margin 1.2 [list [expr {1.2 * [factor 0.03]}] \
+        [expr {1.2 * [factor 0.02]}] [expr {1.2 * [factor 0.001]}] [expr {1.2 * [factor -0.005]}]]]
+} -result -0.0050
+
+test checks-yopt-margin-empty "no neighbour fails" -body {
+    ::lawvce::checks::yopt_margin 1.2 {}
+} -returnCodes error -result {no neighbour of Yopt}
+
+test checks-judge-yopt "a neighbour 0.0099 dB under Yopt passes and 0.0101 dB under fails" -body {
+    list [::lawvce::checks::judge_yopt -0.0099] [::lawvce::checks::judge_yopt -0.0101]
+} -result {1 0}
+
+# hand calculation and scaling
+
+test checks-judge-ratio "ratios inside factor 1.3 pass, just outside, zero and negative fail" -body {
+    lmap ratio [list 1.29 1.31 [expr {1.0 / 1.29}] [expr {1.0 / 1.31}] 0 -1.0 [expr {-1.0 / 1.29}]] {
+        ::lawvce::checks::judge_ratio $ratio 1.3
+    }
+} -result {1 0 1 0 0 0 0}
+
+test checks-judge-scaling "deviations of 1.99 % pass and 2.01 % fail in both signs" -body {
+    lmap deviation {0.0199 -0.0199 0.0201 -0.0201} {
+        ::lawvce::checks::judge_scaling $deviation
+    }
+} -result {1 1 0 0}
+
+test checks-card-value "rbx, rbi, re and nf of npn13G2 at Nx = 4, with vbic_ factors at 1" -body {
+    set text [card card]
+    lmap name {rbx rbi re nf} {::lawvce::checks::card_value $text $name 4}
+} -result {10.0 20.0 8.0 1.02}
+
+test checks-card-value-order "npn13G2 is read, not npn13G2l, in either order on the card" -body {
+    list [::lawvce::checks::card_value [card card] rbx 4] \
+        [::lawvce::checks::card_value [card card_reversed] rbx 4]
+} -result {10.0 10.0}
+
+test checks-card-value-nx "(4/Nx) scales as a real ratio for Nx = 3 and Nx = 8" -body {
+    # 10 * (4/3)^0.95 = 13.1429 and 10 * (4/8)^0.95 = 5.17632
+    rounded [lmap emitters {3 8} {::lawvce::checks::card_value [card card] rbx $emitters}]
+} -result {13.1429 5.17632}
+
+test checks-card-value-no-subckt "a card holding only npn13G2l fails" -body {
+    ::lawvce::checks::card_value [card card_other] rbx 4
+} -returnCodes error -result {model card has no npn13G2 subcircuit}
+
+test checks-hand-figures "rb, re, gm, beta, Rn and Fmin - 1 of a made-up point, worked by hand" -body {
+    # VT = k T / q = 1.380649e-23 * 300.15 / 1.602176634e-19 = 25.8649 mV
+    # gm = IC / (nf VT) = 1e-3 / (1.02 * 25.8649e-3) = 37.9043 mS
+    # beta = IC / IB = 1e-3 / 1e-5 = 100
+    # rb = rbx + rbi = 10 + 20 = 30 ohm, re = 8 ohm
+    # Rn = rb + re + 1 / (2 gm) = 30 + 8 + 13.1911 = 51.1911 ohm
+    # Fmin - 1 = 1 / beta + sqrt((1 + 2 gm rb) / beta) = 0.01 + sqrt(3.27426 / 100) = 0.190949
+    set hand [::lawvce::checks::hand_figures [card card] 4 {IC 1e-3 IB 1e-5}]
+    rounded [lmap name {rb re gm beta rn_hand fmin_hand} {dict get $hand $name}]
+} -result {30 8 0.0379043 100 51.1911 0.190949}
+
+cleanupTests
