@@ -7,9 +7,9 @@ LAWVCE := tclsh bin/lawvce
 KLAYOUT := klayout -zz
 TCLSH := tclsh
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted plots unit test clean
 
-all: netlist layout sweep choose
+all: netlist layout sweep choose plots
 
 netlist: build/netlist/npn_cell.spice
 
@@ -31,8 +31,13 @@ build/lawvce/noise_parameters.csv: build/netlist/npn_cell.spice $(TARGET) lawvce
 
 choose: build/lawvce/bias_point.csv
 
-build/lawvce/bias_point.csv: build/lawvce/noise_parameters.csv lawvce/choose.tcl
+build/lawvce/bias_point.csv: build/lawvce/noise_parameters.csv lawvce/choose.tcl lawvce/sweep.tcl lawvce/noise.tcl benches/npn_noise.sp
 	$(LAWVCE) choose $(TARGET)
+
+plots: build/lawvce/plots/vce_floor.png
+
+build/lawvce/plots/vce_floor.png: build/lawvce/bias_point.csv lawvce/plots.tcl
+	$(LAWVCE) plots $(TARGET)
 
 check-noise: build/netlist/npn_cell.spice
 	$(LAWVCE) check-noise $(TARGET)

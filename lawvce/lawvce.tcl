@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic plan sweep choose check-noise check-yopt check-extracted}
-    variable usage "usage: lawvce schematic|plan|sweep|choose|check-noise|check-yopt|check-extracted TARGET"
+    variable commands {schematic plan sweep choose check-noise check-yopt check-extracted plots}
+    variable usage "usage: lawvce schematic|plan|sweep|choose|check-noise|check-yopt|check-extracted|plots TARGET"
 }
 
-foreach part {util target noise sweep choose checks schematic plan} {
+foreach part {util target noise sweep choose plots checks schematic plan} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -27,6 +27,7 @@ proc ::lawvce::main {arguments} {
             check-noise { ::lawvce::checks::run $target $build }
             check-yopt  { ::lawvce::checks::run $target $build {yopt} }
             check-extracted { ::lawvce::checks::run $target $build {extracted} }
+            plots       { ::lawvce::plots::run $target $build }
         }
     } message]} {
         puts stderr "lawvce $command: $message"
