@@ -76,8 +76,9 @@ Findings on the plan
      - The allowance is the base-resistor drop plus 15 mV for the pass
        device. ``size`` checks S21 at 3.6 GHz and moves to the next density
        in noise-measure order when it misses.
-     - Not built yet: the sizing attempts in sizing.csv and the schematic sp
-       bench.
+     - choose-density-headroom and choose-density-headroom-edge in
+       tests/choose.test hold the allowance. Not built yet: the sizing
+       attempts in sizing.csv and the schematic sp bench.
    * - R6
      - The replica did not carry the IB1 RB1 drop (6.4 mV at typical), so
        IC1 fell to 0.68 of its mirrored value at wcs and 70 degrees C and
@@ -131,8 +132,11 @@ Findings on the plan
      - medium
      - emitter_count.csv gives N50, its current and the budget-limited
        count, and the proof block uses the budget-limited count.
-     - Not built yet: emitter-count test with the budget binding and not
-       binding.
+     - choose-emitters-binds and choose-emitters-free in tests/choose.test.
+       For the default target ``make choose`` gives N50 = 156 at 7.79 mA
+       (the review's 3.5 mA is low by half) and 17 emitters within the
+       budget, with Ropt = 459 ohm confirmed to 1.5 % by the second
+       simulation.
    * - R12
      - Fmin - 1 at 2.7 GHz is 1.40 times the low-frequency limit, so a
        correct extraction fails a 1.3 bound there, while a bound on Fmin
