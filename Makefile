@@ -7,9 +7,9 @@ LAWVCE := tclsh bin/lawvce
 KLAYOUT := klayout -zz
 TCLSH := tclsh
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted plots unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted plots size schematic unit test clean
 
-all: netlist layout sweep choose plots
+all: netlist layout sweep choose plots size schematic
 
 netlist: build/netlist/npn_cell.spice
 
@@ -38,6 +38,16 @@ plots: build/lawvce/plots/vce_floor.png
 
 build/lawvce/plots/vce_floor.png: build/lawvce/bias_point.csv lawvce/plots.tcl
 	$(LAWVCE) plots $(TARGET)
+
+size: build/lawvce/sizing.csv
+
+build/lawvce/sizing.csv: build/lawvce/bias_point.csv lawvce/size.tcl lawvce/schematic.tcl benches/lna_size.sp
+	$(LAWVCE) size $(TARGET)
+
+schematic: build/netlist/lna.spice
+
+build/netlist/lna.spice: build/lawvce/sizing.csv lawvce/schematic.tcl
+	$(LAWVCE) schematic-lna $(TARGET)
 
 check-noise: build/netlist/npn_cell.spice
 	$(LAWVCE) check-noise $(TARGET)

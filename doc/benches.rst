@@ -9,8 +9,8 @@ deck holds no model or cell of its own. Runs outside ``make`` need
 ``PDK=ihp-sg13g2`` in the environment, because the default kit of the machine
 is another one. Every ngspice run is single-threaded.
 
-None of these benches is built yet. This page describes them as planned and
-quotes no result.
+The sp, nf, supply and step benches are built. The p1db and iip3 benches
+are not built yet, and this page describes them as planned.
 
 .. list-table::
    :header-rows: 1
@@ -132,10 +132,13 @@ The sp bench drives rfin and loads rfout through 50 ohm ports. It prints the
 least S21 and the largest S11 and S22 over the band, and the least
 Edwards-Sinsky mu from 0.1 to 20 GHz.
 
-The nf bench prints the largest noise figure over the band. Its noisy 50 ohm
-source resistor is held at 290 K (``temp=16.85``). ngspice scales the noise
-of a resistor with the circuit temperature, and without this the NF would
-read low at the hot corners.
+The nf bench prints the largest noise figure over the band. The 50 ohm
+source and the 50 ohm load are noiseless (``noisy=0``), so the input-referred
+density that ngspice prints is the block's own noise, and the bench forms
+F = 1 + v^2 / (4 k T0 50 ohm) with T0 = 290 K. This holds the source at
+290 K at every corner. ngspice scales the noise of a resistor with the
+circuit temperature, and in ngspice 45 ``temp=16.85`` on a resistor does not
+give 290 K either, so neither a plain nor a ``temp=`` source would serve.
 
 Supply bench
 ------------
@@ -143,9 +146,9 @@ Supply bench
 The supply bench takes the operating point at VDD = 0.9 V at every corner,
 whatever the VDD of the corner itself, and prints the supply current as
 idd_ma. It repeats the operating point at 0.75 V and prints the fall of S21
-at 2.7 GHz between the two supplies as gain_drop_db. The collector currents
-of Q1 and Q2 are printed as well, so that the tracking of the replicas can be
-followed over the corners.
+at 2.7 GHz between the two supplies as gain_drop_db. It prints no inner
+currents, because the extracted netlist need not keep the inner net names.
+The stage currents of each corner are given in the LNA reference page.
 
 Step bench
 ----------
@@ -181,8 +184,9 @@ leg that does not work. The slow ramp is needed because the dV/dt of the fast
 ramp through node capacitance can start a weak start-up leg. The start-up leg
 must therefore work at DC.
 
-The bench prints idd_on_ma after each ramp, and both values are judged
-against the startup limit. Reading later than 1 us after the ramp would pass
+The bench prints the supply current after each ramp (idd_fast_ma,
+idd_slow_ma) and the lesser of the two as idd_on_ma, which the startup row
+judges. Reading later than 1 us after the ramp would pass
 a reference that starts too late.
 
 The settle time runs from the step edge until the supply current stays

@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic plan sweep choose check-noise check-yopt check-extracted plots}
-    variable usage "usage: lawvce schematic|plan|sweep|choose|check-noise|check-yopt|check-extracted|plots TARGET"
+    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted plots}
+    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|plots TARGET"
 }
 
-foreach part {util target noise sweep choose plots checks schematic plan} {
+foreach part {util target noise sweep choose plots checks schematic size plan} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -21,6 +21,8 @@ proc ::lawvce::main {arguments} {
         set target [::lawvce::target::read $path]
         switch -- $command {
             schematic   { ::lawvce::schematic::write $target $build }
+            schematic-lna { ::lawvce::schematic::lna $build }
+            size        { ::lawvce::size::run $target $build }
             plan        { ::lawvce::plan::write $target $build }
             sweep       { ::lawvce::sweep::run $target $build }
             choose      { ::lawvce::choose::run $target $build }

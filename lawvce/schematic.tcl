@@ -1,5 +1,18 @@
+package require csv
+
 namespace eval ::lawvce::schematic {
     variable label 0
+    variable lna_ports {rfin ipin rfout opin vdd iopin vss iopin}
+    variable sizing_columns {device kind nets parameters value rule}
+
+    # pins in netlist order, and properties in the order of the symbol template
+    variable kinds {
+        npn13G2      {pins {C B E S} template {model npn13G2 spiceprefix X Nx 1}}
+        rppd         {pins {P M} template {w 0.5e-6 l 0.5e-6 model rppd body sub! spiceprefix X b 0 m 1}}
+        cap_cmim     {pins {c0 c1} template {model cap_cmim w 7.0e-6 l 7.0e-6 m 1 spiceprefix X}}
+        sg13_lv_nmos {pins {D G S B} template {l 0.13u w 0.15u ng 1 m 1 model sg13_lv_nmos spiceprefix X}}
+        sg13_lv_pmos {pins {D G S B} template {l 0.13u w 0.15u ng 1 m 1 model sg13_lv_pmos spiceprefix X}}
+    }
 }
 
 proc ::lawvce::schematic::header {} {
@@ -155,8 +168,113 @@ proc ::lawvce::schematic::netlist {schematic folder name} {
     return $output
 }
 
+# rows of sizing.csv as dicts of its columns
+proc ::lawvce::schematic::read_sizing {path} {
+    variable sizing_columns
+    if {![file readable $path]} {
+        error "$path: cannot be read, run lawvce size first"
+    }
+    set header ""
+    set rows {}
+    set number 0
+    foreach line [split [::lawvce::read_file $path] \n] {
+        incr number
+        set line [string trimright $line \r]
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![::csv::iscomplete $line]} {
+            error "$path: line $number: quote not closed"
+        }
+        set fields [::csv::split $line]
+        if {$header eq ""} {
+            if {$fields ne $sizing_columns} {
+                error "$path: line $number: header '[join $fields ,]' is not '[join $sizing_columns ,]'"
+            }
+            set header $fields
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "$path: line $number: [llength $fields] fields, the header has [llength $header]"
+        }
+        set row {}
+        foreach column $header value $fields {
+            dict set row $column $value
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no devices"
+    }
+    return $rows
+}
+
+# one sizing row as a device of sheet
+proc ::lawvce::schematic::sized_device {row} {
+    variable kinds
+    set name [dict get $row device]
+    set kind [dict get $row kind]
+    if {![dict exists $kinds $kind]} {
+        error "device $name: kind '$kind' is none of [join [dict keys $kinds] {, }]"
+    }
+    set pins [dict get $kinds $kind pins]
+    set properties [dict get $kinds $kind template]
+    set nets [dict get $row nets]
+
+    # rppd takes its body as a property after the two pins
+    set count [llength $pins]
+    if {$kind eq "rppd"} {
+        incr count
+    }
+    if {[llength $nets] != $count} {
+        error "device $name: [llength $nets] nets for the $count of $kind"
+    }
+    if {$kind eq "rppd"} {
+        dict set properties body [lindex $nets end]
+    }
+
+    foreach item [dict get $row parameters] {
+        if {![regexp {^([A-Za-z]+)=(\S+)$} $item -> key value]} {
+            error "device $name: parameter '$item' is not key=value"
+        }
+        if {$key in {model spiceprefix body} || ![dict exists $properties $key]} {
+            error "device $name: $kind takes no parameter $key"
+        }
+        dict set properties $key $value
+    }
+
+    set connections {}
+    foreach pin $pins net [lrange $nets 0 [llength $pins]-1] {
+        lappend connections $pin $net
+    }
+    dict create name $name symbol sg13g2_pr/$kind.sym properties $properties pins $connections
+}
+
+proc ::lawvce::schematic::lna_from_rows {rows sheet_folder netlist_folder} {
+    variable lna_ports
+    set devices [lmap row $rows {sized_device $row}]
+    set names [lmap device $devices {dict get $device name}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "device names are not unique"
+    }
+    set text [sheet $lna_ports $devices]
+
+    # the symbol goes beside the sheet, so that xschem takes the port order from it
+    ::lawvce::write_file [file join $sheet_folder lna.sym] [symbol $lna_ports]
+    ::lawvce::write_file [file join $sheet_folder lna.sch] $text
+    netlist [file join $sheet_folder lna.sch] $netlist_folder lna
+}
+
+proc ::lawvce::schematic::lna {build} {
+    set rows [read_sizing [file join $build lawvce sizing.csv]]
+    lna_from_rows $rows [file join $build xschem] [file join $build netlist]
+}
+
 proc ::lawvce::schematic::write {target build} {
     set path [file join $build xschem npn_cell.sch]
     ::lawvce::write_file $path [npn_cell $target]
     netlist $path [file join $build netlist] npn_cell
+    if {[file exists [file join $build lawvce sizing.csv]]} {
+        lna $build
+    }
 }

@@ -1,0 +1,20 @@
+lna supply current and gain at low supply
+xdut rfin rfout vdd 0 lna
+vsup vdd 0 dc {vdd}
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+op
+let idd_ma = -i(vsup)*1e3
+print idd_ma
+sp lin 1 2.7e9 2.7e9
+let s21_nominal_db = db(s_2_1)
+
+alter vsup dc = 0.75
+op
+sp lin 1 2.7e9 2.7e9
+let s21_075_db = db(s_2_1)
+let gain_drop_db = sp1.s21_nominal_db - s21_075_db
+print gain_drop_db
+.endc
