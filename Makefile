@@ -61,10 +61,13 @@ check-extracted: build/extracted/npn_cell.spice
 build/extracted/npn_cell.spice: build/gds/npn_cell.gds build/netlist/npn_cell.spice signoff/lna.toml
 	signoff extract signoff/lna.toml npn_cell
 
+check-lna: build/netlist/lna.spice
+	$(LAWVCE) check-lna $(TARGET)
+
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit check-noise check-extracted
+test: unit check-noise check-extracted check-lna
 	signoff run signoff/lna.toml
 
 clean:

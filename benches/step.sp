@@ -7,8 +7,8 @@ vsup vdd 0 pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown+10n} {0.95*vdd} {tup} {0.9
 rin rfin 0 50
 rout rfout 0 50
 
-* Both power-ups start with every node at 0 V (uic), so the reference has to
-* leave its zero-current state through its start-up leg.
+* Both power-ups start with every node at 0 V (uic), so no operating point can
+* place the reference in its on state before the ramp.
 .control
 tran 2n 21u 0 2n uic
 let idd = -i(vsup)

@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted plots}
-    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|plots TARGET"
+    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted check-lna plots}
+    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|plots TARGET"
 }
 
-foreach part {util target noise sweep choose plots checks schematic size plan} {
+foreach part {util target noise sweep choose plots checks lna_checks schematic size plan} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -29,6 +29,7 @@ proc ::lawvce::main {arguments} {
             check-noise { ::lawvce::checks::run $target $build }
             check-yopt  { ::lawvce::checks::run $target $build {yopt} }
             check-extracted { ::lawvce::checks::run $target $build {extracted} }
+            check-lna   { ::lawvce::lna_checks::run $target $build }
             plots       { ::lawvce::plots::run $target $build }
         }
     } message]} {

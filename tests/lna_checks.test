@@ -1,0 +1,110 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# hand gain solve
+
+test lna-checks-s21-series "a 50 ohm resistor between the ports gives 2 Z0 / (2 Z0 + R)" -body {
+    # S21 = 100 / 150 = 0.6667, 20 log10 = -3.5218 dB
+    set gain [::lawvce::lna_checks::s21 [list {rfin rfout {0.02 0.0}}] rfin rfout]
+    near $gain -3.5218 1e-3
+} -result 1
+
+test lna-checks-s21-transconductance "a 0.1 S source from rfin to rfout gives |S21| = 2 gm Z0" -body {
+    # the open input takes the full 1 V of the source, Vout = -gm 1 V 50 ohm
+    # = -5 V, S21 = 2 Vout / 1 V = -10, 20 dB
+    set gain [::lawvce::lna_checks::s21 [list {transconductance rfout vss rfin vss 0.1}] rfin rfout]
+    near $gain 20.0 1e-3
+} -result 1
+
+test lna-checks-s21-matched-input "the same source behind a 50 ohm input resistor" -body {
+    # Vin = 0.5 V, Vout = -2.5 V, S21 = -5, 13.979 dB
+    set gain [::lawvce::lna_checks::s21 [list {transconductance rfout vss rfin vss 0.1} {rfin vss {0.02 0.0}}] rfin rfout]
+    near $gain 13.9794 1e-3
+} -result 1
+
+test lna-checks-s21-capacitor "a 1 pF series capacitor at 2.7 GHz" -body {
+    # Z = 1 / (j 2 pi 2.7e9 1e-12) = -j58.95 ohm, S21 = 100 / (100 - j58.95),
+    # |S21| = 100 / 116.08 = 0.8615, -1.295 dB
+    set rows [list [dict create device C1 kind cap_cmim nets {rfin rfout} value {1 pF}]]
+    set gain [::lawvce::lna_checks::s21 [::lawvce::lna_checks::stamps $rows {} 2.7e9] rfin rfout]
+    near $gain -1.295 2e-3
+} -result 1
+
+test lna-checks-stamps-hbt "one npn13G2 with made-up figures, grounded emitter, as a gm stage" -body {
+    # gx large and no capacitance: Vin = 10 kohm / (10 kohm + 50 ohm) = 0.99502 V,
+    # Vout = -gm Vin 50 ohm = -0.04 * 0.99502 * 50 = -1.99005 V, the negative
+    # go is clipped to zero, |S21| = 3.9801, 11.9975 dB
+    set rows [list [dict create device Q1 kind npn13G2 nets {rfout rfin vss vss} value {1 emitter}]]
+    set figures {q1_gm 0.04 q1_gpi 1e-4 q1_go -1e-6 q1_gx 1e6 q1_cbe 0 q1_cbc 0 q1_cbep 0 q1_cbcp 0}
+    set gain [::lawvce::lna_checks::s21 [::lawvce::lna_checks::stamps $rows $figures 2.7e9] rfin rfout]
+    near $gain 11.9975 2e-3
+} -result 1
+
+test lna-checks-stamps-missing-figure "an npn13G2 without its operating-point figures fails" -body {
+    set rows [list [dict create device Q1 kind npn13G2 nets {c b vss vss} value {1 emitter}]]
+    ::lawvce::lna_checks::stamps $rows {q1_gm 0.04} 2.7e9
+} -returnCodes error -match glob -result *q1_gpi*
+
+test lna-checks-hbt-names "every npn13G2 row asks for eight figures, other rows none" -body {
+    set rows [list [dict create device Q1A kind npn13G2] [dict create device RL1 kind rppd]]
+    llength [::lawvce::lna_checks::hbt_names $rows]
+} -result 8
+
+# values of the sizing table
+
+foreach {name text expected} {
+    ohm      {1363 ohm}     1363.0
+    exponent {1.7e+04 ohm}  17000.0
+    pico     {3 pF}         3e-12
+    kilo     {5 kohm}       5000.0
+} {
+    test lna-checks-value-$name "the value column is read in SI units" -body {
+        near [::lawvce::lna_checks::row_value [dict create device X value $text]] $expected [expr {abs($expected) * 1e-12}]
+    } -result 1
+}
+
+foreach {name text} {
+    emitters {10 of 17 emitters}
+    garbled  {12x3 ohm}
+    empty    {}
+    unit     {3 pH}
+} {
+    test lna-checks-value-bad-$name "a value that is no resistance or capacitance fails" -body {
+        ::lawvce::lna_checks::row_value [dict create device X value $text]
+    } -returnCodes error -match glob -result {device X: value*}
+}
+
+# judges
+
+foreach {difference passed} {1.99 1 2.01 0 -1.99 1 -2.01 0} {
+    test lna-checks-gain-judge-$difference "the hand gain bound is 2 dB either way" -body {
+        ::lawvce::lna_checks::judge $difference $::lawvce::lna_checks::gain_bound_db
+    } -result $passed
+}
+
+foreach {difference passed} {0.099 1 0.101 0 -0.099 1 -0.101 0} {
+    test lna-checks-noise-judge-$difference "the noise method bound is 0.1 dB either way" -body {
+        ::lawvce::lna_checks::judge $difference $::lawvce::lna_checks::noise_bound_db
+    } -result $passed
+}
+
+# inputs
+
+test lna-checks-run-no-sizing "the check fails without a sizing table" -body {
+    set build [makeDirectory lna_checks_build]
+    ::lawvce::lna_checks::run [::lawvce::target::read $::default_target] $build
+} -returnCodes error -match glob -result {*sizing.csv cannot be read*}
+
+test lna-checks-wrap "a bench is wrapped with the typical models, the block and vdd" -body {
+    set text [::lawvce::lna_checks::wrap [file join $::root benches sp.sp] /x/lna.spice]
+    set lines [split $text \n]
+    list [string match "lna s-parameters*" [lindex $lines 0]] \
+        [expr {".lib cornerHBT.lib hbt_typ" in $lines}] \
+        [expr {".include /x/lna.spice" in $lines}] \
+        [expr {".param vdd=0.9" in $lines}] [lindex $lines end]
+} -result {1 1 1 1 .end}
+
+cleanupTests
