@@ -62,4 +62,22 @@ test lna-writer-both "lawvce schematic with sizing.csv writes npn_cell and lna" 
         [file exists [file join $folder build netlist lna.spice]]
 } -result {0 1 1}
 
+test lna-writer-symbol "lna.sym netlists in a testbench with the ports in order" -body {
+    set folder [lna_folder lna_sizing.csv]
+    ::lawvce::schematic::lna $folder
+    set symbol [file join $folder xschem lna.sym]
+    set bench "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    append bench "C {[file normalize $symbol]} 0 0 0 0 {name=xdut}\n"
+    foreach {x y flip net} {-100 0 0 in 100 0 1 out 0 -80 0 supply 0 80 0 ground} {
+        append bench "C {lab_pin.sym} $x $y 0 $flip {name=l$net lab=$net}\n"
+    }
+    set path [file join $folder xschem bench.sch]
+    ::lawvce::write_file $path $bench
+    file mkdir [file join $::env(HOME) .xschem]
+    # xschem exits 10 on a top sheet without ports, so the netlist itself is judged
+    catch {exec xschem -n -s -q -x --rcfile [file join [::lawvce::kit_root] libs.tech xschem xschemrc] \
+        --tcl {set undo_type memory} -o [file join $folder xschem] -N bench.spice $path 2>@1}
+    regexp -line {^xdut in out supply ground lna$} [::lawvce::read_file [file join $folder xschem bench.spice]]
+} -result 1
+
 cleanupTests
