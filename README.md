@@ -6,10 +6,26 @@ lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulatio
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): schematic, netlist, layout plan and GDS |
-| `make test` | every test: the unit tests, then `signoff run signoff/lna.toml` |
+| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block and its schematic |
+| `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, then `signoff run signoff/lna.toml` |
 
-`bin/lawvce schematic TARGET` and `bin/lawvce plan TARGET` run single steps. Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk.
+Single steps have targets of their own.
+
+| target | subcommand | writes or checks |
+|---|---|---|
+| `netlist`, `layout` | `lawvce schematic`, `lawvce plan` | npn_cell schematic, netlist, layout plan and GDS |
+| `sweep` | `lawvce sweep` | build/lawvce/noise_parameters.csv |
+| `choose` | `lawvce choose` | current_density.csv, vce_floor.csv, emitter_count.csv, bias_point.csv |
+| `plots` | `lawvce plots` | build/lawvce/plots/*.png |
+| `size` | `lawvce size` | sizing.csv and sizing_attempts.csv |
+| `schematic` | `lawvce schematic-lna` | lna schematic, symbol and netlist |
+| `check-noise`, `check-yopt` | `lawvce check-noise`, `lawvce check-yopt` | noise parameters against direct NF, Yopt, hand and scaling checks |
+| `check-extracted` | `lawvce check-extracted` | the check point on the extracted npn_cell |
+| `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run |
+
+Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
+
+The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and doc/lna.rst, the bench rules in doc/benches.rst and the review of the plan in doc/design_review.rst.
 
 ## Tools
 
