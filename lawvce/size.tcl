@@ -25,12 +25,31 @@ namespace eval ::lawvce::size {
     # forward emission coefficient (the npn13G2 card has nf of 1.004 to 1.018)
     variable ideality 1.0
 
+    # nf row of the specification, in dB
+    variable nf_limit 3.5
+
     # stage 1 load and stage 2, kept from the design grid
-    variable load_1 1363.0
-    variable load_2 115.0
+    variable load_1 1120.0
+    variable load_2 118.0
     variable feedback_2 8780.0
-    variable emitters_2 8
     variable base_resistor 5e3
+
+    # Q2 shares the replica density of Q1. Its current is the largest for
+    # which idd at fast_hot and 0.9 V stays under 2 mA (one emitter more drew
+    # 2.015 mA there).
+    variable stage_2_current 0.6e-3
+
+    # RF1 starts at the match value and rises by this factor until NF holds
+    variable feedback_step 1.15
+    variable feedback_steps 12
+
+    # bleed: a short PMOS near saturation, its gate AC-coupled to b1
+    variable bleed_width 30e-6
+    variable bleed_length 0.15e-6
+    variable bleed_fingers 8
+    variable bleed_ratio 41
+    variable bleed_gate_resistor 20e3
+    variable bleed_gate_capacitor 2e-12
 
     # capacitors in F
     variable feedback_capacitor 3e-12
@@ -48,10 +67,10 @@ namespace eval ::lawvce::size {
     # for. This holds idd at fast_hot and 0.9 V under 2 mA, which the
     # supply_budget of the target alone does not.
     variable trim [expr {16.0 / 17.0}]
-    variable bleed_reference 2
+    variable bleed_reference 4
 
     # rppd widths in m
-    variable widths {RL1 2e-6 RF1 1e-6 RL2 4e-6 RF2 0.5e-6 RB 0.5e-6 RR 0.5e-6 RREF 1e-6}
+    variable widths {RL1 2e-6 RF1 1e-6 RL2 4e-6 RF2 0.5e-6 RB 0.5e-6 RR 0.5e-6 RREF 1e-6 RG 0.5e-6}
 
     variable pi 3.14159265358979323846
     variable slack 1e-9
@@ -157,14 +176,13 @@ proc ::lawvce::size::sizes {target bias} {
     variable load_1
     variable load_2
     variable feedback_2
-    variable emitters_2
+    variable stage_2_current
     variable base_resistor
     variable source_resistance
     variable coupling_reflection_db
     variable reference_voltage
     variable ratio_resistance
     variable trim
-    variable bias_allowance
     variable room
 
     set density [dict get $bias J]
@@ -175,15 +193,20 @@ proc ::lawvce::size::sizes {target bias} {
     set hot [tcl::mathfunc::max {*}[dict get $target temp_range]]
     set low_edge [tcl::mathfunc::min {*}[dict get $target band]]
 
-    # reference and mirror ratios
+    # reference and mirror ratio of the one replica loop
     set ratio_reference [expr {$reference_voltage / $ratio_resistance}]
-    set current_2 [expr {[dict get $target supply_budget] - [dict get $target stage_current] - $bias_allowance}]
     set ratio_1 [mirror_ratio $current_1 $emitters_1 $ratio_reference]
-    set ratio_2 [mirror_ratio $current_2 $emitters_2 $ratio_reference]
     set reference [expr {$ratio_reference * $trim}]
     set reference_resistor [expr {$reference_voltage / $reference}]
-    set stage_1 [expr {$emitters_1 * $ratio_1 * $reference}]
-    set stage_2 [expr {$emitters_2 * $ratio_2 * $reference}]
+    set replica [expr {$ratio_1 * $reference}]
+    set stage_1 [expr {$emitters_1 * $replica}]
+
+    # Q2 at the replica density of Q1
+    set emitters_2 [expr {int(floor($stage_2_current / $replica + 1e-9))}]
+    if {$emitters_2 < 1} {
+        fail "stage 2 current [number $stage_2_current] A is under one replica emitter [number $replica] A"
+    }
+    set stage_2 [expr {$emitters_2 * $replica}]
 
     # stage 2 input, then the stage 1 match
     set gm_1 [transconductance $stage_1]
@@ -201,12 +224,12 @@ proc ::lawvce::size::sizes {target bias} {
     dict create \
         J $density floor $floor q1 [dict get $bias instances] emitters_1 $emitters_1 \
         emitters_2 $emitters_2 q2 [split_emitters $emitters_2] \
-        ratio_1 $ratio_1 ratio_2 $ratio_2 reference $reference \
+        ratio_1 $ratio_1 reference $reference replica $replica \
         stage_1 $stage_1 stage_2 $stage_2 gm_1 $gm_1 input_2 $input_2 loaded_1 $loaded_1 \
         hot_current $hot_current bleed $bleed supply_low $supply_low hot $hot \
-        RL1 $load_1 RF1 $feedback_1 RL2 $load_2 RF2 $feedback_2 \
-        RB1 $base_resistor RB2 $base_resistor \
-        RR1 [expr {$emitters_1 * $base_resistor}] RR2 [expr {$emitters_2 * $base_resistor}] \
+        RL1 $load_1 RF1 $feedback_1 RF1_match $feedback_1 RL2 $load_2 RF2 $feedback_2 \
+        RB1 $base_resistor RB2 [expr {$base_resistor * $emitters_1 / double($emitters_2)}] \
+        RR1 [expr {$emitters_1 * $base_resistor}] \
         RREF $reference_resistor coupling $coupling low_edge $low_edge
 }
 
@@ -244,8 +267,14 @@ proc ::lawvce::size::devices {sizes} {
     variable compensation_capacitor
     variable reference_k
     variable bleed_reference
+    variable bleed_width
+    variable bleed_length
+    variable bleed_fingers
+    variable bleed_ratio
+    variable bleed_gate_resistor
+    variable bleed_gate_capacitor
     variable coupling_reflection_db
-    variable base_resistor
+    variable nf_limit
     dict with sizes {}
 
     set unit_n {1e-5 1e-6 2}
@@ -265,14 +294,22 @@ proc ::lawvce::size::devices {sizes} {
     }
     lappend rows [resistor RL1 {vdd c1 vss} $RL1 [dict get $widths RL1] \
         "design grid value; the bleed carries the rest of the stage current"]
-    lappend rows [resistor RF1 {c1 f1 vss} $RF1 [dict get $widths RF1] \
-        "input match: (RF1 + RL') / (1 + gm1 RL') = 50 ohm, gm1 [number $gm_1] S, RL' = RL1 || Rin2 = [number $loaded_1] ohm"]
+    if {$RF1 > $RF1_match * 1.000001} {
+        set feedback_rule "least RF1 in steps of 15 % from the match value [number $RF1_match] ohm that holds NF at [number $nf_limit] dB at typical and slow_hot"
+    } else {
+        set feedback_rule "input match: (RF1 + RL') / (1 + gm1 RL') = 50 ohm, gm1 [number $gm_1] S, RL' = RL1 || Rin2 = [number $loaded_1] ohm"
+    }
+    lappend rows [resistor RF1 {c1 f1 vss} $RF1 [dict get $widths RF1] $feedback_rule]
     lappend rows [capacitor CF1 {f1 b1} $feedback_capacitor "plan value, blocks DC in the feedback"]
     lappend rows [resistor RB1 {pb1 b1 vss} $RB1 [dict get $widths RB] \
         "least value for under 0.05 dB of added noise"]
-    lappend rows [transistor MBL pmos {c1 gb vdd vdd} 46e-6 0.3e-6 8 1 \
+    lappend rows [transistor MBL pmos {c1 gbl vdd vdd} $bleed_width $bleed_length $bleed_fingers 1 \
         "[number [expr {$bleed * 1e3}]] mA needed" \
-        "headroom: at [number $supply_low] V and $hot C, IC1 [number [expr {$hot_current * 1e3}]] mA (PTAT) and VCE1 at least [number $floor] V; design width"]
+        "headroom: at [number $supply_low] V and $hot C, IC1 [number [expr {$hot_current * 1e3}]] mA (PTAT) and VCE1 at least [number $floor] V; short so that it stays near saturation"]
+    lappend rows [capacitor CG1 {b1 gbl} $bleed_gate_capacitor \
+        "couples the bleed gate to b1, so the bleed adds its transconductance at no extra current"]
+    lappend rows [resistor RG1 {gb gbl vss} $bleed_gate_resistor [dict get $widths RG] \
+        "isolates the bleed gate from the mirror at RF"]
 
     # stage 2
     lappend rows [capacitor C12 {c1 b2} $interstage_capacitor "plan value"]
@@ -280,14 +317,15 @@ proc ::lawvce::size::devices {sizes} {
     foreach nx $q2 {
         set name Q2[expr {[llength $q2] > 1 ? [lindex $letters $index] : ""}]
         lappend rows [bipolar $name {c2 b2 vss vss} $nx "$nx of $emitters_2 emitters" \
-            "S21 within 0.1 dB for 4 to 8 emitters, integer replica ratio"]
+            "stage 2 current [number [expr {$stage_2 * 1e3}]] mA at the replica density of Q1"]
         incr index
     }
-    lappend rows [resistor RL2 {vdd c2 vss} $RL2 [dict get $widths RL2] "S22, design value"]
+    lappend rows [resistor RL2 {vdd c2 vss} $RL2 [dict get $widths RL2] \
+        "S22: highest value of the design grid that holds -8 dB at the slow corners"]
     lappend rows [resistor RF2 {c2 f2 vss} $RF2 [dict get $widths RF2] "gain of stage 2, design value"]
     lappend rows [capacitor CF2 {f2 b2} $feedback_capacitor "plan value, blocks DC in the feedback"]
-    lappend rows [resistor RB2 {pb2 b2 vss} $RB2 [dict get $widths RB] \
-        "least value for under 0.05 dB of added noise"]
+    lappend rows [resistor RB2 {pb1 b2 vss} $RB2 [dict get $widths RB] \
+        "RB1 times $emitters_1 / $emitters_2, so Q1 and Q2 carry the same IB RB drop from pb1"]
     lappend rows [capacitor COUT {c2 rfout} $coupling "S22: $coupling_rule"]
 
     # reference
@@ -305,27 +343,22 @@ proc ::lawvce::size::devices {sizes} {
     # bleed bias
     lappend rows [transistor MBN nmos {gb nb vss vss} {*}$unit_n $bleed_reference \
         "$bleed_reference units" "bleed reference"]
-    lappend rows [transistor MBD pmos {gb gb vdd vdd} 0.5e-6 0.3e-6 1 1 "ratio 92" "diode of the bleed mirror, length of MBL"]
+    lappend rows [transistor MBD pmos {gb gb vdd vdd} [expr {$bleed_width / $bleed_ratio}] $bleed_length 1 1 \
+        "ratio $bleed_ratio" "diode of the bleed mirror; the ratio holds VCE1 over the floor at 0.855 V and 70 C with slow MOS and HBT and fast passives"]
 
-    # replica loops
-    foreach k {1 2} {
-        set ratio [set ratio_$k]
-        set emitters [set emitters_$k]
-        set stage [set stage_$k]
-        lappend rows [transistor MR$k pmos [list rc$k pg vdd vdd] {*}$unit_p $ratio \
-            "[number [expr {$ratio * $reference * 1e6}]] uA" \
-            "mirror ratio: stage current over emitters and reference, rounded down; stage $k at [number [expr {$stage * 1e3}]] mA"]
-        lappend rows [bipolar QR$k [list rc$k br$k vss vss] 1 "1 emitter" "replica at the density of stage $k"]
-        lappend rows [resistor RR$k [list pb$k br$k vss] [set RR$k] [dict get $widths RR] \
-            "replica: $emitters times RB$k"]
-        lappend rows [transistor MI$k nmos [list gp$k rc$k vss vss] 1e-6 1e-6 1 1 "" "inverting stage of the replica loop"]
-        lappend rows [transistor MD$k pmos [list gp$k gp$k vdd vdd] 1e-6 0.13e-6 1 1 "" "diode load of the inverting stage"]
-        lappend rows [transistor MP${k}P pmos [list pb$k gp$k vdd vdd] 20e-6 0.13e-6 1 1 "" "pass device, 20 times the diode"]
-        lappend rows [transistor MK$k nmos [list pb$k nb vss vss] {*}$unit_n 1 unit "sink on pb$k"]
-        lappend rows [capacitor CD$k [list pb$k vss] $decoupling_capacitor "decoupling of pb$k"]
-        lappend rows [capacitor CC$k [list rc$k vss] $compensation_capacitor \
-            "dominant pole of the replica loop; the loop oscillates without it"]
-    }
+    # replica loop, shared by both stages through RB1 and RB2
+    lappend rows [transistor MR1 pmos {rc1 pg vdd vdd} {*}$unit_p $ratio_1 \
+        "[number [expr {$replica * 1e6}]] uA" \
+        "mirror ratio: stage current over emitters and reference, rounded down; stage 1 at [number [expr {$stage_1 * 1e3}]] mA"]
+    lappend rows [bipolar QR1 {rc1 br1 vss vss} 1 "1 emitter" "replica at the density of both stages"]
+    lappend rows [resistor RR1 {pb1 br1 vss} $RR1 [dict get $widths RR] "replica: $emitters_1 times RB1"]
+    lappend rows [transistor MI1 nmos {gp1 rc1 vss vss} 1e-6 1e-6 1 1 "" "inverting stage of the replica loop"]
+    lappend rows [transistor MD1 pmos {gp1 gp1 vdd vdd} 1e-6 0.13e-6 1 1 "" "diode load of the inverting stage"]
+    lappend rows [transistor MP1P pmos {pb1 gp1 vdd vdd} 20e-6 0.13e-6 1 1 "" "pass device, 20 times the diode"]
+    lappend rows [transistor MK1 nmos {pb1 nb vss vss} {*}$unit_n 1 unit "sink on pb1"]
+    lappend rows [capacitor CD1 {pb1 vss} $decoupling_capacitor "decoupling of pb1"]
+    lappend rows [capacitor CC1 {rc1 vss} $compensation_capacitor \
+        "dominant pole of the replica loop; the loop oscillates without it"]
     return $rows
 }
 
@@ -447,10 +480,11 @@ proc ::lawvce::size::simulate {target rows folder} {
 }
 
 # an attempt is accepted when S21 at the upper band edge meets the limit at
-# both corners, the typical supply current fits the budget and VCE1 holds
-# the floor at slow_hot
+# both corners, NF holds there too, the typical supply current fits the
+# budget and VCE1 holds the floor at slow_hot
 proc ::lawvce::size::judge {target floor results} {
     variable s21_limit
+    variable nf_limit
     variable slack
     set edge "[number [expr {[tcl::mathfunc::max {*}[dict get $target band]] / 1e9}]] GHz"
     set misses {}
@@ -472,9 +506,15 @@ proc ::lawvce::size::judge {target floor results} {
     if {$vce < $floor - $slack} {
         lappend others "VCE1 [number $vce] V under the floor [number $floor] V at slow_hot"
     }
+    set noise {}
+    if {![noise_holds $results]} {
+        set nf [tcl::mathfunc::max [dict get $results typical nf_max_db] [dict get $results slow_hot nf_max_db]]
+        lappend noise "NF [number $nf] dB over [number $nf_limit] dB with the largest RF1 tried"
+    }
     set shortfall [expr {[llength $s21_short] ? [tcl::mathfunc::max {*}$s21_short] : 0.0}]
-    dict create accepted [expr {[llength $misses] + [llength $others] == 0}] \
-        s21_misses $misses other_misses $others shortfall $shortfall
+    dict create accepted [expr {[llength $misses] + [llength $others] + [llength $noise] == 0}] \
+        s21_misses [concat $misses $noise] other_misses $others shortfall $shortfall \
+        noise_holds [expr {[llength $noise] == 0}]
 }
 
 proc ::lawvce::size::attempt_row {candidate emitters results verdict reason} {
@@ -503,7 +543,33 @@ proc ::lawvce::size::attempt_row {candidate emitters results verdict reason} {
 
 # Candidates are tried in order until one is accepted. When none is, the one
 # of least noise measure is kept, provided it misses only S21.
+proc ::lawvce::size::noise_holds {results} {
+    variable nf_limit
+    variable slack
+    foreach corner {typical slow_hot} {
+        if {[dict get $results $corner nf_max_db] > $nf_limit + $slack} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# keys of NF missed (0 or 1), noise measure and density, compared in that order
+proc ::lawvce::size::earlier {key other} {
+    foreach value $key reference $other {
+        if {$value < $reference} {
+            return 1
+        }
+        if {$value > $reference} {
+            return 0
+        }
+    }
+    return 0
+}
+
 proc ::lawvce::size::step_over {target candidates bias_for simulate folder} {
+    variable feedback_step
+    variable feedback_steps
     set attempts {}
     set kept ""
     foreach candidate $candidates {
@@ -520,8 +586,16 @@ proc ::lawvce::size::step_over {target candidates bias_for simulate folder} {
             continue
         }
         set run [file join $folder J[dict get $candidate J]]
-        if {[catch {{*}$simulate $target $rows $run} results]} {
-            fail "attempt at J [dict get $candidate J]: $results"
+        set sized [sizes $target $bias]
+        for {set step 0} {$step < $feedback_steps} {incr step} {
+            set rows [devices $sized]
+            if {[catch {{*}$simulate $target $rows [file join $run RF1_$step]} results]} {
+                fail "attempt at J [dict get $candidate J]: $results"
+            }
+            if {[noise_holds $results]} {
+                break
+            }
+            dict set sized RF1 [expr {[dict get $sized RF1] * $feedback_step}]
         }
         set verdict [judge $target [dict get $bias VCE] $results]
         set misses [concat [dict get $verdict s21_misses] [dict get $verdict other_misses]]
@@ -536,18 +610,20 @@ proc ::lawvce::size::step_over {target candidates bias_for simulate folder} {
         fail "no density to attempt"
     }
 
+    # the fallback prefers a density whose NF holds, then the least noise measure
     set fallback 0
     if {$kept eq ""} {
         set fallback 1
+        set best {}
         foreach attempt $attempts {
             if {[llength [dict get $attempt verdict other_misses]] > 0} {
                 continue
             }
-            set m [dict get $attempt candidate M_worst]
-            set j [dict get $attempt candidate J]
-            if {$kept eq "" || $m < [dict get $kept candidate M_worst]
-                    || ($m == [dict get $kept candidate M_worst] && $j < [dict get $kept candidate J])} {
+            set key [list [expr {![dict get $attempt verdict noise_holds]}] \
+                [dict get $attempt candidate M_worst] [dict get $attempt candidate J]]
+            if {$kept eq "" || [earlier $key $best]} {
                 set kept $attempt
+                set best $key
             }
         }
         if {$kept eq ""} {
@@ -567,7 +643,7 @@ proc ::lawvce::size::step_over {target candidates bias_for simulate folder} {
             set reason "first density in noise-measure order to meet S21"
         } elseif {$attempt eq $kept} {
             set verdict kept
-            set reason "[join $misses {; }]; no density meets S21, so the least noise measure is kept"
+            set reason "[join $misses {; }]; no density meets S21 and NF together, so the least noise measure among those that hold NF is kept"
         } else {
             set verdict no
             set reason [join $misses "; "]

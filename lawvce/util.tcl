@@ -49,13 +49,23 @@ proc ::lawvce::kit_environment {} {
 proc ::lawvce::ngspice {folder deck} {
     kit_environment
     copy_spiceinit $folder
+    # stderr goes to a file of its own, because its notes can land in the
+    # middle of a printed line of stdout
     set log [file join $folder [file rootname $deck].out]
+    set errors [file join $folder [file rootname $deck].err]
     set status [catch {
-        exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck > $log 2>@1
+        exec sh -c {cd "$1" && exec ngspice -b "$2" 2>"$3"} sh $folder $deck [file tail $errors] > $log
     } message]
     set text [expr {[file exists $log] ? [read_file $log] : ""}]
     if {$status} {
         error "ngspice failed on [file join $folder $deck]: $message"
+    }
+    if {[file exists $errors]} {
+        foreach line [split [read_file $errors] \n] {
+            if {[regexp {^\s*Error\M} $line] || [regexp {simulation\(s\) aborted} $line]} {
+                error "ngspice failed on [file join $folder $deck]: [string trim $line]"
+            }
+        }
     }
     return $text
 }

@@ -27,13 +27,28 @@ proc standin_figures {J args} {
 }
 
 proc standin {target rows folder} {
-    set density [string range [file tail $folder] 1 end]
+    # each RF1 step of a density runs in a folder of its own under J<density>
+    set name [file tail $folder]
+    if {[string match RF1_* $name]} {
+        lappend ::standin_steps $name
+        set name [file tail [file dirname $folder]]
+    }
+    set density [string range $name 1 end]
     lappend ::standin_calls $density
     if {![dict exists $::standin_figures $density]} {
         error "no figures for J $density"
     }
-    dict get $::standin_figures $density
+    set figures [dict get $::standin_figures $density]
+
+    # NF at slow_hot by RF1 step, where a case gives one
+    if {[dict exists $::standin_step_nf $density]} {
+        set step [string range [file tail $folder] 4 end]
+        set values [dict get $::standin_step_nf $density]
+        dict set figures slow_hot nf_max_db [lindex $values [expr {min($step, [llength $values] - 1)}]]
+    }
+    dict get $figures
 }
+set ::standin_step_nf {}
 
 proc candidate {J M} {
     dict create J $J M_worst $M
@@ -72,9 +87,9 @@ test size-headroom-no-bleed "a supply over floor plus I RL needs no bleed" -body
 
 test size-headroom-target "the bleed of the default bias point at 0.855 V and 70 C" -body {
     set sizes [::lawvce::size::sizes $::target [case_bias]]
-    # PTAT stage current 0.75 mA * 343.15 / 300.15 = 0.85745 mA, RL1 carries 0.3175 V / 1363 ohm
+    # PTAT stage current 0.75 mA * 343.15 / 300.15 = 0.85745 mA, RL1 carries 0.3175 V / 1120 ohm
     list [near [dict get $sizes hot_current] 0.85745e-3 1e-8] \
-        [near [dict get $sizes bleed] [expr {0.85745e-3 - 0.3175 / 1363}] 1e-8]
+        [near [dict get $sizes bleed] [expr {0.85745e-3 - 0.3175 / 1120}] 1e-8]
 } -result {1 1}
 
 # match rule
@@ -92,20 +107,21 @@ test size-match-limit "gm just over the least that gives a positive RF is sized,
 } -result {1 1}
 
 test size-match-stage "RF1 of the default bias point against the hand-worked stage" -body {
-    # Iref = 75 mV / 16 kohm * 16/17 = 4.41176 uA
-    # I1 = 17 * 10 * Iref = 0.750 mA, gm1 = I1 / 25.865 mV = 28.997 mS
-    # I2 = 8 * 14 * Iref = 0.49412 mA, gm2 = 19.104 mS
-    # RL2' = 115 || 50 = 34.848 ohm, Rin2 = (8780 + 34.848) / (1 + gm2 RL2') = 5291.9 ohm
-    # RL' = 1363 || 5291.9 = 1083.8 ohm
-    # RF1 = 50 (1 + gm1 RL') - RL' = 537.6 ohm
+    # Iref = 75 mV / 16 kohm * 16/17 = 4.41176 uA, replica 10 Iref = 44.1176 uA
+    # I1 = 17 * 44.1176 uA = 0.750 mA, gm1 = I1 / 25.865 mV = 28.997 mS
+    # Q2 = floor(0.6 mA / 44.1176 uA) = 13 emitters, I2 = 0.57353 mA, gm2 = 22.174 mS
+    # RL2' = 118 || 50 = 35.119 ohm, Rin2 = (8780 + 35.119) / (1 + gm2 RL2') = 4955.8 ohm
+    # RL' = 1120 || 4955.8 = 913.54 ohm
+    # RF1 = 50 (1 + gm1 RL') - RL' = 460.95 ohm
     set sizes [::lawvce::size::sizes $::target [case_bias]]
-    list [dict get $sizes ratio_1] [dict get $sizes ratio_2] \
+    list [dict get $sizes ratio_1] [dict get $sizes emitters_2] \
         [near [dict get $sizes gm_1] 28.997e-3 2e-6] \
-        [near [dict get $sizes input_2] 5291.9 0.5] \
-        [near [dict get $sizes loaded_1] 1083.8 0.1] \
-        [near [dict get $sizes RF1] 537.6 0.2] \
+        [near [dict get $sizes input_2] 4955.8 0.5] \
+        [near [dict get $sizes loaded_1] 913.54 0.1] \
+        [near [dict get $sizes RF1] 460.95 0.2] \
+        [near [dict get $sizes RB2] [expr {5000.0 * 17 / 13}] 1e-6] \
         [near [dict get $sizes RREF] 17000 1e-6]
-} -result {10 14 1 1 1 1 1}
+} -result {10 13 1 1 1 1 1 1}
 
 test size-transconductance "gm at 1 mA and 27 C" -body {
     near [::lawvce::size::transconductance 1e-3] 38.662e-3 2e-6
@@ -139,7 +155,7 @@ test size-devices "the default bias point gives repeated Q1 instances and no m= 
         }
     }
     list $q1 $npn_m [llength $rows]
-} -result {{Q1A Nx=10 Q1B Nx=7} 0 43}
+} -result {{Q1A Nx=10 Q1B Nx=7} 0 37}
 
 # density step-over
 
@@ -176,8 +192,8 @@ test size-step-edge "S21 0.01 dB over the limit passes, 0.01 dB under fails" -bo
 foreach {name typical slow_hot} {slow-hot-worse 14.0 12.0 typical-worse 12.0 14.0} {
     test size-shortfall-$name "the shortfall is taken at the worse corner" -body {
         set verdict [::lawvce::size::judge $::target 0.5375 [dict create \
-            typical [dict create s21_high_db $typical idd_ma 1.4 vce1 0.6] \
-            slow_hot [dict create s21_high_db $slow_hot idd_ma 1.4 vce1 0.6]]]
+            typical [dict create s21_high_db $typical idd_ma 1.4 vce1 0.6 nf_max_db 3.0] \
+            slow_hot [dict create s21_high_db $slow_hot idd_ma 1.4 vce1 0.6 nf_max_db 3.0]]]
         list [dict get $verdict accepted] [dict get $verdict shortfall]
     } -result {0 4.0}
 }
@@ -208,6 +224,48 @@ test size-densities-order "densities that pass are ordered by noise measure, the
     set backward [lmap item [::lawvce::size::densities [lreverse $rows]] {dict get $item J}]
     list $forward $backward
 } -result {{0.5 0.7 1.0} {0.5 0.7 1.0}}
+
+# RF1 against NF
+
+test size-nf-search "RF1 rises by 15 % steps from the match value until NF holds" -body {
+    set ::standin_figures {}
+    set ::standin_step_nf {0.792447 {3.7 3.6 3.45}}
+    standin_figures 0.792447
+    set ::standin_steps {}
+    set result [step [list [candidate 0.792447 0.0629]]]
+    set ::standin_step_nf {}
+    list $result $::standin_steps
+} -result {{{{0.792447 yes}} 0.792447 0 {0.792447 0.792447 0.792447}} {RF1_0 RF1_1 RF1_2}}
+
+test size-nf-search-edge "NF 0.01 dB over the limit steps on, 0.01 dB under stops" -body {
+    set ::standin_figures {}
+    set ::standin_step_nf {0.792447 {3.51 3.49}}
+    standin_figures 0.792447
+    set ::standin_steps {}
+    step [list [candidate 0.792447 0.0629]]
+    set ::standin_step_nf {}
+    set ::standin_steps
+} -result {RF1_0 RF1_1}
+
+test size-nf-never-first "S21 met but NF never held: not accepted, the NF-holding density of least M is kept" -body {
+    set ::standin_figures {}
+    set ::standin_step_nf {0.792447 {3.7}}
+    standin_figures 0.792447
+    standin_figures 1.07722 slow_hot s21_high_db 15.0
+    set result [step [list [candidate 0.792447 0.0629] [candidate 1.07722 0.0635]]]
+    set ::standin_step_nf {}
+    lrange $result 0 2
+} -result {{{0.792447 no} {1.07722 kept}} 1.07722 1}
+
+test size-nf-never-last "the same two densities in the other order" -body {
+    set ::standin_figures {}
+    set ::standin_step_nf {0.792447 {3.7}}
+    standin_figures 0.792447
+    standin_figures 1.07722 slow_hot s21_high_db 15.0
+    set result [step [list [candidate 1.07722 0.0635] [candidate 0.792447 0.0629]]]
+    set ::standin_step_nf {}
+    lrange $result 0 2
+} -result {{{1.07722 kept} {0.792447 no}} 1.07722 1}
 
 # whole step with the stand-in
 
