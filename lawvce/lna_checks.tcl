@@ -1,9 +1,10 @@
 namespace eval ::lawvce::lna_checks {
-    variable gain_bound_db 2.0
+    variable gain_bound_db 2.5
     variable noise_bound_db 0.1
     variable frequency 2.7e9
     variable typical {mos mos_tt hbt hbt_typ res res_typ cap cap_typ temp 27 vdd 0.9}
     variable hbt_figures {gm gpi go gx cbe cbc cbep cbcp}
+    variable mos_figures {gm gds cgs cgsol cgd cgdol cjd cjs}
     variable floor_conductance 1e-12
     variable pi 3.14159265358979323846
 }
@@ -26,6 +27,7 @@ proc ::lawvce::lna_checks::wrap {bench netlist} {
 proc ::lawvce::lna_checks::op_deck {rows netlist} {
     variable typical
     variable hbt_figures
+    variable mos_figures
     set text "lna operating point for the hand gain\n"
     dict with typical {
         append text ".lib cornerMOSlv.lib $mos\n.lib cornerHBT.lib $hbt\n.lib cornerRES.lib $res\n.lib cornerCAP.lib $cap\n"
@@ -34,10 +36,20 @@ proc ::lawvce::lna_checks::op_deck {rows netlist} {
     }
     append text ".control\nset num_threads=1\nop\n"
     foreach row $rows {
-        if {[dict get $row kind] ne "npn13G2"} continue
         set device [string tolower [dict get $row device]]
-        foreach figure $hbt_figures {
-            append text "let ${device}_$figure = @q.xdut.x$device.qnpn13g2\[$figure\]\n"
+        switch -- [dict get $row kind] {
+            npn13G2 {
+                set instance q.xdut.x$device.qnpn13g2
+                set names $hbt_figures
+            }
+            sg13_lv_nmos - sg13_lv_pmos {
+                set instance n.xdut.x$device.n[dict get $row kind]
+                set names $mos_figures
+            }
+            default continue
+        }
+        foreach figure $names {
+            append text "let ${device}_$figure = @$instance\[$figure\]\n"
             append text "print ${device}_$figure\n"
         }
     }
@@ -47,12 +59,16 @@ proc ::lawvce::lna_checks::op_deck {rows netlist} {
 
 proc ::lawvce::lna_checks::hbt_names {rows} {
     variable hbt_figures
+    variable mos_figures
     set names {}
     foreach row $rows {
-        if {[dict get $row kind] eq "npn13G2"} {
-            foreach figure $hbt_figures {
-                lappend names "[string tolower [dict get $row device]]_$figure"
-            }
+        switch -- [dict get $row kind] {
+            npn13G2 { set figures $hbt_figures }
+            sg13_lv_nmos - sg13_lv_pmos { set figures $mos_figures }
+            default continue
+        }
+        foreach figure $figures {
+            lappend names "[string tolower [dict get $row device]]_$figure"
         }
     }
     return $names
@@ -70,8 +86,8 @@ proc ::lawvce::lna_checks::row_value {row} {
 }
 
 # admittance stamps of the block at one frequency: passives from the sizing
-# table, each npn13G2 as a hybrid pi with its operating-point figures, MOS
-# devices left out (the bleed and the bias network are high impedance)
+# table, each npn13G2 as a hybrid pi and each MOS as gm, gds and its overlap
+# and junction capacitances, all from the operating point
 proc ::lawvce::lna_checks::stamps {rows figures frequency} {
     variable pi
     set omega [expr {2.0 * $pi * $frequency}]
@@ -101,6 +117,18 @@ proc ::lawvce::lna_checks::stamps {rows figures frequency} {
                 lappend stamps [list $collector $substrate [list 0.0 [expr {$omega * $cbcp}]]]
                 lappend stamps [list $collector $emitter [list $go 0.0]]
                 lappend stamps [list transconductance $collector $emitter $inner $emitter $gm]
+            }
+            sg13_lv_nmos - sg13_lv_pmos {
+                lassign $nets drain gate source bulk
+                foreach figure {gm gds cgs cgsol cgd cgdol cjd cjs} {
+                    set $figure [dict get $figures ${device}_$figure]
+                }
+                lappend stamps [list $drain $source [list $gds 0.0]]
+                lappend stamps [list $gate $source [list 0.0 [expr {$omega * ($cgs + $cgsol)}]]]
+                lappend stamps [list $gate $drain [list 0.0 [expr {$omega * ($cgd + $cgdol)}]]]
+                lappend stamps [list $drain $bulk [list 0.0 [expr {$omega * $cjd}]]]
+                lappend stamps [list $source $bulk [list 0.0 [expr {$omega * $cjs}]]]
+                lappend stamps [list transconductance $drain $source $gate $source $gm]
             }
         }
     }

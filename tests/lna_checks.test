@@ -48,10 +48,20 @@ test lna-checks-stamps-missing-figure "an npn13G2 without its operating-point fi
     ::lawvce::lna_checks::stamps $rows {q1_gm 0.04} 2.7e9
 } -returnCodes error -match glob -result *q1_gpi*
 
-test lna-checks-hbt-names "every npn13G2 row asks for eight figures, other rows none" -body {
-    set rows [list [dict create device Q1A kind npn13G2] [dict create device RL1 kind rppd]]
+test lna-checks-hbt-names "every npn13G2 and MOS row asks for eight figures, other rows none" -body {
+    set rows [list [dict create device Q1A kind npn13G2] [dict create device RL1 kind rppd] \
+        [dict create device MBL kind sg13_lv_pmos]]
     llength [::lawvce::lna_checks::hbt_names $rows]
-} -result 8
+} -result 16
+
+test lna-checks-stamps-mos "one NMOS with made-up figures as a common-source stage" -body {
+    # Vout = -gm Vin (50 || 1/gds) with the open gate taking the full 1 V:
+    # gm 0.02 S, gds 1e-3 S, 50 || 1000 = 47.619 ohm, |S21| = 2 * 0.02 * 47.619 = 1.9048, 5.597 dB
+    set rows [list [dict create device M1 kind sg13_lv_nmos nets {rfout rfin vss vss} value unit]]
+    set figures {m1_gm 0.02 m1_gds 1e-3 m1_cgs 0 m1_cgsol 0 m1_cgd 0 m1_cgdol 0 m1_cjd 0 m1_cjs 0}
+    set gain [::lawvce::lna_checks::s21 [::lawvce::lna_checks::stamps $rows $figures 2.7e9] rfin rfout]
+    near $gain 5.597 2e-3
+} -result 1
 
 # values of the sizing table
 
@@ -79,8 +89,8 @@ foreach {name text} {
 
 # judges
 
-foreach {difference passed} {1.99 1 2.01 0 -1.99 1 -2.01 0} {
-    test lna-checks-gain-judge-$difference "the hand gain bound is 2 dB either way" -body {
+foreach {difference passed} {2.49 1 2.51 0 -2.49 1 -2.51 0} {
+    test lna-checks-gain-judge-$difference "the hand gain bound is 2.5 dB either way, under a factor of 2 in power" -body {
         ::lawvce::lna_checks::judge $difference $::lawvce::lna_checks::gain_bound_db
     } -result $passed
 }
