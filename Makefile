@@ -64,6 +64,9 @@ build/extracted/npn_cell.spice: build/gds/npn_cell.gds build/netlist/npn_cell.sp
 check-lna: build/netlist/lna.spice
 	$(LAWVCE) check-lna $(TARGET)
 
+lna-report: build/netlist/lna.spice
+	$(LAWVCE) report-lna $(TARGET)
+
 unit:
 	$(TCLSH) tests/all.tcl
 

@@ -6,6 +6,10 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 sp lin 19 1.8e9 3.6e9
+let band_points = length(frequency)
+if band_points ne 19
+  echo "Error: band sweep has $&band_points points, not 19"
+end
 let s21_band = db(s_2_1)
 let s11_band = db(s_1_1)
 let s22_band = db(s_2_2)

@@ -57,8 +57,10 @@ Findings on the plan
      - high
      - RL1 is set from the headroom first and RF1 from the match. The NF
        budget closes at 2.95 dB with RF1 at 0.6 dB and RL1 at 0.2 dB.
-     - Not built yet: schematic nf bench with the noise of each device at
-       typical and slow_hot.
+     - The noise-contribution table of the LNA reference page
+       (``make lna-report``) and the nf row on the schematic: RF1 from the
+       match alone (461 ohm) leaves NF at 4.2 dB at slow_hot, so
+       ``lawvce size`` raises RF1 until NF holds (1865 ohm, 3.45 dB).
    * - R4
      - The headroom limit in ``choose`` needs VBE at 0 degrees C with
        hbt_wcs, which the sweep did not write, and at 1 mA/um2 this VBE is
@@ -77,8 +79,10 @@ Findings on the plan
        device. ``size`` checks S21 at 3.6 GHz and moves to the next density
        in noise-measure order when it misses.
      - choose-density-headroom and choose-density-headroom-edge in
-       tests/choose.test hold the allowance. Not built yet: the sizing
-       attempts in sizing.csv and the schematic sp bench.
+       tests/choose.test hold the allowance. sizing_attempts.csv records
+       every density tried, and size-step-fail-then-pass and its reverse in
+       tests/size.test hold the step-over. No density meets S21 and NF
+       together, and the s21 row stays pending at 13.81 dB.
    * - R6
      - The replica did not carry the IB1 RB1 drop (6.4 mV at typical), so
        IC1 fell to 0.68 of its mirrored value at wcs and 70 degrees C and
@@ -86,8 +90,10 @@ Findings on the plan
      - high
      - The replica base is fed through ratio times RB from the same
        pass-device node as Q1.
-     - Not built yet: stage currents from the supply bench at all corners
-       and the s21 row at slow_hot.
+     - The operating-point table of the LNA reference page
+       (``make lna-report``): VBE of Q1 and the replica track, and IC1 at
+       slow_hot is 0.738 mA against 0.768 mA at typical, which follows the
+       reference rather than the IB RB drop.
    * - R7
      - The PTAT reference scales the currents with T/R, so 1.8 mA at
        27 degrees C reaches 2.27 mA at 70 degrees C with rppd bcs, and no
@@ -96,7 +102,9 @@ Findings on the plan
      - The typical total budget is 1.55 mA. The locked corner fast_hot
        (ff, bcs, 70 degrees C) takes idd at 0.9 V, and slow_cold holds the
        headroom.
-     - Not built yet: the idd row at fast_hot in each CI run.
+     - The idd row at fast_hot in ``signoff run`` (1.966 mA). The reference
+       rises 33 % from typical to fast_hot here, more than the 26 % of the
+       plan, so the typical total is 1.44 mA rather than 1.55 mA.
    * - R8
      - ngspice gives the 50 ohm source its noise at the circuit
        temperature, so at 70 degrees C a block whose true NF is 3.5 dB reads
@@ -124,7 +132,9 @@ Findings on the plan
      - medium
      - CIN and COUT are sized from S11 and S22 at 1.8 GHz. The area row is a
        stretch row, expected unmet, and its figure is printed.
-     - Not built yet: the area row on the LNA layout.
+     - ``make size`` gives CIN and COUT 10 pF (-21 dB of reflection at
+       1.8 GHz), and a 20 pF pair improved S11 by only 0.4 dB in the design
+       runs. Not built yet: the area row on the LNA layout.
    * - R11
      - Ropt = 50 ohm at 2.7 GHz needs about 130 emitters and 3.5 mA in Q1,
        1.75 times the 2 mA supply limit, where 37 emitters give Zopt of
@@ -171,9 +181,8 @@ Second reading of the benches
 
 A second reading of the plan and the specification, with nothing simulated,
 found cases S1 to S4. All four concern the step, supply and sp benches of the
-LNA, which are not built yet, so the fix is the rule that the bench must
-follow. The figures in the failing cases are estimates from that reading. The
-rules are written into the bench descriptions in doc/benches.rst.
+LNA. The benches were built to the fixes below, which doc/benches.rst
+describes, and the runs named in the last two columns show what held.
 
 .. list-table::
    :header-rows: 1
@@ -194,8 +203,9 @@ rules are written into the bench descriptions in doc/benches.rst.
      - high
      - step.idd_on_ma is read 1 us after the ramp ends (2 us after its
        start). The limit stays at 0.5 mA.
-     - Not built yet: the startup row on the step bench.
-     - not built yet
+     - The startup row: idd_on_ma is read at 2 us, 1.02 mA at slow_cold,
+       the least of the five corners.
+     - fixed
    * - S2
      - Mismatch runs only at typical, so a sample over 2 mA at fast_hot
        passes both idd rows, because the 1.55 mA budget rises about 26 % to
@@ -206,9 +216,11 @@ rules are written into the bench descriptions in doc/benches.rst.
      - signoff/lna.toml adds rows that run the 30 idd samples at fast_hot
        and the 30 S21 samples at the corner of least S21, with the limits
        unchanged. The typical current budget must leave room for mismatch.
-     - Not built yet: the two added mismatch rows on the supply and sp
-       benches.
-     - not built yet
+     - The added rows idd_mismatch_hot and s21_mismatch_slow. The case
+       held: 11 of 30 samples draw over 2 mA at fast_hot (up to 2.219 mA),
+       and every S21 sample at slow_cold is under 16 dB. The spread comes
+       from the kit's 10 % area sigma of the single replica instance.
+     - still open, listed
    * - S3
      - Start-up is shown only with a 1 us ramp, whose dV/dt injects about
        90 nA through about 100 fF and can start a beta multiplier whose
@@ -217,8 +229,12 @@ rules are written into the bench descriptions in doc/benches.rst.
      - The start-up leg must work at DC. The step bench adds a 10 ms ramp
        from the discharged state at every corner with the same 0.5 mA
        limit.
-     - Not built yet: the startup row on the step bench with both ramps.
-     - not built yet
+     - The startup row with the 1 us and the 10 ms ramp from 0 V
+       (``uic``) at every corner, the lesser current reported. The block
+       starts on both. With the start-up leg removed it starts too, because
+       leakage alone lifts the reference in this model set, so no bench can
+       show that the leg is needed.
+     - fixed
    * - S4
      - The step bench steps the supply only down (VDD to 0.95 VDD), while
        after a step up only base current (about 0.5 uA at fast_cold) pulls
@@ -228,5 +244,6 @@ rules are written into the bench descriptions in doc/benches.rst.
      - The supply steps down to 0.95 VDD and back up to VDD, each step
        settles, and the longer time is reported. If the rise misses 2 us, a
        small sink is added at the base-bias node.
-     - Not built yet: the settle row on the step bench with both steps.
-     - not built yet
+     - The settle row with both steps: the longer time is 0.94 us at
+       slow_cold, so no sink was needed beyond the one already on pb1.
+     - fixed

@@ -1,7 +1,7 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted check-lna plots}
-    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|plots TARGET"
+    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted check-lna report-lna plots}
+    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|plots TARGET"
 }
 
 foreach part {util target noise sweep choose plots checks lna_checks schematic size plan} {
@@ -30,6 +30,7 @@ proc ::lawvce::main {arguments} {
             check-yopt  { ::lawvce::checks::run $target $build {yopt} }
             check-extracted { ::lawvce::checks::run $target $build {extracted} }
             check-lna   { ::lawvce::lna_checks::run $target $build }
+            report-lna  { ::lawvce::lna_checks::report $target $build }
             plots       { ::lawvce::plots::run $target $build }
         }
     } message]} {

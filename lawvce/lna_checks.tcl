@@ -313,3 +313,153 @@ proc ::lawvce::lna_checks::run {target build} {
         error "bench checks failed"
     }
 }
+
+# operating point at every corner and noise shares at typical and slow_hot,
+# for the LNA reference page
+
+namespace eval ::lawvce::lna_checks {
+    variable corners {
+        typical   {mos mos_tt hbt hbt_typ res res_typ cap cap_typ temp 27 vdd 0.9}
+        slow_hot  {mos mos_ss hbt hbt_wcs res res_wcs cap cap_wcs temp 70 vdd 0.855}
+        fast_cold {mos mos_ff hbt hbt_bcs res res_bcs cap cap_bcs temp 0 vdd 0.945}
+        slow_cold {mos mos_ss hbt hbt_wcs res res_wcs cap cap_wcs temp 0 vdd 0.855}
+        fast_hot  {mos mos_ff hbt hbt_bcs res res_bcs cap cap_bcs temp 70 vdd 0.855}
+    }
+    variable noise_corners {typical slow_hot}
+    variable groups {Q1 {Q1*} RF1 {RF1} RL1 {RL1} RB1 {RB1} bleed {MBL RG1} stage_2 {Q2* RL2 RF2 RB2}}
+}
+
+proc ::lawvce::lna_checks::instance {row} {
+    set device [string tolower [dict get $row device]]
+    switch -- [dict get $row kind] {
+        npn13G2 { return q.xdut.x$device.qnpn13g2 }
+        rppd { return n.xdut.x$device.nr1 }
+        sg13_lv_nmos - sg13_lv_pmos { return n.xdut.x$device.n[dict get $row kind] }
+    }
+    return ""
+}
+
+proc ::lawvce::lna_checks::corner_header {settings netlist title} {
+    set text "$title\n"
+    dict with settings {
+        append text ".lib cornerMOSlv.lib $mos\n.lib cornerHBT.lib $hbt\n.lib cornerRES.lib $res\n.lib cornerCAP.lib $cap\n"
+        append text ".include [file normalize $netlist]\n.temp $temp\n"
+        append text "xdut rfin rfout vdd 0 lna\nvsup vdd 0 dc $vdd\n"
+    }
+    return $text
+}
+
+proc ::lawvce::lna_checks::report_op_deck {rows settings netlist} {
+    set text [corner_header $settings $netlist "lna operating point for the reference page"]
+    append text "rin rfin 0 50\nrout rfout 0 50\n.control\nset num_threads=1\nop\n"
+    set sums {q1 {} q2 {} bleed {}}
+    foreach row $rows {
+        set device [dict get $row device]
+        if {[string match Q1* $device]} {
+            dict lappend sums q1 "@[instance $row]\[ic\]"
+        } elseif {[string match Q2* $device]} {
+            dict lappend sums q2 "@[instance $row]\[ic\]"
+        } elseif {$device eq "MBL"} {
+            dict lappend sums bleed "abs(@[instance $row]\[ids\])"
+        }
+    }
+    dict for {name terms} $sums {
+        if {[llength $terms] == 0} {
+            error "no device of $name in the sizing table"
+        }
+        append text "let ${name}_ma = ([join $terms +])*1e3\nprint ${name}_ma\n"
+    }
+    append text "let idd_ma = -i(vsup)*1e3\nprint idd_ma\n"
+    append text "let vce1 = v(xdut.c1)\nprint vce1\nlet vce2 = v(xdut.c2)\nprint vce2\n"
+    append text "let vbe1 = v(xdut.b1)\nprint vbe1\n"
+    append text "let pass_drop_mv = (v(vdd) - v(xdut.pb1))*1e3\nprint pass_drop_mv\n.endc\n.end\n"
+    return $text
+}
+
+proc ::lawvce::lna_checks::report_noise_deck {rows settings netlist target} {
+    lassign [dict get $target band] low high
+    set text [corner_header $settings $netlist "lna noise shares for the reference page"]
+    append text "vsource source 0 dc 0 ac 1\nrsource source rfin 50 noisy=0\nrload rfout 0 50 noisy=0\n"
+    # vector names with dots cannot go into an expression, so every
+    # integrated density is printed and summed outside
+    append text ".control\nset num_threads=1\nnoise v(rfout) vsource lin 19 $low $high 1\nsetplot noise2\nprint all\n.endc\n.end\n"
+    return $text
+}
+
+# share of the output noise power of every device row, from print all
+proc ::lawvce::lna_checks::noise_shares {text rows source} {
+    if {![regexp -line {^onoise_total\s*=\s*(\S+)\s*$} $text -> total] || ![string is double -strict $total] || $total <= 0} {
+        error "$source: no onoise_total"
+    }
+    set shares {}
+    foreach row $rows {
+        set name [instance $row]
+        if {$name eq ""} continue
+        set pattern "^onoise_total_[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*\$"
+        if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
+            error "$source: no integrated noise of $name"
+        }
+        dict set shares share_[string tolower [dict get $row device]] [expr {($value / $total) ** 2}]
+    }
+    return $shares
+}
+
+proc ::lawvce::lna_checks::report {target build} {
+    variable corners
+    variable noise_corners
+    variable groups
+    set sizing [file join $build lawvce sizing.csv]
+    set netlist [file join $build netlist lna.spice]
+    foreach path [list $sizing $netlist] {
+        if {![file readable $path]} {
+            error "$path cannot be read (make size schematic)"
+        }
+    }
+    set rows [::lawvce::schematic::read_sizing $sizing]
+    set folder [file join $build lawvce report]
+    set figures {q1_ma q2_ma bleed_ma idd_ma vce1 vce2 vbe1 pass_drop_mv}
+
+    set lines [list [join [concat corner $figures] ,]]
+    dict for {corner settings} $corners {
+        set values [run_deck [file join $folder op_$corner] op [report_op_deck $rows $settings $netlist] $figures]
+        lappend lines [join [concat $corner [lmap name $figures {format %.4g [dict get $values $name]}]] ,]
+    }
+    set path [file join $build lawvce lna_operating_point.csv]
+    ::lawvce::write_file $path "# generated by lawvce report-lna at the VDD of each corner\n[join $lines \n]\n"
+
+    set names {}
+    foreach row $rows {
+        if {[instance $row] ne ""} {
+            lappend names share_[string tolower [dict get $row device]]
+        }
+    }
+    set lines [list "group,[join $noise_corners ,]"]
+    set shares {}
+    foreach corner $noise_corners {
+        set run [file join $folder noise_$corner]
+        file mkdir $run
+        ::lawvce::write_file [file join $run noise.sp] [report_noise_deck $rows [dict get $corners $corner] $netlist $target]
+        dict set shares $corner [noise_shares [::lawvce::ngspice $run noise.sp] $rows [file join $run noise.out]]
+    }
+    set used [dict create {*}[concat {*}[lmap corner $noise_corners {list $corner {}}]]]
+    foreach {group patterns} [concat $groups [list bias *]] {
+        set line $group
+        foreach corner $noise_corners {
+            set sum 0.0
+            foreach row $rows {
+                set name share_[string tolower [dict get $row device]]
+                if {![dict exists $shares $corner $name]} continue
+                foreach pattern $patterns {
+                    if {[string match $pattern [dict get $row device]] && $name ni [dict get $used $corner]} {
+                        set sum [expr {$sum + [dict get $shares $corner $name]}]
+                        dict lappend used $corner $name
+                    }
+                }
+            }
+            append line [format ",%.1f" [expr {100.0 * $sum}]]
+        }
+        lappend lines $line
+    }
+    set path [file join $build lawvce lna_noise_shares.csv]
+    ::lawvce::write_file $path "# generated by lawvce report-lna, percent of the output noise over the band\n[join $lines \n]\n"
+}

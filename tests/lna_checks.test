@@ -117,4 +117,37 @@ test lna-checks-wrap "a bench is wrapped with the typical models, the block and 
         [expr {".param vdd=0.9" in $lines}] [lindex $lines end]
 } -result {1 1 1 1 .end}
 
+# reference page figures
+
+set ::share_rows [list [dict create device Q1A kind npn13G2] [dict create device RF1 kind rppd] \
+    [dict create device CIN kind cap_cmim] [dict create device MBL kind sg13_lv_pmos]]
+
+test lna-checks-shares "shares are squared ratios of the integrated output noise" -body {
+    set text "onoise_total = 2.0e-05\nonoise_total_q.xdut.xq1a.qnpn13g2 = 1.6e-05\n"
+    append text "onoise_total_n.xdut.xrf1.nr1 = 6.0e-06\nonoise_total_n.xdut.xmbl.nsg13_lv_pmos = 1.0e-05\n"
+    set shares [::lawvce::lna_checks::noise_shares $text $::share_rows test]
+    # (16/20)^2 = 0.64, (6/20)^2 = 0.09, (10/20)^2 = 0.25, the capacitor has none
+    lmap name {share_q1a share_rf1 share_mbl} {format %.4f [dict get $shares $name]}
+} -result {0.6400 0.0900 0.2500}
+
+test lna-checks-shares-no-total "a print without the total fails" -body {
+    ::lawvce::lna_checks::noise_shares "onoise_total_q.xdut.xq1a.qnpn13g2 = 1e-5\n" $::share_rows test
+} -returnCodes error -result {test: no onoise_total}
+
+test lna-checks-shares-missing-device "a device without its integrated noise fails" -body {
+    set text "onoise_total = 2.0e-05\nonoise_total_q.xdut.xq1a.qnpn13g2 = 1.6e-05\n"
+    ::lawvce::lna_checks::noise_shares $text $::share_rows test
+} -returnCodes error -result {test: no integrated noise of n.xdut.xrf1.nr1}
+
+test lna-checks-shares-garbled "a garbled value fails" -body {
+    set text "onoise_total = 2.0e-05\nonoise_total_q.xdut.xq1a.qnpn13g2 = 1.6e-0x5\n"
+    append text "onoise_total_n.xdut.xrf1.nr1 = 6.0e-06\nonoise_total_n.xdut.xmbl.nsg13_lv_pmos = 1.0e-05\n"
+    ::lawvce::lna_checks::noise_shares $text $::share_rows test
+} -returnCodes error -result {test: no integrated noise of q.xdut.xq1a.qnpn13g2}
+
+test lna-checks-op-deck-no-q2 "an operating-point deck without a Q2 row fails" -body {
+    ::lawvce::lna_checks::report_op_deck [list [dict create device Q1A kind npn13G2] \
+        [dict create device MBL kind sg13_lv_pmos]] [dict get $::lawvce::lna_checks::corners typical] /x/lna.spice
+} -returnCodes error -result {no device of q2 in the sizing table}
+
 cleanupTests
