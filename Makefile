@@ -67,6 +67,9 @@ check-lna: build/netlist/lna.spice
 lna-report: build/netlist/lna.spice
 	$(LAWVCE) report-lna $(TARGET)
 
+crossings: build/netlist/lna.spice
+	$(LAWVCE) crossings $(TARGET)
+
 unit:
 	$(TCLSH) tests/all.tcl
 

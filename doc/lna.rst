@@ -505,6 +505,44 @@ At 0.75 V the reference and the replica loop lose regulation at three
 corners, which is why the stretch row reads far over its bound there. NF at
 slow_hot has 0.045 dB of margin.
 
+Crossings
+---------
+
+The five corners pair slow passives with slow transistors. The crossings of
+passives against transistors are run once outside CI with
+``make crossings`` (build/lawvce/crossings.csv), on the schematic at 0.855 V
+(idd at 0.9 V) and at 0, 27 and 70 degrees C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - crossing
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+     - idd (mA)
+     - startup, settle
+     - result
+   * - passives_slow: res and cap wcs, mos ff, hbt bcs
+     - 16.53 to 16.62
+     - -6.08 to -6.28
+     - 2.51 to 3.00
+     - 1.24 to 1.58
+     - met
+     - s11 missed
+   * - passives_fast: res and cap bcs, mos ss, hbt wcs
+     - 15.62 to 15.77
+     - -7.23 to -7.30
+     - 2.73 to 3.19
+     - 1.36 to 1.76
+     - met
+     - s21 and s11 missed
+
+S22 and mu hold at every crossing. The crossings miss only the two rows that
+the corners miss, and by less, so they add no case of their own. They stay
+listed with the corner rows.
+
 Mismatch
 --------
 

@@ -150,4 +150,21 @@ test lna-checks-op-deck-no-q2 "an operating-point deck without a Q2 row fails" -
         [dict create device MBL kind sg13_lv_pmos]] [dict get $::lawvce::lna_checks::corners typical] /x/lna.spice
 } -returnCodes error -result {no device of q2 in the sizing table}
 
+# crossings
+
+foreach {value kind limit result} {
+    16.01 min 16 met  15.99 min 16 missed
+    3.49 max 3.5 met  3.51 max 3.5 missed
+    -10.01 max -10 met  -9.99 max -10 missed
+} {
+    test lna-checks-crossing-$kind-$value "a crossing figure just either side of its limit" -body {
+        ::lawvce::lna_checks::crossing_verdict $value $kind $limit
+    } -result $result
+}
+
+test lna-checks-crossings-no-netlist "the crossings fail without the lna netlist" -body {
+    set build [makeDirectory crossings_build]
+    ::lawvce::lna_checks::crossings [::lawvce::target::read $::default_target] $build
+} -returnCodes error -match glob -result {*lna.spice cannot be read*}
+
 cleanupTests

@@ -22,6 +22,8 @@ Single steps have targets of their own.
 | `check-noise`, `check-yopt` | `lawvce check-noise`, `lawvce check-yopt` | noise parameters against direct NF, Yopt, hand and scaling checks |
 | `check-extracted` | `lawvce check-extracted` | the check point on the extracted npn_cell |
 | `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run |
+| `lna-report` | `lawvce report-lna` | the LNA operating point at every corner and its noise shares |
+| `crossings` | `lawvce crossings` | the rows at the crossings of passives against transistors, outside CI |
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
 
