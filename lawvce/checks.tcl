@@ -105,27 +105,14 @@ proc ::lawvce::checks::impedance {admittance} {
 proc ::lawvce::checks::extract {target density voltage frequency options folder {need_gain 1}} {
     set options [dict merge $options [dict create voltages [list $voltage] frequencies [list $frequency]]]
     set points [::lawvce::sweep::run_density $target $density $options $folder]
-    set found {}
-    foreach point $points {
-        if {abs([dict get $point VCE] - $voltage) < 1e-6 && abs([dict get $point f] / $frequency - 1) < 1e-9} {
-            set found $point
-        }
-    }
-    if {$found eq ""} {
-        error "no point at J $density, VCE $voltage, f $frequency in $folder"
-    }
-    if {[dict get $found status] ne "ok"} {
-        error "point at J $density, VCE $voltage, f $frequency is [dict get $found status]: [dict get $found reason]"
-    }
-    dict with found {
-        set correlation [::lawvce::noise::solve_terminations $Sv $Si $S_R0 $R0 $S_X0 $X0]
-        set parameters [::lawvce::noise::parameters $Sv $Si $correlation [list $y11 $y12 $y21 $y22]]
+    if {[catch {::lawvce::sweep::point_parameters $points $voltage $frequency} parameters]} {
+        error "J $density in $folder: $parameters"
     }
     if {[dict get $parameters status] ne "ok"
             && ($need_gain || ![string match "Ga <= 1*" [dict get $parameters reason]])} {
         error "noise parameters at J $density are invalid: [dict get $parameters reason]"
     }
-    return [dict merge $found $parameters]
+    return $parameters
 }
 
 # judges, kept apart from the simulations so that each bound has its own test

@@ -605,21 +605,8 @@ proc ::lawvce::choose::confirm_netlist {split} {
 }
 
 proc ::lawvce::choose::confirm_ropt {points vce frequency} {
-    set found ""
-    foreach point $points {
-        if {abs([dict get $point VCE] - $vce) < 1e-6 && abs([dict get $point f] / $frequency - 1) < 1e-9} {
-            set found $point
-        }
-    }
-    if {$found eq ""} {
-        fail "no point at VCE $vce, f $frequency"
-    }
-    if {[dict get $found status] ne "ok"} {
-        fail "status [dict get $found status] at VCE $vce, f $frequency: [dict get $found reason]"
-    }
-    dict with found {
-        set correlation [::lawvce::noise::solve_terminations $Sv $Si $S_R0 $R0 $S_X0 $X0]
-        set parameters [::lawvce::noise::parameters $Sv $Si $correlation [list $y11 $y12 $y21 $y22]]
+    if {[catch {::lawvce::sweep::point_parameters $points $vce $frequency} parameters]} {
+        fail $parameters
     }
     if {[dict get $parameters status] ne "ok"} {
         fail "invalid noise parameters at VCE $vce, f $frequency: [dict get $parameters reason]"

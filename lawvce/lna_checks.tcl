@@ -271,10 +271,8 @@ proc ::lawvce::lna_checks::noise_deck {netlist target} {
     return $text
 }
 
-proc ::lawvce::lna_checks::run {target build} {
-    variable frequency
-    variable gain_bound_db
-    variable noise_bound_db
+# the sizing rows and the netlist path, or an error naming what is missing
+proc ::lawvce::lna_checks::inputs {build} {
     set sizing [file join $build lawvce sizing.csv]
     set netlist [file join $build netlist lna.spice]
     foreach path [list $sizing $netlist] {
@@ -282,7 +280,14 @@ proc ::lawvce::lna_checks::run {target build} {
             error "$path cannot be read (make size schematic)"
         }
     }
-    set rows [::lawvce::schematic::read_sizing $sizing]
+    list [::lawvce::schematic::read_sizing $sizing] $netlist
+}
+
+proc ::lawvce::lna_checks::run {target build} {
+    variable frequency
+    variable gain_bound_db
+    variable noise_bound_db
+    lassign [inputs $build] rows netlist
     set folder [file join $build lawvce checks lna]
     set root [file dirname $::lawvce::home]
 
@@ -411,14 +416,7 @@ proc ::lawvce::lna_checks::report {target build} {
     variable corners
     variable noise_corners
     variable groups
-    set sizing [file join $build lawvce sizing.csv]
-    set netlist [file join $build netlist lna.spice]
-    foreach path [list $sizing $netlist] {
-        if {![file readable $path]} {
-            error "$path cannot be read (make size schematic)"
-        }
-    }
-    set rows [::lawvce::schematic::read_sizing $sizing]
+    lassign [inputs $build] rows netlist
     set folder [file join $build lawvce report]
     set figures {q1_ma q2_ma bleed_ma idd_ma vce1 vce2 vbe1 pass_drop_mv}
 

@@ -259,6 +259,20 @@ proc ::lawvce::size::bipolar {name nets emitters value rule} {
     dict create device $name kind npn13G2 nets $nets parameters "Nx=$emitters" value $value rule $rule
 }
 
+# repeated npn13G2 instances of one device, lettered when there are several
+proc ::lawvce::size::instances {name nets split rule} {
+    set letters [split ABCDEFGHIJKLMNOPQRSTUVWXYZ ""]
+    set total [tcl::mathop::+ {*}$split]
+    set rows {}
+    set index 0
+    foreach nx $split {
+        set suffix [expr {[llength $split] > 1 ? [lindex $letters $index] : ""}]
+        lappend rows [bipolar $name$suffix $nets $nx "$nx of $total emitters" $rule]
+        incr index
+    }
+    return $rows
+}
+
 proc ::lawvce::size::devices {sizes} {
     variable widths
     variable feedback_capacitor
@@ -284,14 +298,8 @@ proc ::lawvce::size::devices {sizes} {
 
     # stage 1
     lappend rows [capacitor CIN {rfin b1} $coupling "S11: $coupling_rule"]
-    set letters {A B C D E F G H}
-    set index 0
-    foreach nx $q1 {
-        set name Q1[expr {[llength $q1] > 1 ? [lindex $letters $index] : ""}]
-        lappend rows [bipolar $name {c1 b1 vss vss} $nx "$nx of $emitters_1 emitters" \
-            "emitter count of the bias point at J $J mA/um2, at most Nx 10 an instance"]
-        incr index
-    }
+    lappend rows {*}[instances Q1 {c1 b1 vss vss} $q1 \
+        "emitter count of the bias point at J $J mA/um2, at most Nx 10 an instance"]
     lappend rows [resistor RL1 {vdd c1 vss} $RL1 [dict get $widths RL1] \
         "design grid value; the bleed carries the rest of the stage current"]
     if {$RF1 > $RF1_match * 1.000001} {
@@ -313,13 +321,8 @@ proc ::lawvce::size::devices {sizes} {
 
     # stage 2
     lappend rows [capacitor C12 {c1 b2} $interstage_capacitor "plan value"]
-    set index 0
-    foreach nx $q2 {
-        set name Q2[expr {[llength $q2] > 1 ? [lindex $letters $index] : ""}]
-        lappend rows [bipolar $name {c2 b2 vss vss} $nx "$nx of $emitters_2 emitters" \
-            "stage 2 current [number [expr {$stage_2 * 1e3}]] mA at the replica density of Q1"]
-        incr index
-    }
+    lappend rows {*}[instances Q2 {c2 b2 vss vss} $q2 \
+        "stage 2 current [number [expr {$stage_2 * 1e3}]] mA at the replica density of Q1"]
     lappend rows [resistor RL2 {vdd c2 vss} $RL2 [dict get $widths RL2] \
         "S22: highest value of the design grid that holds -8 dB at the slow corners"]
     lappend rows [resistor RF2 {c2 f2 vss} $RF2 [dict get $widths RF2] "gain of stage 2, design value"]

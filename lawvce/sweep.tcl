@@ -696,3 +696,24 @@ proc ::lawvce::sweep::run {target build} {
     }
     return $path
 }
+
+# the point at one VCE and frequency, merged with its noise parameters
+proc ::lawvce::sweep::point_parameters {points vce frequency} {
+    set found ""
+    foreach point $points {
+        if {abs([dict get $point VCE] - $vce) < 1e-6 && abs([dict get $point f] / $frequency - 1) < 1e-9} {
+            set found $point
+        }
+    }
+    if {$found eq ""} {
+        error "no point at VCE $vce, f $frequency"
+    }
+    if {[dict get $found status] ne "ok"} {
+        error "status [dict get $found status] at VCE $vce, f $frequency: [dict get $found reason]"
+    }
+    dict with found {
+        set correlation [::lawvce::noise::solve_terminations $Sv $Si $S_R0 $R0 $S_X0 $X0]
+        set parameters [::lawvce::noise::parameters $Sv $Si $correlation [list $y11 $y12 $y21 $y22]]
+    }
+    return [dict merge $found $parameters]
+}
