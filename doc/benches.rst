@@ -218,9 +218,11 @@ Mismatch
 Mismatch runs the sp and supply benches on 30 fixed seeds. A sample is one
 run, and every sample must hold its limit. The locked rows s21_mismatch and
 idd_mismatch take their samples at the typical corner, where neither limit
-binds. signoff/lna.toml therefore adds two rows with the same limits. One
-runs the 30 idd samples at fast_hot with VDD = 0.9 V, and the other runs the
-30 S21 samples at the corner of least S21 in the corner runs (slow_hot in the
-plan). The bias mirrors run in weak inversion, where threshold mismatch moves
-the current strongly, so the typical current budget must leave room for this
-spread at fast_hot.
+binds. signoff/lna.toml therefore adds two rows with the same limits,
+idd_mismatch_hot and s21_mismatch_slow. The first runs the 30 idd samples at
+fast_hot with VDD = 0.9 V, and the second runs the 30 S21 samples at
+slow_cold, the corner of least S21 in the corner runs. The typical current
+budget must leave room for the spread at fast_hot. On this block the spread
+comes mostly from the kit's 10 % area sigma of each npn13G2 instance, which
+moves every stage current with the single replica, rather than from the
+weak-inversion mirrors.
