@@ -7,7 +7,7 @@ LAWVCE := tclsh bin/lawvce
 KLAYOUT := klayout -zz
 TCLSH := tclsh
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted plots size schematic unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report crossings plots size schematic unit test clean
 
 all: netlist layout sweep choose plots size schematic
 

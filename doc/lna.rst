@@ -632,13 +632,14 @@ network adds nothing measurable.
 Bench checks
 ------------
 
-``make check-lna`` compares the sp bench's S21 at 2.7 GHz with a small-signal
-model solved by hand (each npn13G2 as a hybrid pi and each MOS as gm, gds and
-its capacitances, all from the operating point, with the passives of the
-sizing table), within 2.5 dB, and the nf bench's NF with a second ``.noise``
-run whose 50 ohm source is noisy and held at 290 K by ``dtemp``, within
-0.1 dB. The run for the default target gave 19.78 dB by hand against
-18.02 dB from the bench, and 2.758 dB by both noise methods.
+``make check-lna`` compares the sp bench's S21 at 2.7 GHz with a hand-built
+small-signal model that lawvce solves by nodal analysis (each npn13G2 as a
+hybrid pi and each MOS as gm, gds and its capacitances, all from the
+operating point, with the passives of the sizing table), within 2.5 dB, and
+the nf bench's NF with a second ``.noise`` run whose 50 ohm source is noisy
+and held at 290 K by ``dtemp``, within 0.1 dB. On the default target
+``make check-lna`` gave 19.78 dB from the model against 18.02 dB from the
+bench, and 2.758 dB by both noise methods.
 
 Rows out of reach
 -----------------

@@ -2,11 +2,34 @@ namespace eval ::lawvce::lna_checks {
     variable gain_bound_db 2.5
     variable noise_bound_db 0.1
     variable frequency 2.7e9
-    variable typical {mos mos_tt hbt hbt_typ res res_typ cap cap_typ temp 27 vdd 0.9}
+    variable corners {
+        typical   {mos mos_tt hbt hbt_typ res res_typ cap cap_typ temp 27 vdd 0.9}
+        slow_hot  {mos mos_ss hbt hbt_wcs res res_wcs cap cap_wcs temp 70 vdd 0.855}
+        fast_cold {mos mos_ff hbt hbt_bcs res res_bcs cap cap_bcs temp 0 vdd 0.945}
+        slow_cold {mos mos_ss hbt hbt_wcs res res_wcs cap cap_wcs temp 0 vdd 0.855}
+        fast_hot  {mos mos_ff hbt hbt_bcs res res_bcs cap cap_bcs temp 70 vdd 0.855}
+    }
+    variable typical [dict get $corners typical]
     variable hbt_figures {gm gpi go gx cbe cbc cbep cbcp}
     variable mos_figures {gm gds cgs cgsol cgd cgdol cjd cjs}
     variable floor_conductance 1e-12
     variable pi 3.14159265358979323846
+}
+
+# model, block and temperature lines of one corner
+proc ::lawvce::lna_checks::models {settings netlist} {
+    dict with settings {
+        list ".lib cornerMOSlv.lib $mos" ".lib cornerHBT.lib $hbt" \
+            ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" \
+            ".include [file normalize $netlist]" ".temp $temp"
+    }
+}
+
+# a deck of its own around the block, fed from the corner's vdd
+proc ::lawvce::lna_checks::corner_header {settings netlist title} {
+    set text "$title\n[join [models $settings $netlist] \n]\n"
+    append text "xdut rfin rfout vdd 0 lna\nvsup vdd 0 dc [dict get $settings vdd]\n"
+    return $text
 }
 
 # a bench of benches/ at the typical corner, with the models and the block
@@ -17,26 +40,18 @@ proc ::lawvce::lna_checks::wrap {bench netlist {settings ""} {label "typical cor
         set settings $typical
     }
     set lines [split [::lawvce::read_file $bench] \n]
-    set header [list "[lindex $lines 0] ($label, for lawvce)"]
-    dict with settings {
-        lappend header ".lib cornerMOSlv.lib $mos" ".lib cornerHBT.lib $hbt" \
-            ".lib cornerRES.lib $res" ".lib cornerCAP.lib $cap" \
-            ".include [file normalize $netlist]" ".temp $temp" ".param vdd=$vdd"
-    }
+    set header [concat [list "[lindex $lines 0] ($label, for lawvce)"] \
+        [models $settings $netlist] [list ".param vdd=[dict get $settings vdd]"]]
     join [concat $header [lrange $lines 1 end] .end] \n
 }
 
-# small-signal figures of every npn13G2 of the sizing table
+# small-signal figures of every npn13G2 and MOS of the sizing table
 proc ::lawvce::lna_checks::op_deck {rows netlist} {
     variable typical
     variable hbt_figures
     variable mos_figures
-    set text "lna operating point for the hand gain\n"
-    dict with typical {
-        append text ".lib cornerMOSlv.lib $mos\n.lib cornerHBT.lib $hbt\n.lib cornerRES.lib $res\n.lib cornerCAP.lib $cap\n"
-        append text ".include [file normalize $netlist]\n.temp $temp\n"
-        append text "xdut rfin rfout vdd 0 lna\nvsup vdd 0 dc $vdd\nrin rfin 0 50\nrout rfout 0 50\n"
-    }
+    set text [corner_header $typical $netlist "lna operating point for the hand gain"]
+    append text "rin rfin 0 50\nrout rfout 0 50\n"
     append text ".control\nset num_threads=1\nop\n"
     foreach row $rows {
         set device [string tolower [dict get $row device]]
@@ -60,7 +75,7 @@ proc ::lawvce::lna_checks::op_deck {rows netlist} {
     return $text
 }
 
-proc ::lawvce::lna_checks::hbt_names {rows} {
+proc ::lawvce::lna_checks::figure_names {rows} {
     variable hbt_figures
     variable mos_figures
     set names {}
@@ -256,12 +271,7 @@ proc ::lawvce::lna_checks::noise_deck {netlist target} {
     variable typical
     lassign [dict get $target band] low high
     set temp [dict get $typical temp]
-    set text "lna noise figure with a noisy source at 290 K, for lawvce check-lna\n"
-    dict with typical {
-        append text ".lib cornerMOSlv.lib $mos\n.lib cornerHBT.lib $hbt\n.lib cornerRES.lib $res\n.lib cornerCAP.lib $cap\n"
-        append text ".include [file normalize $netlist]\n.temp $temp\n"
-        append text "xdut rfin rfout vdd 0 lna\nvsup vdd 0 dc $vdd\n"
-    }
+    set text [corner_header $typical $netlist "lna noise figure with a noisy source at 290 K, for lawvce check-lna"]
     append text "vsource source 0 dc 0 ac 1\n"
     append text [format "rsource source rfin 50 dtemp=%.4f\n" [expr {16.85 - $temp}]]
     append text "rload rfout 0 50 noisy=0\n"
@@ -291,7 +301,7 @@ proc ::lawvce::lna_checks::run {target build} {
     set folder [file join $build lawvce checks lna]
     set root [file dirname $::lawvce::home]
 
-    set figures [run_deck [file join $folder op] op [op_deck $rows $netlist] [hbt_names $rows]]
+    set figures [run_deck [file join $folder op] op [op_deck $rows $netlist] [figure_names $rows]]
     set hand [s21 [stamps $rows $figures $frequency] rfin rfout]
     # the bench prints its band figures from the first sp plot
     set bench [dict get [run_deck [file join $folder sp] sp \
@@ -326,13 +336,6 @@ proc ::lawvce::lna_checks::run {target build} {
 # for the LNA reference page
 
 namespace eval ::lawvce::lna_checks {
-    variable corners {
-        typical   {mos mos_tt hbt hbt_typ res res_typ cap cap_typ temp 27 vdd 0.9}
-        slow_hot  {mos mos_ss hbt hbt_wcs res res_wcs cap cap_wcs temp 70 vdd 0.855}
-        fast_cold {mos mos_ff hbt hbt_bcs res res_bcs cap cap_bcs temp 0 vdd 0.945}
-        slow_cold {mos mos_ss hbt hbt_wcs res res_wcs cap cap_wcs temp 0 vdd 0.855}
-        fast_hot  {mos mos_ff hbt hbt_bcs res res_bcs cap cap_bcs temp 70 vdd 0.855}
-    }
     variable noise_corners {typical slow_hot}
     variable groups {Q1 {Q1*} RF1 {RF1} RL1 {RL1} RB1 {RB1} bleed {MBL RG1} stage_2 {Q2* RL2 RF2 RB2}}
 }
@@ -345,16 +348,6 @@ proc ::lawvce::lna_checks::instance {row} {
         sg13_lv_nmos - sg13_lv_pmos { return n.xdut.x$device.n[dict get $row kind] }
     }
     return ""
-}
-
-proc ::lawvce::lna_checks::corner_header {settings netlist title} {
-    set text "$title\n"
-    dict with settings {
-        append text ".lib cornerMOSlv.lib $mos\n.lib cornerHBT.lib $hbt\n.lib cornerRES.lib $res\n.lib cornerCAP.lib $cap\n"
-        append text ".include [file normalize $netlist]\n.temp $temp\n"
-        append text "xdut rfin rfout vdd 0 lna\nvsup vdd 0 dc $vdd\n"
-    }
-    return $text
 }
 
 proc ::lawvce::lna_checks::report_op_deck {rows settings netlist} {

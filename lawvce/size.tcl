@@ -61,7 +61,6 @@ namespace eval ::lawvce::size {
     # reference and mirrors
     variable reference_voltage 0.075
     variable reference_k 8
-    variable bias_allowance 0.15e-3
     variable ratio_resistance 16e3
     # The reference runs at 16/17 of the current the mirror ratios are set
     # for. This holds idd at fast_hot and 0.9 V under 2 mA, which the

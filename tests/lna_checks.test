@@ -48,10 +48,10 @@ test lna-checks-stamps-missing-figure "an npn13G2 without its operating-point fi
     ::lawvce::lna_checks::stamps $rows {q1_gm 0.04} 2.7e9
 } -returnCodes error -match glob -result *q1_gpi*
 
-test lna-checks-hbt-names "every npn13G2 and MOS row asks for eight figures, other rows none" -body {
+test lna-checks-figure-names "every npn13G2 and MOS row asks for eight figures, other rows none" -body {
     set rows [list [dict create device Q1A kind npn13G2] [dict create device RL1 kind rppd] \
         [dict create device MBL kind sg13_lv_pmos]]
-    llength [::lawvce::lna_checks::hbt_names $rows]
+    llength [::lawvce::lna_checks::figure_names $rows]
 } -result 16
 
 test lna-checks-stamps-mos "one NMOS with made-up figures as a common-source stage" -body {
