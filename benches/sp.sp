@@ -18,25 +18,18 @@ let s11_max_db = vecmax(s11_band)
 let s22_max_db = vecmax(s22_band)
 let s21_2g7_db = s21_band[9]
 
-* edwards-sinsky mu, in band first
+* edwards-sinsky mu from 0.1 to 20 ghz
+* no dec sweep from 0.1 ghz lands on 20 ghz, so the sweep is linear in 10 mhz
+* steps, which at 0.1 ghz is still finer than 20 points a decade
+sp lin 1991 1e8 2e10
+let stability_points = length(frequency)
+if stability_points ne 1991
+  echo "Error: stability sweep has $&stability_points points, not 1991"
+end
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let s11_conj = real(s_1_1) - j(imag(s_1_1))
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - s11_conj*delta) + mag(s_1_2*s_2_1))
-let mu_band = vecmin(mu)
-
-sp dec 4 1e8 2e10
-let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-let s11_conj = real(s_1_1) - j(imag(s_1_1))
-let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - s11_conj*delta) + mag(s_1_2*s_2_1))
-let mu_wide = vecmin(mu)
-let points = length(mu)
-if points ne 10
-  echo "Error: wide sweep has $&points points, not 10"
-end
-let mu_min = mu_wide
-if sp1.mu_band lt mu_wide
-  let mu_min = sp1.mu_band
-end
+let mu_min = vecmin(mu)
 
 print sp1.s21_min_db sp1.s11_max_db sp1.s22_max_db sp1.s21_2g7_db
 print mu_min

@@ -22,7 +22,7 @@ are not built yet, and this page describes them as planned.
      - figures
    * - sp
      - ``.sp`` with two 50 ohm ports
-     - 19 points over the band and 10 more from 0.1 to 20 GHz
+     - 19 points over the band and 1991 from 0.1 to 20 GHz
      - s21_min_db, s11_max_db, s22_max_db, mu_min
    * - nf
      - ``.noise`` with a noisy 50 ohm source at 290 K and a 50 ohm load
@@ -131,6 +131,16 @@ Small-signal benches
 The sp bench drives rfin and loads rfout through 50 ohm ports. It prints the
 least S21 and the largest S11 and S22 over the band, and the least
 Edwards-Sinsky mu from 0.1 to 20 GHz.
+
+The band is swept linearly in 19 points, 100 MHz apart. The stability sweep
+is linear too, in 10 MHz steps from 0.1 to 20 GHz (1991 points), and both
+ends of the stability row are points of the sweep. A ``dec`` sweep cannot
+serve, because ngspice 45 multiplies the start frequency by a fixed ratio
+and stops before passing the stop frequency. With 20 points a decade from
+0.1 GHz it ends at 19.95 GHz. At 0.1 GHz a 10 MHz step is 10 % of the
+frequency, finer than the 12 % of 20 points a decade, and every band point
+lies on the grid. Each sweep compares its point count with 19 or 1991 and
+prints an error on a mismatch, which voids the run.
 
 The nf bench prints the largest noise figure over the band. The 50 ohm
 source and the 50 ohm load are noiseless (``noisy=0``), so the input-referred
