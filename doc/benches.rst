@@ -153,12 +153,15 @@ give 290 K either, so neither a plain nor a ``temp=`` source would serve.
 Supply bench
 ------------
 
-The supply bench takes the operating point at VDD = 0.9 V at every corner,
-whatever the VDD of the corner itself, and prints the supply current as
-idd_ma. It repeats the operating point at 0.75 V and prints the fall of S21
-at 2.7 GHz between the two supplies as gain_drop_db. It prints no inner
-currents, because the extracted netlist need not keep the inner net names.
-The stage currents of each corner are given in the LNA reference page.
+The supply bench prints the supply current at the VDD it is run at as
+idd_ma. The idd rows run it at VDD = 0.9 V at every corner, whatever the VDD
+of the corner itself. The bench then sets the supply to 0.9 V and to 0.75 V
+in turn, takes S21 at 2.7 GHz at each and prints the fall between the two as
+gain_drop_db. The reference is always 0.9 V, so gain_at_075 compares the same
+two supplies at every corner, including the corners at 0.855 V. The bench
+prints no inner currents, because the extracted netlist need not keep the
+inner net names. The stage currents of each corner are given in the LNA
+reference page.
 
 Step bench
 ----------
