@@ -7,6 +7,8 @@ LAWVCE := tclsh bin/lawvce
 KLAYOUT := klayout -zz
 TCLSH := tclsh
 
+.DELETE_ON_ERROR:
+
 .PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report crossings plots size schematic unit test clean
 
 all: netlist layout sweep choose plots size schematic
@@ -73,7 +75,7 @@ crossings: build/netlist/lna.spice
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit check-noise check-extracted check-lna
+test: unit check-noise check-extracted check-lna lna-report
 	signoff run signoff/lna.toml
 
 clean:
