@@ -7,7 +7,7 @@ lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulatio
 | command | what it does |
 |---|---|
 | `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block and its schematic |
-| `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, then `signoff run signoff/lna.toml` |
+| `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), then `signoff run signoff/lna.toml` |
 
 Single steps have targets of their own.
 
@@ -23,7 +23,7 @@ Single steps have targets of their own.
 | `check-extracted` | `lawvce check-extracted` | the check point on the extracted npn_cell |
 | `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run |
 | `lna-report` | `lawvce report-lna` | the LNA operating point at every corner and its noise shares |
-| `crossings` | `lawvce crossings` | the rows at the crossings of passives against transistors, outside CI |
+| `crossings` | `signoff sim signoff/crossings.toml BENCH --schematic` | the benches at the crossing corners of passives against transistors, outside CI |
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
 
@@ -31,6 +31,6 @@ The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and d
 
 ## Tools
 
-The project needs Tcl 8.6 with tcllib, ngspice, xschem, KLayout with the kit's SG13_dev PCells, gnuplot, and the sign-off command `signoff`. `signoff` judges the cells in DRC, LVS and extraction and holds the block to the specification in signoff/lna.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Every row of the specification that is not met or not built yet stands in signoff/pending, and CI prints that list. Test cases that fail and stay in the suite are listed in tests/misses.
+The project needs Tcl 8.6 with tcllib, make, gnuplot, ngspice, xschem, KLayout with the kit's SG13_dev PCells, the sign-off command `signoff` and Python 3. `signoff` judges the cells in DRC, LVS and extraction and holds the block to the specification in signoff/lna.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Every row of the specification that is not met or not built yet stands in signoff/pending, and CI prints that list. Test cases that fail and stay in the suite are listed in tests/misses.
 
-`.ci/run` installs the Debian packages that the project calls (tcl8.6, tcllib, make, rsync and gnuplot-nox) and runs `make` and `make test`. gnuplot comes as gnuplot-nox, because plots are only written to files.
+ngspice, xschem, KLayout, `signoff` and Python 3 come with the machine and are not installed by CI. `.ci/run` stops at once, naming the tool, when one of them is not on PATH. It then installs the Debian packages tcl8.6, tcllib, make and gnuplot-nox and runs `make` and `make test`. gnuplot comes as gnuplot-nox, because plots are only written to files. When HOME is unset, `.ci/run` sets it to a new temporary folder, and it makes the .xschem folder in HOME, without which xschem writes no netlist.
