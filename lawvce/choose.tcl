@@ -298,17 +298,14 @@ proc ::lawvce::choose::current_density {rows target {rb 5e3}} {
     return [list $result $choice]
 }
 
-proc ::lawvce::choose::vce_floor {rows target density} {
+# walk down from the forward-active reference to the first bad VCE
+proc ::lawvce::choose::floor_walk {table target density} {
     variable slack
 
-    set table [index_rows $rows]
-    set density [key $density]
     set reference [key [dict get $target vce_reference]]
     set band [band $target]
     set fmin_band [dict get $target fmin_band]
     set gain_band [dict get $target gain_band]
-    set margin [dict get $target vce_margin]
-    set model_min [dict get $target model_vce_min]
 
     # steps from the forward-active reference down
     set steps {}
@@ -332,7 +329,7 @@ proc ::lawvce::choose::vce_floor {rows target density} {
         dict set base $frequency [list [dict get $row Fmin_dB] [dict get $row Ga_dB]]
     }
 
-    # walk down until the first bad point
+    # every step, judged against the bands
     set points {}
     set good_steps {}
     set first_bad ""
@@ -374,55 +371,67 @@ proc ::lawvce::choose::vce_floor {rows target density} {
     if {[llength $good_steps] == 0} {
         fail "J $density leaves the bands at the reference VCE $reference"
     }
-    set last_good [tcl::mathfunc::min {*}$good_steps]
-    set last_figures [lindex [lsearch -index 0 -inline -exact $points $last_good] 1]
+    return [dict create points $points good_steps $good_steps first_bad $first_bad]
+}
 
-    # floor at the crossing met first going down
+# floor at the crossing met first going down, that is the greatest crossing
+# VCE between the last good and the first bad step
+proc ::lawvce::choose::floor_crossing {walk target} {
+    variable slack
+
+    set band [band $target]
+    set fmin_band [dict get $target fmin_band]
+    set gain_band [dict get $target gain_band]
+    set points [dict get $walk points]
+    set first_bad [dict get $walk first_bad]
+
+    set last_good [tcl::mathfunc::min {*}[dict get $walk good_steps]]
     if {$first_bad eq ""} {
-        set floor $last_good
-        set floor_reason "no point leaves the bands, so the floor is the least grid VCE"
-    } else {
-        set bad_figures [lindex [lsearch -index 0 -inline -exact $points $first_bad] 1]
-        set floor ""
-        foreach frequency $band {
-            set label [frequency_label $frequency]
-            set bad [dict get $bad_figures $frequency]
-            if {$bad eq ""} {
-                set crossings [list $last_good "status at $label, so the floor is the last good VCE $last_good V"]
-            } else {
-                lassign [dict get $last_figures $frequency] - fmin_good - gain_good
-                lassign $bad - fmin_bad - gain_bad
-                set crossings {}
-                if {$fmin_bad > $fmin_band + $slack} {
-                    set share [expr {($fmin_band - $fmin_good) / ($fmin_bad - $fmin_good)}]
-                    lappend crossings [expr {$last_good + ($first_bad - $last_good) * $share}] \
-                        "Fmin at $label crosses fmin_band between $last_good and $first_bad V"
-                }
-                if {-$gain_bad > $gain_band + $slack} {
-                    set share [expr {($gain_band + $gain_good) / ($gain_good - $gain_bad)}]
-                    lappend crossings [expr {$last_good + ($first_bad - $last_good) * $share}] \
-                        "Ga at $label crosses gain_band between $last_good and $first_bad V"
-                }
+        return [list $last_good "no point leaves the bands, so the floor is the least grid VCE"]
+    }
+    set last_figures [lindex [lsearch -index 0 -inline -exact $points $last_good] 1]
+    set bad_figures [lindex [lsearch -index 0 -inline -exact $points $first_bad] 1]
+
+    set floor ""
+    foreach frequency $band {
+        set label [frequency_label $frequency]
+        set bad [dict get $bad_figures $frequency]
+        if {$bad eq ""} {
+            set crossings [list $last_good "status at $label, so the floor is the last good VCE $last_good V"]
+        } else {
+            lassign [dict get $last_figures $frequency] - fmin_good - gain_good
+            lassign $bad - fmin_bad - gain_bad
+            set crossings {}
+            if {$fmin_bad > $fmin_band + $slack} {
+                set share [expr {($fmin_band - $fmin_good) / ($fmin_bad - $fmin_good)}]
+                lappend crossings [expr {$last_good + ($first_bad - $last_good) * $share}] \
+                    "Fmin at $label crosses fmin_band between $last_good and $first_bad V"
             }
-            foreach {vce what} $crossings {
-                if {$floor eq "" || $vce > $floor + $slack} {
-                    set floor $vce
-                    set floor_reason $what
-                }
+            if {-$gain_bad > $gain_band + $slack} {
+                set share [expr {($gain_band + $gain_good) / ($gain_good - $gain_bad)}]
+                lappend crossings [expr {$last_good + ($first_bad - $last_good) * $share}] \
+                    "Ga at $label crosses gain_band between $last_good and $first_bad V"
+            }
+        }
+        foreach {vce what} $crossings {
+            if {$floor eq "" || $vce > $floor + $slack} {
+                set floor $vce
+                set floor_reason $what
             }
         }
     }
+    return [list $floor $floor_reason]
+}
 
-    set floor_margin [expr {$floor + $margin}]
-    if {$floor_margin >= $model_min - $slack} {
-        set bias $floor_margin
-        set set_by floor_margin
-    } else {
-        set bias [expr {double($model_min)}]
-        set set_by model_vce_min
-    }
+# one row a VCE step, then the summary rows
+proc ::lawvce::choose::floor_summary {walk target choice floor_reason} {
+    set reference [key [dict get $target vce_reference]]
+    set band [band $target]
+    set margin [dict get $target vce_margin]
+    set model_min [dict get $target model_vce_min]
+    set points [dict get $walk points]
+    set first_bad [dict get $walk first_bad]
 
-    # table
     set result {}
     foreach item $points {
         lassign $item vce figures good problems
@@ -450,6 +459,7 @@ proc ::lawvce::choose::vce_floor {rows target density} {
         dict set row reason $reason
         lappend result $row
     }
+
     set columns [dict keys [lindex $result 0]]
     if {$first_bad eq ""} {
         set bad_reason "no point leaves the bands"
@@ -458,10 +468,10 @@ proc ::lawvce::choose::vce_floor {rows target density} {
     }
     set summary [list \
         first_bad $first_bad $bad_reason "" \
-        floor $floor $floor_reason "" \
-        floor_margin $floor_margin "floor plus vce_margin $margin V" "" \
+        floor [dict get $choice floor] $floor_reason "" \
+        floor_margin [dict get $choice floor_margin] "floor plus vce_margin $margin V" "" \
         model_vce_min $model_min "lowest VCE of the model card's fitted range" "" \
-        bias $bias "greater of floor_margin and model_vce_min" $set_by]
+        bias [dict get $choice VCE] "greater of floor_margin and model_vce_min" [dict get $choice set_by]]
     foreach {kind vce reason by} $summary {
         set row {}
         foreach column $columns {
@@ -473,10 +483,31 @@ proc ::lawvce::choose::vce_floor {rows target density} {
         dict set row reason $reason
         lappend result $row
     }
+    return $result
+}
 
-    set choice [dict create first_bad $first_bad floor $floor floor_margin $floor_margin \
-        VCE $bias set_by $set_by]
-    return [list $result $choice]
+proc ::lawvce::choose::vce_floor {rows target density} {
+    variable slack
+
+    set table [index_rows $rows]
+    set density [key $density]
+    set walk [floor_walk $table $target $density]
+    lassign [floor_crossing $walk $target] floor floor_reason
+
+    set margin [dict get $target vce_margin]
+    set model_min [dict get $target model_vce_min]
+    set floor_margin [expr {$floor + $margin}]
+    if {$floor_margin >= $model_min - $slack} {
+        set bias $floor_margin
+        set set_by floor_margin
+    } else {
+        set bias [expr {double($model_min)}]
+        set set_by model_vce_min
+    }
+
+    set choice [dict create first_bad [dict get $walk first_bad] floor $floor \
+        floor_margin $floor_margin VCE $bias set_by $set_by]
+    return [list [floor_summary $walk $target $choice $floor_reason] $choice]
 }
 
 proc ::lawvce::choose::instances {count} {
