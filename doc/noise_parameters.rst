@@ -117,7 +117,9 @@ Statuses
    * - invalid
      - Gn/Rn < Bcor^2, Fmin < 1, or Ga <= 1 at Yopt, with the reason
 
-A row that is not ok carries no figure. The flag ``outside_model`` marks a
+A row that is not ok leaves Rn to M empty, including an invalid row whose
+relations got part of the way, and keeps VBE, IC and IB wherever its
+operating point was found. The flag ``outside_model`` marks a
 point with VCE under model_vce_min (0.40 V) or VBE under model_vbe_min
 (0.65 V), where the kit's VBIC card was not fitted. ``lawvce sweep`` exits
 non-zero when any density's run failed outright, after writing the rows it

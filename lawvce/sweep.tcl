@@ -627,8 +627,11 @@ proc ::lawvce::sweep::row {target point cold_point} {
             set C [::lawvce::noise::solve_terminations $Sv $Si $S_R0 $R0 $S_X0 $X0]
             set figures [::lawvce::noise::parameters $Sv $Si $C [list $y11 $y12 $y21 $y22]]
         }
-        foreach key {Rn Gn Gcor Bcor Gopt Bopt Ropt Xopt Fmin_dB Ga_dB M} {
-            dict set values $key [number [dict get $figures $key]]
+        # an invalid point has figures up to the relation that failed; none is written
+        if {[dict get $figures status] eq "ok"} {
+            foreach key {Rn Gn Gcor Bcor Gopt Bopt Ropt Xopt Fmin_dB Ga_dB M} {
+                dict set values $key [number [dict get $figures $key]]
+            }
         }
         dict set values status [dict get $figures status]
         dict set values reason [dict get $figures reason]

@@ -151,6 +151,60 @@ test sweep-collect-stderr-error "an Error line in ngspice.err after exit 0 is a 
     list [expr {[dict get $result failure] ne ""}] [dict get [lindex [dict get $result points] 0] status]
 } -result {1 sim_error}
 
+# table rows
+
+set ::figure_columns {Rn Gn Gcor Bcor Gopt Bopt Ropt Xopt Fmin_dB Ga_dB M}
+
+proc sweep_row {point} {
+    ::csv::split [::lawvce::sweep::row [sweep_target] $point $point]
+}
+
+proc row_fields {fields names} {
+    lmap name $names {lindex $fields [lsearch -exact $::lawvce::sweep::columns $name]}
+}
+
+proc low_gain_point {} {
+    set point [first_point [sweep_text good]]
+    dict set point y21 {1e-6 0}
+    return $point
+}
+
+test sweep-row-ok "an ok point writes every figure" -body {
+    set fields [sweep_row [first_point [sweep_text good]]]
+    list [row_fields $fields {status reason}] [lsearch -all -exact [row_fields $fields $::figure_columns] ""] \
+        [row_fields $fields {Fmin_dB Ropt}]
+} -result {{ok {}} {} {0.24668 2001.64}}
+
+test sweep-row-invalid "a point with Ga <= 1 at Yopt is written invalid with its reason, its bias and no figure" -body {
+    set fields [sweep_row [low_gain_point]]
+    list [row_fields $fields {status reason}] [lsort -unique [row_fields $fields $::figure_columns]] \
+        [row_fields $fields {VBE IC vbe_cold_wcs}]
+} -result {{invalid {Ga <= 1 at Yopt (M undefined)}} {{}} {0.776687 0.000252001 0.776687}}
+
+# without the invalid point the lower density would win the tie
+test sweep-row-invalid-read "lawvce choose reads the invalid row back and never takes its density" -setup {
+    set good [first_point [sweep_text good]]
+    set lines [list [::csv::join $::lawvce::sweep::columns]]
+    foreach density {0.5 1} {
+        foreach f {1.8e9 3.6e9} {
+            set point [expr {$density == 0.5 && $f == 3.6e9 ? [low_gain_point] : $good}]
+            dict set point J $density
+            dict set point f $f
+            lappend lines [::lawvce::sweep::row [sweep_target] $point $good]
+        }
+    }
+    set path [makeFile [join $lines \n] sweep_invalid.csv]
+} -body {
+    set rows [::lawvce::choose::read_table $path $::lawvce::choose::noise_columns]
+    set target [sweep_target]
+    dict set target frequencies {1.8e9 3.6e9}
+    lassign [::lawvce::choose::current_density $rows $target] table choice
+    list [llength $rows] [lmap row $rows {dict get $row status}] [dict get $choice J] \
+        [dict get [lindex $table 0] reason]
+} -cleanup {
+    removeFile sweep_invalid.csv
+} -result {4 {ok invalid ok ok} 1 {status invalid at 3.6GHz: Ga <= 1 at Yopt (M undefined)}}
+
 # spectra
 
 foreach {name sign f in} {
