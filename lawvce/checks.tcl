@@ -8,6 +8,7 @@ namespace eval ::lawvce::checks {
     variable hand_factor 1.3
     variable scaling_bound 0.02
     variable low_frequency 1e7
+
 }
 
 proc ::lawvce::checks::db {value} {
@@ -135,6 +136,23 @@ proc ::lawvce::checks::judge_direct {worst} {
     return [expr {$worst <= $direct_bound_db}]
 }
 
+# greatest error over the temperatures as {temperature error}, the first on a tie
+proc ::lawvce::checks::worst_temperature {errors} {
+    if {[dict size $errors] == 0} {
+        error "no direct-NF error to take the worst from"
+    }
+    set found {}
+    dict for {temp error} $errors {
+        if {![::lawvce::noise::finite $error]} {
+            error "direct-NF error '$error' at $temp degrees C is not a number"
+        }
+        if {$found eq "" || $error > [lindex $found 1]} {
+            set found [list $temp $error]
+        }
+    }
+    return $found
+}
+
 # least neighbour of F at Yopt, in dB against F at Yopt
 proc ::lawvce::checks::yopt_margin {center neighbours} {
     if {[llength $neighbours] == 0} {
@@ -153,6 +171,13 @@ proc ::lawvce::checks::yopt_margin {center neighbours} {
 proc ::lawvce::checks::judge_yopt {margin} {
     variable yopt_bound_db
     return [expr {$margin >= -$yopt_bound_db}]
+}
+
+proc ::lawvce::checks::judge_bopt_sign {bopt} {
+    if {![::lawvce::noise::finite $bopt]} {
+        error "Bopt '$bopt' is not a number"
+    }
+    return [expr {$bopt < 0}]
 }
 
 proc ::lawvce::checks::judge_ratio {ratio factor} {
@@ -219,7 +244,7 @@ proc ::lawvce::checks::direct {target build} {
     variable check_density
     set frequency [middle_frequency $target]
     set voltage [dict get $target vce_reference]
-    set worst -1.0
+    set errors {}
     foreach temp [list 27 [lindex [dict get $target temp_range] 1]] {
         set folder [file join $build lawvce checks direct_$temp]
         set options [dict merge [options $target $build] [dict create temp $temp]]
@@ -233,8 +258,9 @@ proc ::lawvce::checks::direct {target build} {
         set measured [direct_nf $parameters $impedances $options $folder]
         set error [worst_error $predicted $measured]
         puts [format "direct_nf_error_db_%s = %.4f" $temp $error]
-        set worst [expr {max($worst, $error)}]
+        dict set errors $temp $error
     }
+    set worst [lindex [worst_temperature $errors] 1]
     return [report direct_nf_error_db $worst [judge_direct $worst]]
 }
 
@@ -258,7 +284,7 @@ proc ::lawvce::checks::yopt {target build} {
     set factors [direct_nf $parameters $impedances $options $folder]
     set margin [yopt_margin [lindex $factors 0] [lrange $factors 1 end]]
     set passed [report yopt_margin_db $margin [judge_yopt $margin]]
-    set sign [expr {$b < 0}]
+    set sign [judge_bopt_sign $b]
     puts [format "bopt_ms = %.6g" [expr {$b * 1e3}]]
     if {!$sign} {
         puts "FAIL bopt_sign: Bopt of the cell at [format %g $frequency] Hz is not negative"

@@ -54,6 +54,23 @@ test checks-direct-factors-good "captured s_N densities give F = s^2 / (4 k T0 R
     rounded [direct_case good]
 } -result {1.05845 1.14955 3.04182}
 
+test checks-worst-temperature-first "the greater error wins when its temperature comes first" -body {
+    ::lawvce::checks::worst_temperature {27 0.031 70 0.012}
+} -result {27 0.031}
+
+test checks-worst-temperature-last "the greater error wins when its temperature comes last" -body {
+    ::lawvce::checks::worst_temperature {27 0.012 70 0.031}
+} -result {70 0.031}
+
+foreach {name errors pattern} {
+    empty   {}               {no direct-NF error to take the worst from}
+    garbled {27 0.012 70 x}  {direct-NF error 'x' at 70 degrees C is not a number}
+} {
+    test checks-worst-temperature-$name "no error or a garbled one fails" -body {
+        list [catch {::lawvce::checks::worst_temperature $errors} message] $message
+    } -result [list 1 $pattern]
+}
+
 foreach {name pattern} {
     error      {*checks_direct_error.out: ngspice error: Error: no such vector inoise_spectrum}
     missing    {*checks_direct_missing.out: no value for s_2}
@@ -84,6 +101,14 @@ test checks-yopt-margin-empty "no neighbour fails" -body {
 test checks-judge-yopt "a neighbour 0.0099 dB under Yopt passes and 0.0101 dB under fails" -body {
     list [::lawvce::checks::judge_yopt -0.0099] [::lawvce::checks::judge_yopt -0.0101]
 } -result {1 0}
+
+test checks-judge-bopt-sign "Bopt just under zero passes, zero and just over fail" -body {
+    lmap bopt {-1e-9 0 1e-9 -2.482e-4} {::lawvce::checks::judge_bopt_sign $bopt}
+} -result {1 0 0 1}
+
+test checks-judge-bopt-sign-garbled "a Bopt that is not a number fails" -body {
+    list [catch {::lawvce::checks::judge_bopt_sign -2.48e-4x} message] $message
+} -result {1 {Bopt '-2.48e-4x' is not a number}}
 
 # hand calculation and scaling
 
@@ -117,6 +142,14 @@ test checks-card-value-nx "(4/Nx) scales as a real ratio for Nx = 3 and Nx = 8" 
 test checks-card-value-no-subckt "a card holding only npn13G2l fails" -body {
     ::lawvce::checks::card_value [card card_other] rbx 4
 } -returnCodes error -result {model card has no npn13G2 subcircuit}
+
+test checks-card-value-missing-name "a name the npn13G2 card does not hold fails" -body {
+    ::lawvce::checks::card_value [card card] rcx 4
+} -returnCodes error -result {model card has no rcx for npn13G2}
+
+test checks-card-value-formula "a formula with a parameter the reader does not know (temper) fails" -body {
+    ::lawvce::checks::card_value [card card] tf 4
+} -returnCodes error -result {cannot evaluate tf = 2.00E-13*1.0*((temper+273)/300)**0.7}
 
 test checks-hand-figures "rb, re, gm, beta, Rn and Fmin - 1 of a made-up point, worked by hand" -body {
     # VT = k T / q = 1.380649e-23 * 300.15 / 1.602176634e-19 = 25.8649 mV
