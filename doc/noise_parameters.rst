@@ -219,7 +219,41 @@ Extracted cell
 build/extracted/npn_cell.spice, which adds the wiring capacitances of the
 layout (about 1.5 fF from the base and 1.6 fF from the collector to the
 grounded emitter and substrate). ``make check-extracted`` runs the check point
-on both netlists at each band frequency.
+on both netlists at each band frequency and judges the change at 2.7 GHz, the
+frequency at which the emitter count reads Ropt. It fails when a change is
+past its bound, when a netlist is missing and when a run fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30
+
+   * - change from schematic to extracted cell
+     - bound, either way
+   * - Fmin
+     - 0.01 dB
+   * - Ropt, relative
+     - 5 %
+
+Wiring capacitance is lossless, so it moves Yopt and leaves Fmin where it is.
+Fmin rises only with loss in the base or emitter path, by about 0.002 dB an
+ohm at the check point (a 10 ohm resistor in series with the base of a copy
+of the cell netlist raises Fmin by 0.021 dB, run with
+``::lawvce::checks::extract`` at the check point). The pins of one cell add
+well under an ohm of metal, because Metal1 is 110 mohm a square in the kit's
+Magic extraction rules. A change past 0.01 dB therefore means loss or a device
+that does not belong to the cell. In the LNA such loss sits in series with the
+50 ohm source, where each ohm adds about 0.02 to the noise factor.
+
+Capacitance at the base shifts Bopt by its susceptance and lowers Ropt, by
+about 6 % a femtofarad at the check point (2 abs(Bopt) omega C / abs(Yopt)^2
+with the figures above). The emitter count and the figures of
+emitter_count.csv are scaled from the schematic cell's Ropt, and the second
+simulation of ``lawvce choose`` holds that scaling to 5 %. The extracted cell
+is held to the same 5 %, so that the count is chosen for the Ropt of a device
+as it is laid out. In the LNA, wiring capacitance at the base of Q1 adds to
+the input susceptance, on which S11 depends.
+
+The figures below were made by ``make check-extracted``.
 
 .. list-table::
    :header-rows: 1
@@ -246,8 +280,12 @@ on both netlists at each band frequency.
      - 1502 ohm
      - -10.9 %
 
-The wiring capacitance at the base adds susceptance to the cell's input, so
-Ropt falls with frequency while Fmin does not move.
+The check fails on Ropt, which falls 9.0 % at 2.7 GHz against the 5 % bound.
+The base of the cell carries 1.47 fF of wiring (0.60 fF to the emitter and
+0.88 fF to the substrate), which accounts for the fall at 6 % a femtofarad.
+About 0.6 fF of it is the Metal1 strip from the device to the base pin,
+0.7 um by 5 um, at the kit's 35 aF/um2 and 40 aF/um of Metal1 area and edge
+capacitance. Fmin does not move, as the capacitance is lossless.
 
 Speed
 -----

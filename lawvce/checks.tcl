@@ -9,6 +9,12 @@ namespace eval ::lawvce::checks {
     variable scaling_bound 0.02
     variable low_frequency 1e7
 
+    # wiring capacitance leaves Fmin where it is, so a change past 0.01 dB means
+    # series loss in the base or emitter path that one cell's pins should not have
+    variable extracted_fmin_bound_db 0.01
+    # the emitter count scales the schematic cell's Ropt and holds its second
+    # simulation to this same bound
+    variable extracted_ropt_bound $::lawvce::choose::ropt_bound
 }
 
 proc ::lawvce::checks::db {value} {
@@ -332,14 +338,45 @@ proc ::lawvce::checks::scaling {target build} {
     return [expr {[report scaling_rn_deviation $rn_deviation [judge_scaling $rn_deviation]] && $passed}]
 }
 
-# the check point on the extracted cell against the schematic cell; a report, with no bound
+# change of Fmin in dB and relative change of Ropt from the schematic to the extracted cell
+proc ::lawvce::checks::cell_changes {schematic extracted} {
+    foreach view {schematic extracted} {
+        foreach name {Fmin_dB Ropt} {
+            if {![dict exists [set $view] $name] || ![::lawvce::noise::finite [dict get [set $view] $name]]} {
+                error "$view cell has no $name"
+            }
+        }
+        if {[dict get [set $view] Ropt] <= 0} {
+            error "$view cell has Ropt [dict get [set $view] Ropt], not positive"
+        }
+    }
+    return [dict create \
+        fmin_change_db [expr {[dict get $extracted Fmin_dB] - [dict get $schematic Fmin_dB]}] \
+        ropt_change [expr {double([dict get $extracted Ropt]) / [dict get $schematic Ropt] - 1.0}]]
+}
+
+proc ::lawvce::checks::judge_fmin_change {change} {
+    variable extracted_fmin_bound_db
+    return [expr {abs($change) <= $extracted_fmin_bound_db}]
+}
+
+proc ::lawvce::checks::judge_ropt_change {change} {
+    variable extracted_ropt_bound
+    return [expr {abs($change) <= $extracted_ropt_bound}]
+}
+
+# the check point on the extracted cell against the schematic cell at every band
+# frequency, judged at the check point's own frequency
 proc ::lawvce::checks::extracted {target build} {
     variable check_density
     set voltage [dict get $target vce_reference]
+    set check_frequency [middle_frequency $target]
     set layout_netlist [file join $build extracted npn_cell.spice]
     if {![file readable $layout_netlist]} {
         error "no extracted cell at $layout_netlist (signoff extract signoff/lna.toml npn_cell)"
     }
+
+    set passed 1
     foreach frequency [dict get $target frequencies] {
         set label [format %.1f [expr {$frequency / 1e9}]]
         foreach view {schematic extracted} netlist [list [file join $build netlist npn_cell.spice] $layout_netlist] {
@@ -350,12 +387,18 @@ proc ::lawvce::checks::extracted {target build} {
                 puts [format "%s_%s_%sg = %.6g" [string tolower $name] $view $label [dict get [set $view] $name]]
             }
         }
-        puts [format "fmin_change_db_%sg = %.4f" $label \
-            [expr {[dict get $extracted Fmin_dB] - [dict get $schematic Fmin_dB]}]]
-        puts [format "ropt_change_%sg = %.4f" $label \
-            [expr {[dict get $extracted Ropt] / [dict get $schematic Ropt] - 1.0}]]
+        set changes [cell_changes $schematic $extracted]
+        puts [format "fmin_change_db_%sg = %.6f" $label [dict get $changes fmin_change_db]]
+        puts [format "ropt_change_%sg = %.4f" $label [dict get $changes ropt_change]]
+
+        if {$frequency == $check_frequency} {
+            set fmin_change [dict get $changes fmin_change_db]
+            set ropt_change [dict get $changes ropt_change]
+            set passed [expr {[report fmin_change_db $fmin_change [judge_fmin_change $fmin_change]] && $passed}]
+            set passed [expr {[report ropt_change $ropt_change [judge_ropt_change $ropt_change]] && $passed}]
+        }
     }
-    return 1
+    return $passed
 }
 
 proc ::lawvce::checks::run {target build {names {direct yopt hand scaling}}} {

@@ -162,4 +162,118 @@ test checks-hand-figures "rb, re, gm, beta, Rn and Fmin - 1 of a made-up point, 
     rounded [lmap name {rb re gm beta rn_hand fmin_hand} {dict get $hand $name}]
 } -result {30 8 0.0379043 100 51.1911 0.190949}
 
+# extracted cell
+
+proc cell {fmin ropt} {
+    dict create Fmin_dB $fmin Ropt $ropt Xopt 1790.0 Rn 102.0
+}
+
+test checks-cell-changes "Fmin change in dB and relative Ropt change, each direction" -body {
+    lmap extracted [list [cell 0.2567 1900.0] [cell 0.2367 2100.0]] {
+        set changes [::lawvce::checks::cell_changes [cell 0.2467 2000.0] $extracted]
+        list [format %.4f [dict get $changes fmin_change_db]] [format %.4f [dict get $changes ropt_change]]
+    }
+} -result {{0.0100 -0.0500} {-0.0100 0.0500}}
+
+foreach {name schematic extracted pattern} [list \
+    no-fmin   [dict create Ropt 2000.0]   [cell 0.25 1900.0] {schematic cell has no Fmin_dB} \
+    garbled   [cell 0.25 2000.0]          [cell 0.25x 1900.0] {extracted cell has no Fmin_dB} \
+    zero-ropt [cell 0.25 0]               [cell 0.25 1900.0] {schematic cell has Ropt 0, not positive} \
+] {
+    test checks-cell-changes-$name "a missing, garbled or zero figure fails" -body {
+        list [catch {::lawvce::checks::cell_changes $schematic $extracted} message] $message
+    } -result [list 1 $pattern]
+}
+
+test checks-judge-fmin-change "Fmin changes of 0.0099 dB pass and 0.0101 dB fail, up and down" -body {
+    lmap change {0.0099 -0.0099 0.0101 -0.0101} {::lawvce::checks::judge_fmin_change $change}
+} -result {1 1 0 0}
+
+test checks-judge-ropt-change "Ropt changes of 4.99 % pass and 5.01 % fail, up and down" -body {
+    lmap change {0.0499 -0.0499 0.0501 -0.0501} {::lawvce::checks::judge_ropt_change $change}
+} -result {1 1 0 0}
+
+# extract stands in for ngspice: each view and frequency gets its own Fmin and
+# Ropt; returns whether the check passed and the FAIL lines it printed
+proc extracted_case {figures} {
+    set build [makeDirectory extracted[incr ::extracted_count]]
+    file delete -force $build
+    file mkdir [file join $build extracted] [file join $build netlist]
+    file copy [checks_path cell.spice] [file join $build netlist npn_cell.spice]
+    file copy [checks_path cell.spice] [file join $build extracted npn_cell.spice]
+    set ::extracted_figures $figures
+    rename ::lawvce::checks::extract ::extracted_saved
+    proc ::lawvce::checks::extract {target density voltage frequency options folder {need_gain 1}} {
+        set view [expr {[string match */extracted/* [dict get $options netlist]] ? "extracted" : "schematic"}]
+        lassign [dict get $::extracted_figures $view [format %g $frequency]] fmin ropt
+        cell $fmin $ropt
+    }
+    set ::extracted_printed {}
+    proc ::lawvce::checks::puts {line} {
+        lappend ::extracted_printed $line
+    }
+    set code [catch {
+        set passed [::lawvce::checks::extracted [::lawvce::target::read $::default_target] $build]
+    } output]
+    rename ::lawvce::checks::puts {}
+    rename ::lawvce::checks::extract {}
+    rename ::extracted_saved ::lawvce::checks::extract
+    if {$code} {
+        return "error: $output"
+    }
+    list $passed [lsearch -all -inline $::extracted_printed FAIL*]
+}
+
+proc extracted_figures {fmin ropt} {
+    dict create \
+        schematic {1.8e+09 {0.2336 2727.0} 2.7e+09 {0.2467 2000.0} 3.6e+09 {0.2638 1502.0}} \
+        extracted [list 1.8e+09 {0.2336 2727.0} 2.7e+09 [list $fmin $ropt] 3.6e+09 {0.2638 1502.0}]
+}
+
+foreach {name fmin ropt result} {
+    inside      0.2467 2000.0  {1 {}}
+    fmin-edge   0.2566 1900.4  {1 {}}
+    fmin-up     0.2569 2000.0  {0 {{FAIL fmin_change_db}}}
+    fmin-down   0.2365 2000.0  {0 {{FAIL fmin_change_db}}}
+    ropt-up     0.2467 2100.4  {0 {{FAIL ropt_change}}}
+    ropt-down   0.2467 1899.6  {0 {{FAIL ropt_change}}}
+    both        0.2569 1899.6  {0 {{FAIL fmin_change_db} {FAIL ropt_change}}}
+} {
+    test checks-extracted-$name "the check point at 2.7 GHz is judged on Fmin and Ropt ($name)" -body {
+        extracted_case [extracted_figures $fmin $ropt]
+    } -result $result
+}
+
+test checks-extracted-other-frequency "a change at a band edge is printed and not judged" -body {
+    set figures [extracted_figures 0.2467 2000.0]
+    dict set figures extracted 3.6e+09 {0.2638 1300.0}
+    list [extracted_case $figures] [lsearch -inline $::extracted_printed ropt_change_3.6g*]
+} -result {{1 {}} {ropt_change_3.6g = -0.1345}}
+
+test checks-extracted-missing "a missing extracted netlist fails the check" -setup {
+    set build [makeDirectory extracted_missing]
+} -body {
+    list [catch {::lawvce::checks::extracted [::lawvce::target::read $::default_target] $build} message] \
+        [string match "no extracted cell at */extracted/npn_cell.spice (signoff extract signoff/lna.toml npn_cell)" $message]
+} -cleanup {
+    removeDirectory extracted_missing
+} -result {1 1}
+
+test checks-extracted-command "lawvce check-extracted without an extracted netlist exits 1 and says FAIL" -body {
+    lassign [run_lawvce [list check-extracted $::default_target]] code output
+    list $code [string match "FAIL extracted: no extracted cell at build/extracted/npn_cell.spice*" $output] \
+        [string match "*lawvce check-extracted: noise checks failed: extracted*" $output]
+} -result {1 1 1}
+
+test checks-extracted-garbled "an extracted netlist cut off in its middle fails in ngspice" -setup {
+    set build [makeDirectory extracted_garbled]
+    file mkdir [file join $build extracted] [file join $build netlist]
+    file copy -force [checks_path cell.spice] [file join $build netlist npn_cell.spice]
+    file copy -force [checks_path extracted_garbled.spice] [file join $build extracted npn_cell.spice]
+} -body {
+    list [catch {::lawvce::checks::extracted [::lawvce::target::read $::default_target] $build} message] $message
+} -cleanup {
+    removeDirectory extracted_garbled
+} -match glob -result {1 {J 1.0 in */lawvce/checks/extracted_1.8: status sim_error *ngspice stopped with exit code 1*}}
+
 cleanupTests
