@@ -8,6 +8,13 @@ namespace eval ::lawvce::checks {
     variable hand_factor 1.3
     variable scaling_bound 0.02
     variable low_frequency 1e7
+
+    # wiring capacitance leaves Fmin where it is, so a change past 0.01 dB means
+    # series loss in the base or emitter path that one cell's pins should not have
+    variable extracted_fmin_bound_db 0.01
+    # the emitter count scales the schematic cell's Ropt and holds its second
+    # simulation to this same bound
+    variable extracted_ropt_bound $::lawvce::choose::ropt_bound
 }
 
 proc ::lawvce::checks::db {value} {
@@ -135,6 +142,23 @@ proc ::lawvce::checks::judge_direct {worst} {
     return [expr {$worst <= $direct_bound_db}]
 }
 
+# greatest error over the temperatures as {temperature error}, the first on a tie
+proc ::lawvce::checks::worst_temperature {errors} {
+    if {[dict size $errors] == 0} {
+        error "no direct-NF error to take the worst from"
+    }
+    set found {}
+    dict for {temp error} $errors {
+        if {![::lawvce::noise::finite $error]} {
+            error "direct-NF error '$error' at $temp degrees C is not a number"
+        }
+        if {$found eq "" || $error > [lindex $found 1]} {
+            set found [list $temp $error]
+        }
+    }
+    return $found
+}
+
 # least neighbour of F at Yopt, in dB against F at Yopt
 proc ::lawvce::checks::yopt_margin {center neighbours} {
     if {[llength $neighbours] == 0} {
@@ -153,6 +177,13 @@ proc ::lawvce::checks::yopt_margin {center neighbours} {
 proc ::lawvce::checks::judge_yopt {margin} {
     variable yopt_bound_db
     return [expr {$margin >= -$yopt_bound_db}]
+}
+
+proc ::lawvce::checks::judge_bopt_sign {bopt} {
+    if {![::lawvce::noise::finite $bopt]} {
+        error "Bopt '$bopt' is not a number"
+    }
+    return [expr {$bopt < 0}]
 }
 
 proc ::lawvce::checks::judge_ratio {ratio factor} {
@@ -219,7 +250,7 @@ proc ::lawvce::checks::direct {target build} {
     variable check_density
     set frequency [middle_frequency $target]
     set voltage [dict get $target vce_reference]
-    set worst -1.0
+    set errors {}
     foreach temp [list 27 [lindex [dict get $target temp_range] 1]] {
         set folder [file join $build lawvce checks direct_$temp]
         set options [dict merge [options $target $build] [dict create temp $temp]]
@@ -233,8 +264,9 @@ proc ::lawvce::checks::direct {target build} {
         set measured [direct_nf $parameters $impedances $options $folder]
         set error [worst_error $predicted $measured]
         puts [format "direct_nf_error_db_%s = %.4f" $temp $error]
-        set worst [expr {max($worst, $error)}]
+        dict set errors $temp $error
     }
+    set worst [lindex [worst_temperature $errors] 1]
     return [report direct_nf_error_db $worst [judge_direct $worst]]
 }
 
@@ -258,7 +290,7 @@ proc ::lawvce::checks::yopt {target build} {
     set factors [direct_nf $parameters $impedances $options $folder]
     set margin [yopt_margin [lindex $factors 0] [lrange $factors 1 end]]
     set passed [report yopt_margin_db $margin [judge_yopt $margin]]
-    set sign [expr {$b < 0}]
+    set sign [judge_bopt_sign $b]
     puts [format "bopt_ms = %.6g" [expr {$b * 1e3}]]
     if {!$sign} {
         puts "FAIL bopt_sign: Bopt of the cell at [format %g $frequency] Hz is not negative"
@@ -306,14 +338,45 @@ proc ::lawvce::checks::scaling {target build} {
     return [expr {[report scaling_rn_deviation $rn_deviation [judge_scaling $rn_deviation]] && $passed}]
 }
 
-# the check point on the extracted cell against the schematic cell; a report, with no bound
+# change of Fmin in dB and relative change of Ropt from the schematic to the extracted cell
+proc ::lawvce::checks::cell_changes {schematic extracted} {
+    foreach view {schematic extracted} {
+        foreach name {Fmin_dB Ropt} {
+            if {![dict exists [set $view] $name] || ![::lawvce::noise::finite [dict get [set $view] $name]]} {
+                error "$view cell has no $name"
+            }
+        }
+        if {[dict get [set $view] Ropt] <= 0} {
+            error "$view cell has Ropt [dict get [set $view] Ropt], not positive"
+        }
+    }
+    return [dict create \
+        fmin_change_db [expr {[dict get $extracted Fmin_dB] - [dict get $schematic Fmin_dB]}] \
+        ropt_change [expr {double([dict get $extracted Ropt]) / [dict get $schematic Ropt] - 1.0}]]
+}
+
+proc ::lawvce::checks::judge_fmin_change {change} {
+    variable extracted_fmin_bound_db
+    return [expr {abs($change) <= $extracted_fmin_bound_db}]
+}
+
+proc ::lawvce::checks::judge_ropt_change {change} {
+    variable extracted_ropt_bound
+    return [expr {abs($change) <= $extracted_ropt_bound}]
+}
+
+# the check point on the extracted cell against the schematic cell at every band
+# frequency, judged at the check point's own frequency
 proc ::lawvce::checks::extracted {target build} {
     variable check_density
     set voltage [dict get $target vce_reference]
+    set check_frequency [middle_frequency $target]
     set layout_netlist [file join $build extracted npn_cell.spice]
     if {![file readable $layout_netlist]} {
         error "no extracted cell at $layout_netlist (signoff extract signoff/lna.toml npn_cell)"
     }
+
+    set passed 1
     foreach frequency [dict get $target frequencies] {
         set label [format %.1f [expr {$frequency / 1e9}]]
         foreach view {schematic extracted} netlist [list [file join $build netlist npn_cell.spice] $layout_netlist] {
@@ -324,12 +387,18 @@ proc ::lawvce::checks::extracted {target build} {
                 puts [format "%s_%s_%sg = %.6g" [string tolower $name] $view $label [dict get [set $view] $name]]
             }
         }
-        puts [format "fmin_change_db_%sg = %.4f" $label \
-            [expr {[dict get $extracted Fmin_dB] - [dict get $schematic Fmin_dB]}]]
-        puts [format "ropt_change_%sg = %.4f" $label \
-            [expr {[dict get $extracted Ropt] / [dict get $schematic Ropt] - 1.0}]]
+        set changes [cell_changes $schematic $extracted]
+        puts [format "fmin_change_db_%sg = %.6f" $label [dict get $changes fmin_change_db]]
+        puts [format "ropt_change_%sg = %.4f" $label [dict get $changes ropt_change]]
+
+        if {$frequency == $check_frequency} {
+            set fmin_change [dict get $changes fmin_change_db]
+            set ropt_change [dict get $changes ropt_change]
+            set passed [expr {[report fmin_change_db $fmin_change [judge_fmin_change $fmin_change]] && $passed}]
+            set passed [expr {[report ropt_change $ropt_change [judge_ropt_change $ropt_change]] && $passed}]
+        }
     }
-    return 1
+    return $passed
 }
 
 proc ::lawvce::checks::run {target build {names {direct yopt hand scaling}}} {
