@@ -33,15 +33,15 @@ holds kit devices only.
 Circuit
 -------
 
-Q1 (17 emitters as Nx = 10 and Nx = 7) is the input device at the density of
-least noise measure. Its collector load is RL1 in parallel with a PMOS bleed
-(MBL) that carries part of the stage current, so RL1 can be larger than the
-headroom alone would allow while VCE1 stays above the VCE floor of the bias
-choice. MBL is short (0.15 um) so that it stays near saturation with the
-0.25 to 0.32 V left across it. Its gate is biased from the bleed mirror
-through RG1 and AC-coupled to b1 through CG1, so the bleed adds its own
-transconductance to that of Q1 at no extra current. RF1 and CF1 feed back
-from c1 to b1.
+Q1 (17 emitters as Nx = 10 and Nx = 7) is the input device, with the emitter
+count that ``lawvce choose`` gives for the density of least noise measure.
+Its collector load is RL1 in parallel with a PMOS bleed (MBL) that carries
+part of the stage current, so RL1 can be larger than the headroom alone would
+allow while VCE1 stays above the VCE floor of the bias choice. MBL is short
+(0.15 um) so that it stays near saturation with the 0.25 to 0.32 V left
+across it. Its gate is biased from the bleed mirror through RG1 and
+AC-coupled to b1 through CG1, so the bleed adds its own transconductance to
+that of Q1 at no extra current. RF1 and CF1 feed back from c1 to b1.
 
 C12 couples c1 to Q2 (13 emitters as Nx = 10 and Nx = 3), whose load RL2 is
 chosen for S22 and whose feedback RF2 and CF2 set the stage gain. COUT
@@ -64,6 +64,15 @@ at one current density and the second replica loop of the plan is not
 needed. CD1 decouples pb1 and CC1 sets the dominant pole of the replica loop,
 which oscillates without it. MBN and MBD mirror four reference currents into
 the bleed with a width ratio of 41.
+
+Q1 and Q2 are built below the chosen density of 0.792 mA/um2, at about
+0.72 mA/um2 (IC1 0.768 mA at typical in the operating-point table). The mirror
+ratio of MR1 is the stage current of the bias point (0.849 mA) over the
+emitters and the reference, rounded down, which gives 10 in place of 10.65.
+The reference itself runs at 16/17 of the current that the ratio is set for,
+because the supply_budget of the target alone does not hold idd at fast_hot
+and 0.9 V under 2 mA. Together these set stage 1 to 0.750 mA (0.700 mA/um2)
+by design, and the operating point at typical lies 2.4 % above that value.
 
 Devices
 -------
@@ -275,13 +284,14 @@ Sizing
 other densities that pass headroom, in order of noise measure. At each
 density RF1 starts at the match value, (RF1 + RL') / (1 + gm1 RL') = 50 ohm
 with RL' = RL1 || Rin2, and rises in steps of 15 % until NF holds 3.5 dB at
-typical and slow_hot, because the match value alone leaves NF at 4.2 dB
-there. An attempt is accepted when S21 at 3.6 GHz meets 16 dB at typical and
-slow_hot, NF holds, the typical supply current fits supply_budget and VCE1
-holds the floor at slow_hot. build/lawvce/sizing_attempts.csv records every
-attempt. For the default target no density is accepted, so the density of
-least noise measure whose NF holds is kept, and the command says by how much
-S21 falls short.
+typical and slow_hot. An attempt is accepted when S21 at 3.6 GHz meets 16 dB
+at typical and slow_hot, NF holds, the typical supply current fits
+supply_budget and VCE1 holds the floor at slow_hot.
+build/lawvce/sizing_attempts.csv records every density tried, and
+build/lawvce/runs/size/ keeps the decks and the printed figures of every RF1
+step. For the default target no density is accepted, so the density of least
+noise measure whose NF holds is kept, and the command says by how much S21
+falls short.
 
 .. list-table:: sizing attempts (``make size``, typical and slow_hot)
    :header-rows: 1
@@ -340,6 +350,113 @@ S21 falls short.
 Lower densities either miss both by more or cannot be sized at all (no
 positive RF1 matches, or the stage current is under one reference current
 per emitter).
+
+At the chosen density the match value of RF1 (460.9 ohm) leaves NF at 3.93 dB
+at typical and 4.75 dB at slow_hot, and NF holds first at step 10 (1865 ohm),
+where the search stops. The steps are those of ``make size``
+(build/lawvce/runs/size/J0.792447/, RF1_0 to RF1_10), with S21 at 3.6 GHz and
+the largest S11 and NF over the band.
+
+.. list-table:: RF1 steps at 0.792 mA/um2 (``make size``)
+   :header-rows: 1
+   :widths: 8 12 14 14 13 13 13 13
+
+   * - step
+     - RF1 (ohm)
+     - S21, typical (dB)
+     - S21, slow_hot (dB)
+     - S11, typical (dB)
+     - S11, slow_hot (dB)
+     - NF, typical (dB)
+     - NF, slow_hot (dB)
+   * - 0
+     - 460.9
+     - 12.47
+     - 10.53
+     - -16.01
+     - -12.23
+     - 3.93
+     - 4.75
+   * - 1
+     - 530.1
+     - 13.15
+     - 11.14
+     - -14.34
+     - -11.18
+     - 3.72
+     - 4.52
+   * - 2
+     - 609.6
+     - 13.75
+     - 11.68
+     - -12.96
+     - -10.30
+     - 3.55
+     - 4.32
+   * - 3
+     - 701.0
+     - 14.29
+     - 12.15
+     - -11.82
+     - -9.55
+     - 3.39
+     - 4.15
+   * - 4
+     - 806.2
+     - 14.75
+     - 12.55
+     - -10.86
+     - -8.92
+     - 3.26
+     - 4.00
+   * - 5
+     - 927.1
+     - 15.16
+     - 12.89
+     - -10.05
+     - -8.38
+     - 3.14
+     - 3.87
+   * - 6
+     - 1066
+     - 15.51
+     - 13.17
+     - -9.37
+     - -7.92
+     - 3.04
+     - 3.76
+   * - 7
+     - 1226
+     - 15.81
+     - 13.42
+     - -8.66
+     - -7.54
+     - 2.95
+     - 3.67
+   * - 8
+     - 1410
+     - 16.07
+     - 13.62
+     - -7.91
+     - -7.10
+     - 2.88
+     - 3.59
+   * - 9
+     - 1622
+     - 16.29
+     - 13.80
+     - -7.26
+     - -6.60
+     - 2.81
+     - 3.52
+   * - 10
+     - 1865
+     - 16.47
+     - 13.94
+     - -6.69
+     - -6.16
+     - 2.76
+     - 3.45
 
 Operating point
 ---------------
@@ -413,8 +530,9 @@ typical at slow_cold and 33 % over it at fast_hot.
 Rows at the corners
 -------------------
 
-Made by ``signoff sim signoff/lna.toml sp nf supply step --schematic`` on the
-schematic netlist. The idd row is taken at 0.9 V at every corner.
+Made by ``signoff run signoff/lna.toml`` on the schematic netlist
+(build/signoff/lna/spec/values.csv). The idd row is taken at 0.9 V at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -501,47 +619,19 @@ schematic netlist. The idd row is taken at 0.9 V at every corner.
      - 0.62
      - missed
 
-At 0.75 V the reference and the replica loop lose regulation at three
-corners, which is why the stretch row reads far over its bound there. NF at
-slow_hot has 0.045 dB of margin.
+NF at slow_hot has 0.045 dB of margin.
 
 Crossings
 ---------
 
-The five corners pair slow passives with slow transistors. The crossings of
-passives against transistors are run once outside CI with
-``make crossings`` (build/lawvce/crossings.csv), on the schematic at 0.855 V
-(idd at 0.9 V) and at 0, 27 and 70 degrees C.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 11 11 11 11 11 11
-
-   * - crossing
-     - S21 (dB)
-     - S11 (dB)
-     - NF (dB)
-     - idd (mA)
-     - startup, settle
-     - result
-   * - passives_slow: res and cap wcs, mos ff, hbt bcs
-     - 16.53 to 16.62
-     - -6.08 to -6.28
-     - 2.51 to 3.00
-     - 1.24 to 1.58
-     - met
-     - s11 missed
-   * - passives_fast: res and cap bcs, mos ss, hbt wcs
-     - 15.62 to 15.77
-     - -7.23 to -7.30
-     - 2.73 to 3.19
-     - 1.36 to 1.76
-     - met
-     - s21 and s11 missed
-
-S22 and mu hold at every crossing. The crossings miss only the two rows that
-the corners miss, and by less, so they add no case of their own. They stay
-listed with the corner rows.
+The five corners pair slow passives with slow transistors and fast passives
+with fast transistors. The crossings of passives against transistors are run
+outside CI with ``make crossings``, which calls
+``signoff sim signoff/crossings.toml BENCH --schematic``. signoff/crossings.toml
+includes signoff/lna.toml and adds each crossing as a corner of its own, with
+its process, hbt, res, cap, temp and vdd. The extracted netlist takes the
+place of the schematic once the layout exists. The rows that the crossings
+miss and their figures are kept in signoff/pending.
 
 Mismatch
 --------
@@ -578,14 +668,13 @@ Mismatch
      - >= 16 dB
      - missed by every sample
 
-The kit's mismatch model gives every npn13G2 instance its own area factor
-with a sigma of 10 %, whatever its Nx. The single replica instance therefore
-sets both stage currents to about 10 % (1 sigma), and the spread of idd and
-S21 follows from it. Runs made while designing showed where the spread comes
-from: on the first design, with the HBT mismatch switched off (mm_ok=0 on
-every npn13G2) the idd sigma at fast_hot fell from 0.125 to 0.035 mA, while
-reference and mirror MOS devices four times larger changed it by under
-0.01 mA.
+The kit's HBT mismatch library (sg13g2_hbt_mod_mismatch.lib) gives every
+npn13G2 instance its own area factor, agauss(1, 0.1), whatever its Nx. Q1
+and Q2 take their currents from the single replica instance QR1, so its area
+factor can move both stage currents together by about 10 % (1 sigma). Runs on an
+earlier design with the HBT mismatch switched off (mm_ok=0) and with larger
+reference and mirror devices were made while designing and were not recorded,
+so this page gives no figure for the share of the replica in the spread.
 
 Noise contributions
 -------------------
@@ -645,66 +734,33 @@ Rows out of reach
 -----------------
 
 The block misses s21 and s11 at the slow corners and the three mismatch rows
-above. Two design passes made 63 recorded attempts on the schematic, with
-the figures of each at typical and slow_hot. The ones that bound the result
-are these.
+above. The runs of ``make size``, ``make lna-report`` and ``signoff run``
+bound the result on this design as follows.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 6 46 24 24
+* S21 at 3.6 GHz misses 16 dB at slow_hot at every density that holds NF
+  (sizing attempts table). The one density that meets it at both corners,
+  1.464 mA/um2, leaves NF at 3.794 dB with the largest RF1 tried. At the
+  chosen density S21 at slow_hot rises by 0.17 and 0.15 dB over the last
+  two RF1 steps.
+* The idd row binds at fast_hot (1.966 mA), where IC1 is 33 % over typical,
+  while IC1 at slow_cold is 26 % under it (operating-point table). Both
+  stages follow the one reference at every corner, so more current at the
+  slow corners means more at fast_hot too.
+* S11 holds -10 dB at both corners only up to step 2 of RF1 (609.6 ohm),
+  where S21 at 3.6 GHz is 13.75 dB at typical and NF is 3.55 dB at typical
+  and 4.32 dB at slow_hot. No RF1 step meets S11 together with S21 or with
+  NF.
+* The nominal S21 at slow_cold (13.81 dB) is already under the limit of
+  s21_mismatch_slow. s21_mismatch and idd_mismatch_hot miss by the spread of
+  the 30 samples around nominals of 16.47 dB and 1.966 mA. How much of that
+  spread the replica's area factor causes is not known, because no such run
+  was recorded.
 
-   * - attempt
-     - change
-     - typical: S21 / S11 / NF (dB)
-     - slow_hot: S21 / S11 / NF (dB)
-   * - 1
-     - first design: bleed of 46 um by 0.3 um in triode, RL1 1459, RF1 1250 ohm, two replica loops
-     - 15.04 / -7.43 / 3.28
-     - 12.67 / -6.45 / 4.11
-   * - 2
-     - first design at RL1 1363 and RF1 1066 ohm, the bleed replaced by an ideal current source
-     - 16.22 / -10.86 / 2.97
-     - 13.66 / -8.52 / 3.74
-   * - 3
-     - first design with the reference raised to 2 mA at slow_hot only, RL1 700, RF1 700 to 1300 ohm
-     - (not run)
-     - 15.02 to 16.63 / -10.53 to -7.44 / 3.81 to 3.36
-   * - 4
-     - pair feedback from Q2's emitter to b1 in place of RF1 (RE2 20 ohm, RFP 300 to 1200 ohm)
-     - 12.71 to 14.07 / -11.61 to -3.92 / 3.68 to 3.01
-     - 10.74 to 11.74 / -9.77 to -3.99 / 4.47 to 3.81
-   * - 5
-     - low RF2 at the output (RL2 200 ohm, RF2 600 to 2400 ohm)
-     - 11.01 to 14.10 / -4.73 to -6.56 / 3.77 to 3.49
-     - 9.02 to 11.96 / -4.33 to -5.95 / 4.71 to 4.35
-   * - 6
-     - VCE1 servo in place of the replica (idd sigma 0.081 mA at fast_hot)
-     - 15.9 / -7.49 / 2.77
-     - 12.4 / -6.15 / 3.65
-   * - 7
-     - this design with RF1 700 and 1000 ohm
-     - 14.3 and 15.4 / -11.8 and -9.68 / 3.39 and 3.08
-     - 12.1 and 13.1 / -9.58 and -8.14 / 4.15 and 3.81
-   * - 8
-     - this design (short bleed with its gate on b1, Q2 on the replica of Q1)
-     - 16.47 / -6.69 / 2.76
-     - 13.94 / -6.16 / 3.45
-
-Attempts 1 to 7 were made with their own decks in working copies of this
-repository, on the same sweeps as the benches, and attempt 8 is the signoff
-run above. They show the following, which no sizing of two stages at 0.9 V
-without inductors changed.
-
-* S21 at 3.6 GHz is limited by the capacitance at c1, where 100 fF costs
-  about 2.6 dB, and by the output stage, which gives about gm2 x 35 ohm into
-  the 50 ohm load. The idd limit at fast_hot, with the reference 33 % over
-  typical there, caps IC2, and the slow corners carry up to 26 % less.
-* S11 is limited by the input reactance of -46 to -52 ohm across the band,
-  which alone caps S11 near -7.6 dB. A lower RF1 improves S11 only at the
-  cost of S21 and NF (attempt 7), and even a 2 mA stage current at slow_hot
-  gives no RF1 that meets 16 dB and -10 dB together (attempt 3).
-* The mismatch rows follow the 10 % area sigma of the single replica
-  instance, and the VCE1 servo that removed it (attempt 6) still reached
-  2.168 mA at fast_hot and cost 1 to 2 dB of S21.
+Other topologies were tried on the schematic before this design: a triode
+bleed with two replica loops, an ideal current source in place of the bleed,
+a raised reference at slow_hot, pair feedback from Q2's emitter, a low RF2 at
+the output and a VCE1 servo in place of the replica. They were run with their
+own decks in working copies and were not recorded, so this page gives none of
+their figures and rests no claim on them.
 
 These rows stay on signoff/pending with their figures.
