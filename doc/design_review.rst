@@ -8,9 +8,9 @@ now carries. The figures in the failing cases are those of the review, and no
 run in this repository has reproduced them yet.
 
 Each row names the test or run that covers it, or says plainly that it is
-not built yet. The only part signed off so far is npn_cell, which passes
-drc, lvs and pex in ``signoff run signoff/lna.toml``, and no row below rests
-on it.
+not built yet. Nothing is signed off yet. ``signoff run signoff/lna.toml``
+ends SIGNOFF OPEN, because the rows of the LNA stand in signoff/pending.
+npn_cell passes drc, lvs and pex in that run, and no row below rests on it.
 
 Findings on the plan
 --------------------
@@ -35,11 +35,15 @@ Findings on the plan
        0.164 - j0.272 mS, which is 1626 + j2696 ohm, the value R2 quotes.
      - high
      - The resistive run uses -2 R0 Re(C) and the reactive run
-       +2 X0 Im(C). A unit case asserts Bopt < 0 for the cell at 2.7 GHz.
-     - The termination solve in both signs of Bcor and the inductive-source
-       case (noise-r1-inductive-source in tests/noise.test). ``make
-       check-yopt`` gives Bopt = -0.248 mS for the cell at 1 mA/um2 and
-       2.7 GHz, and the bcor_sign fault of ``signoff run`` is caught.
+       +2 X0 Im(C). The Yopt check fails when Bopt of the cell at 2.7 GHz
+       is not negative.
+     - Unit cases on made-up spectra, not on the cell:
+       noise-terminations-positive and noise-terminations-negative recover
+       C in both signs of Bcor, and noise-r1-inductive-source gives
+       Bopt < 0 and shows that the reversed signs move Yopt (all in
+       tests/noise.test). For the cell, ``make check-yopt`` gives
+       Bopt = -0.248 mS at 1 mA/um2 and 2.7 GHz, and the bcor_sign fault of
+       ``signoff run`` is caught.
    * - R2
      - The direct-NF check used 30 + j20, 80 - j40 and 150 + j60 ohm, all far
        from Zopt (about 1.6 + j2.7 kohm), where the wrong-sign extraction is
@@ -58,9 +62,10 @@ Findings on the plan
      - RL1 is set from the headroom first and RF1 from the match. The NF
        budget closes at 2.95 dB with RF1 at 0.6 dB and RL1 at 0.2 dB.
      - The noise-contribution table of the LNA reference page
-       (``make lna-report``) and the nf row on the schematic: RF1 from the
-       match alone (461 ohm) leaves NF at 4.2 dB at slow_hot, so
-       ``lawvce size`` raises RF1 until NF holds (1865 ohm, 3.45 dB).
+       (``make lna-report``, run by ``make test``) and the nf row on the
+       schematic. RF1 from the match alone (461 ohm) leaves NF at 4.75 dB
+       at slow_hot in ``make size``, which raises RF1 until NF holds
+       (1865 ohm, 3.45 dB).
    * - R4
      - The headroom limit in ``choose`` needs VBE at 0 degrees C with
        hbt_wcs, which the sweep did not write, and at 1 mA/um2 this VBE is
@@ -91,9 +96,10 @@ Findings on the plan
      - The replica base is fed through ratio times RB from the same
        pass-device node as Q1.
      - The operating-point table of the LNA reference page
-       (``make lna-report``): VBE of Q1 and the replica track, and IC1 at
-       slow_hot is 0.738 mA against 0.768 mA at typical, which follows the
-       reference rather than the IB RB drop.
+       (``make lna-report``, run by ``make test``): IC1 at slow_hot is
+       0.738 mA against 0.768 mA at typical, 4 % less, where the review
+       found 0.68 of the mirrored value. The replica's own VBE is not
+       reported.
    * - R7
      - The PTAT reference scales the currents with T/R, so 1.8 mA at
        27 degrees C reaches 2.27 mA at 70 degrees C with rppd bcs, and no
@@ -110,12 +116,14 @@ Findings on the plan
        temperature, so at 70 degrees C a block whose true NF is 3.5 dB reads
        3.11 dB.
      - medium
-     - Noisy source resistors are held at 290 K (temp=16.85) in the nf bench
-       and the direct-NF check, and T0 is 290 K throughout.
-     - The direct-NF check at 70 degrees C (error 0.0027 dB). The source is
-       held with dtemp, because ngspice 45 gives a resistor with
-       ``temp=16.85`` the noise of about temp + 300 K. Not built yet: the nf
-       bench of the LNA.
+     - T0 is 290 K throughout. The nf bench of the LNA has a noiseless
+       source and load and refers F to 290 K, and the direct-NF check holds
+       its noisy source at 290 K with ``dtemp``, because ngspice 45 gives a
+       resistor with ``temp=16.85`` the noise of about temp + 300 K.
+     - The direct-NF check of ``make check-noise`` at 70 degrees C (error
+       0.0027 dB). ``make check-lna`` repeats the nf bench with a noisy
+       source held at 290 K by ``dtemp`` and gets the same 2.758 dB at
+       typical.
    * - R9
      - The Verilog-A fit needs build/extracted/lna.spice and the datasheet
        needs spec/values.csv, and both appear only when ``signoff run`` has
@@ -132,9 +140,8 @@ Findings on the plan
      - medium
      - CIN and COUT are sized from S11 and S22 at 1.8 GHz. The area row is a
        stretch row, expected unmet, and its figure is printed.
-     - ``make size`` gives CIN and COUT 10 pF (-21 dB of reflection at
-       1.8 GHz), and a 20 pF pair improved S11 by only 0.4 dB in the design
-       runs. Not built yet: the area row on the LNA layout.
+     - ``make size`` gives CIN and COUT 10 pF (-21 dB of reflection in
+       50 ohm at 1.8 GHz). Not built yet: the area row on the LNA layout.
    * - R11
      - Ropt = 50 ohm at 2.7 GHz needs about 130 emitters and 3.5 mA in Q1,
        1.75 times the 2 mA supply limit, where 37 emitters give Zopt of
@@ -183,6 +190,7 @@ A second reading of the plan and the specification, with nothing simulated,
 found cases S1 to S4. All four concern the step, supply and sp benches of the
 LNA. The benches were built to the fixes below, which doc/benches.rst
 describes, and the runs named in the last two columns show what held.
+S2 and S3 are still open.
 
 .. list-table::
    :header-rows: 1
@@ -231,10 +239,11 @@ describes, and the runs named in the last two columns show what held.
        limit.
      - The startup row with the 1 us and the 10 ms ramp from 0 V
        (``uic``) at every corner, the lesser current reported. The block
-       starts on both. With the start-up leg removed it starts too, because
-       leakage alone lifts the reference in this model set, so no bench can
-       show that the leg is needed.
-     - fixed
+       starts on both. A run with the start-up leg removed, made while
+       designing and not recorded, started too, so no bench here shows that
+       the leg is needed.
+     - open, not listed: the 10 ms ramp is built, but the case it guards
+       against is not shown
    * - S4
      - The step bench steps the supply only down (VDD to 0.95 VDD), while
        after a step up only base current (about 0.5 uA at fast_cold) pulls
