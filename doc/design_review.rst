@@ -97,9 +97,8 @@ Findings on the plan
        pass-device node as Q1.
      - The operating-point table of the LNA reference page
        (``make lna-report``, run by ``make test``): IC1 at slow_hot is
-       0.738 mA against 0.768 mA at typical, 4 % less, where the review
-       found 0.68 of the mirrored value. The replica's own VBE is not
-       reported.
+       0.738 mA against 0.768 mA at typical. The table does not report the
+       replica's own current or VBE.
    * - R7
      - The PTAT reference scales the currents with T/R, so 1.8 mA at
        27 degrees C reaches 2.27 mA at 70 degrees C with rppd bcs, and no
