@@ -107,9 +107,10 @@ Findings on the plan
      - The typical total budget is 1.55 mA. The locked corner fast_hot
        (ff, bcs, 70 degrees C) takes idd at 0.9 V, and slow_cold holds the
        headroom.
-     - The idd row at fast_hot in ``signoff run`` (1.966 mA). The reference
-       rises 33 % from typical to fast_hot here, more than the 26 % of the
-       plan, so the typical total is 1.44 mA rather than 1.55 mA.
+     - The idd row at fast_hot in ``signoff run`` (1.966 mA). IC1 rises
+       33 % from typical to fast_hot (``make lna-report``), more than the
+       26 % of the plan, so the typical total is 1.44 mA rather than
+       1.55 mA.
    * - R8
      - ngspice gives the 50 ohm source its noise at the circuit
        temperature, so at 70 degrees C a block whose true NF is 3.5 dB reads
@@ -210,8 +211,8 @@ S2 and S3 are still open.
      - high
      - step.idd_on_ma is read 1 us after the ramp ends (2 us after its
        start). The limit stays at 0.5 mA.
-     - The startup row: idd_on_ma is read at 2 us, 1.02 mA at slow_cold,
-       the least of the five corners.
+     - The startup row of ``signoff run``: idd_on_ma is read at 2 us,
+       1.02 mA at slow_cold, the least of the five corners.
      - fixed
    * - S2
      - Mismatch runs only at typical, so a sample over 2 mA at fast_hot
@@ -223,10 +224,12 @@ S2 and S3 are still open.
      - signoff/lna.toml adds rows that run the 30 idd samples at fast_hot
        and the 30 S21 samples at the corner of least S21, with the limits
        unchanged. The typical current budget must leave room for mismatch.
-     - The added rows idd_mismatch_hot and s21_mismatch_slow. The case
-       held: 11 of 30 samples draw over 2 mA at fast_hot (up to 2.219 mA),
-       and every S21 sample at slow_cold is under 16 dB. The spread comes
-       from the kit's 10 % area sigma of the single replica instance.
+     - The added rows idd_mismatch_hot and s21_mismatch_slow of
+       ``signoff run``. The case held: 11 of 30 samples draw over 2 mA at
+       fast_hot (up to 2.219 mA), and every S21 sample at slow_cold is under
+       16 dB. The kit gives each npn13G2 instance a 10 % area sigma and both
+       stage currents follow the single replica instance, but no recorded
+       run separates its share of the spread.
      - still open, listed
    * - S3
      - Start-up is shown only with a 1 us ramp, whose dV/dt injects about
@@ -236,9 +239,9 @@ S2 and S3 are still open.
      - The start-up leg must work at DC. The step bench adds a 10 ms ramp
        from the discharged state at every corner with the same 0.5 mA
        limit.
-     - The startup row with the 1 us and the 10 ms ramp from 0 V
-       (``uic``) at every corner, the lesser current reported. The block
-       starts on both. A run with the start-up leg removed, made while
+     - The startup row of ``signoff run`` with the 1 us and the 10 ms ramp
+       from 0 V (``uic``) at every corner, the lesser current reported. The
+       block starts on both. A run with the start-up leg removed, made while
        designing and not recorded, started too, so no bench here shows that
        the leg is needed.
      - open, not listed: the 10 ms ramp is built, but the case it guards
@@ -252,6 +255,6 @@ S2 and S3 are still open.
      - The supply steps down to 0.95 VDD and back up to VDD, each step
        settles, and the longer time is reported. If the rise misses 2 us, a
        small sink is added at the base-bias node.
-     - The settle row with both steps: the longer time is 0.94 us at
-       slow_cold, so no sink was needed beyond the one already on pb1.
+     - The settle row of ``signoff run`` with both steps: the longer time
+       is 0.94 us at slow_cold, so no sink was needed beyond the one already on pb1.
      - fixed
