@@ -25,7 +25,8 @@ are not built yet, and this page describes them as planned.
      - 19 points over the band and 10 more from 0.1 to 20 GHz
      - s21_min_db, s11_max_db, s22_max_db, mu_min
    * - nf
-     - ``.noise`` with a noisy 50 ohm source at 290 K and a 50 ohm load
+     - ``.noise`` with a noiseless 50 ohm source and load, F referred to
+       290 K
      - 19 points over the band
      - nf_max_db
    * - supply
@@ -135,10 +136,13 @@ Edwards-Sinsky mu from 0.1 to 20 GHz.
 The nf bench prints the largest noise figure over the band. The 50 ohm
 source and the 50 ohm load are noiseless (``noisy=0``), so the input-referred
 density that ngspice prints is the block's own noise, and the bench forms
-F = 1 + v^2 / (4 k T0 50 ohm) with T0 = 290 K. This holds the source at
-290 K at every corner. ngspice scales the noise of a resistor with the
-circuit temperature, and in ngspice 45 ``temp=16.85`` on a resistor does not
-give 290 K either, so neither a plain nor a ``temp=`` source would serve.
+F = 1 + v^2 / (4 k T0 50 ohm) with T0 = 290 K. F is therefore referred to a
+source at 290 K at every corner. ngspice scales the noise of a resistor with
+the circuit temperature, and in ngspice 45 ``temp=16.85`` on a resistor does
+not give 290 K either, so neither a plain nor a ``temp=`` source would serve.
+``make check-lna`` repeats the bench at the typical corner with a noisy
+50 ohm source held at 290 K by ``dtemp`` and compares the two noise figures
+within 0.1 dB.
 
 Supply bench
 ------------
@@ -222,7 +226,6 @@ binds. signoff/lna.toml therefore adds two rows with the same limits,
 idd_mismatch_hot and s21_mismatch_slow. The first runs the 30 idd samples at
 fast_hot with VDD = 0.9 V, and the second runs the 30 S21 samples at
 slow_cold, the corner of least S21 in the corner runs. The typical current
-budget must leave room for the spread at fast_hot. On this block the spread
-comes mostly from the kit's 10 % area sigma of each npn13G2 instance, which
-moves every stage current with the single replica, rather than from the
-weak-inversion mirrors.
+budget must leave room for the spread at fast_hot. The kit gives each
+npn13G2 instance an area factor with a sigma of 10 %, and every stage current
+of this block follows the single replica instance.
