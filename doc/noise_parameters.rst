@@ -52,10 +52,10 @@ density of each run.
      - density referred to the source
    * - short
      - 1 mohm
-     - Sv + Si |Zs|^2 - 2 Re(C Zs), nearly Sv
+     - ``Sv + Si |Zs|^2 - 2 Re(C Zs)``, nearly Sv
    * - open
      - 1 Gohm
-     - nearly Si |Zs|^2
+     - nearly ``Si |Zs|^2``
    * - resistive
      - R0 = 50 ohm
      - Sv + Si R0^2 - 2 R0 Re(C)
@@ -74,7 +74,7 @@ This takes the place of a separate ``.sp`` run.
 Relations
 ---------
 
-The sign convention is F(Ys) = 1 + |in - en Ys|^2 / (4 k T0 Gs), with
+The sign convention is ``F(Ys) = 1 + |in - en Ys|^2 / (4 k T0 Gs)``, with
 T0 = 290 K.
 
 .. list-table::
@@ -94,7 +94,7 @@ T0 = 290 K.
    * - Fmin
      - 1 + 2 Rn (Gopt - Gcor)
    * - Ga at Yopt
-     - |y21|^2 Gopt / (|y11 + Yopt|^2 Re(y22 - y12 y21 / (y11 + Yopt)))
+     - ``|y21|^2 Gopt / (|y11 + Yopt|^2 Re(y22 - y12 y21 / (y11 + Yopt)))``
    * - M
      - (Fmin - 1) / (1 - 1 / Ga)
 
@@ -166,14 +166,21 @@ Fmin from such a point and uses no gain.
 The planted fault tests/faults/bcor_sign.patch flips the sign of Bcor in
 lawvce/noise.tcl. The [[fault]] entry bcor_sign of signoff/lna.toml runs
 ``make check-yopt`` on the patched copy, which then finds a neighbour of the
-reported Yopt 0.030 dB quieter and a positive Bopt (run of
-``make check-yopt`` on a patched copy of this tree).
+reported Yopt 0.030 dB quieter and a positive Bopt of 0.248 mS (the fault's
+log of ``signoff run signoff/lna.toml``).
 
 Figures at the check point
 --------------------------
 
-Made by ``make check-noise`` and by ``::lawvce::checks::extract`` at the check
-point, typical corner, 27 degrees C.
+Typical corner, 27 degrees C. The figures of the checks, from
+direct_nf_error_db on, are printed by ``make check-noise``. The noise
+parameters of the point are those that the checks extract, and this command
+prints them from the project's root::
+
+   printf '%s\n' 'source lawvce/lawvce.tcl' \
+       'set t [::lawvce::target::read targets/lna_1g8_3g6.tcl]' \
+       'puts [::lawvce::checks::extract $t 1.0 0.9 2.7e9 [::lawvce::checks::options $t build] build/lawvce/checks/point]' \
+       | PDK=ihp-sg13g2 tclsh
 
 .. list-table::
    :header-rows: 1
