@@ -244,12 +244,12 @@ floor plus the margin.
 Cost of the budget
 ------------------
 
-The stage current of 0.85 mA allows 17 emitters at the chosen density,
-against 156 for Ropt = 50 ohm. At 17 emitters Zopt is 458.5 + j493.3 ohm, far
-from 50 ohm, and the predicted noise figure of the device in a 50 ohm source
-is 1.914 dB at 2.7 GHz against Fmin of 0.242 dB, so the mismatch costs
-1.67 dB. Reaching Ropt = 50 ohm at this density would take 7.79 mA in the
-input device, 9.2 times stage_current.
+From the same run of ``make sweep choose``, the stage current of 0.85 mA
+allows 17 emitters at the chosen density, against 156 for Ropt = 50 ohm. At
+17 emitters Zopt is 458.5 + j493.3 ohm, far from 50 ohm, and the predicted
+noise figure of the device in a 50 ohm source is 1.914 dB at 2.7 GHz against
+Fmin of 0.242 dB, so the mismatch costs 1.67 dB. Reaching Ropt = 50 ohm at
+this density would take 7.79 mA in the input device, 9.2 times stage_current.
 
 Plots
 -----
