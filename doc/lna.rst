@@ -524,8 +524,8 @@ of each corner. The pass drop is VDD - V(pb1).
      - 127.9
 
 VCE1 stays above the floor of 0.5375 V at every corner, by 30 mV at
-slow_hot. The stage currents follow the reference, which is 26 % under
-typical at slow_cold and 33 % over it at fast_hot.
+slow_hot. IC1 is 26 % under typical at slow_cold and 33 % over it at
+fast_hot.
 
 Rows at the corners
 -------------------
