@@ -1,8 +1,8 @@
 LNA benches
 ===========
 
-The LNA is signed off on six benches in benches/, each a plain ngspice deck
-with a title line. A deck instantiates ``lna`` by name, feeds it from
+The LNA is judged by signoff on six benches in benches/, each a plain ngspice
+deck with a title line. A deck instantiates ``lna`` by name, feeds it from
 ``{vdd}`` and prints each figure as ``name = value``. signoff supplies the
 models, the extracted netlist, the temperature, the seed and the corner, so a
 deck holds no model or cell of its own. Runs outside ``make`` need
