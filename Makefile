@@ -67,8 +67,16 @@ check-lna: build/netlist/lna.spice
 lna-report: build/netlist/lna.spice
 	$(LAWVCE) report-lna $(TARGET)
 
-crossings: build/netlist/lna.spice
-	$(LAWVCE) crossings $(TARGET)
+# Only the corners written in signoff/crossings.toml are named, because signoff sim
+# would also run the five of the specification. Mismatch rows are left out. Every
+# bench runs even after one misses a row, and the target fails at the end.
+crossings: build/netlist/lna.spice signoff/crossings.toml
+	corners=$$(python3 -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("signoff/crossings.toml", "rb"))["corner"]))') || exit 1; \
+	status=0; \
+	for bench in sp nf supply step; do \
+		signoff sim signoff/crossings.toml $$bench --schematic --corner $$corners --samples 0 -j 2 --out build/signoff/crossings/$$bench || status=1; \
+	done; \
+	exit $$status
 
 unit:
 	$(TCLSH) tests/all.tcl

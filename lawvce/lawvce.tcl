@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted check-lna report-lna crossings plots}
-    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|crossings|plots TARGET"
+    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted check-lna report-lna plots}
+    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|plots TARGET"
 }
 
-foreach part {util target noise sweep choose plots checks lna_checks schematic size plan} {
+foreach part {util limits target noise sweep choose plots checks lna_checks schematic size plan} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -31,7 +31,6 @@ proc ::lawvce::main {arguments} {
             check-extracted { ::lawvce::checks::run $target $build {extracted} }
             check-lna   { ::lawvce::lna_checks::run $target $build }
             report-lna  { ::lawvce::lna_checks::report $target $build }
-            crossings   { ::lawvce::lna_checks::crossings $target $build }
             plots       { ::lawvce::plots::run $target $build }
         }
     } message]} {

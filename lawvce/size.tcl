@@ -10,13 +10,7 @@ namespace eval ::lawvce::size {
     variable figures {idd_ma vce1 s21_high_db s21_min_db s11_max_db s22_max_db nf_max_db}
 
     # simulation corners of an attempt
-    variable corners {
-        typical  {mos mos_tt hbt hbt_typ res res_typ cap cap_typ temp 27 vdd 0.9}
-        slow_hot {mos mos_ss hbt hbt_wcs res res_wcs cap cap_wcs temp 70 vdd 0.855}
-    }
-
-    # s21 row of the specification, in dB
-    variable s21_limit 16.0
+    variable corners {typical slow_hot}
 
     variable source_resistance 50.0
     variable boltzmann 1.380649e-23
@@ -25,9 +19,6 @@ namespace eval ::lawvce::size {
     # forward emission coefficient (the npn13G2 card has nf of 1.004 to 1.018)
     variable ideality 1.0
 
-    # nf row of the specification, in dB
-    variable nf_limit 3.5
-
     # stage 1 load and stage 2, kept from the design grid
     variable load_1 1120.0
     variable load_2 118.0
@@ -35,8 +26,7 @@ namespace eval ::lawvce::size {
     variable base_resistor 5e3
 
     # Q2 shares the replica density of Q1. Its current is the largest for
-    # which idd at fast_hot and 0.9 V stays under 2 mA (one emitter more drew
-    # 2.015 mA there).
+    # which idd at fast_hot meets the idd row.
     variable stage_2_current 0.6e-3
 
     # RF1 starts at the match value and rises by this factor until NF holds
@@ -63,7 +53,7 @@ namespace eval ::lawvce::size {
     variable reference_k 8
     variable ratio_resistance 16e3
     # The reference runs at 16/17 of the current the mirror ratios are set
-    # for. This holds idd at fast_hot and 0.9 V under 2 mA, which the
+    # for. This holds idd at fast_hot within the idd row, which the
     # supply_budget of the target alone does not.
     variable trim [expr {16.0 / 17.0}]
     variable bleed_reference 4
@@ -287,7 +277,9 @@ proc ::lawvce::size::devices {sizes} {
     variable bleed_gate_resistor
     variable bleed_gate_capacitor
     variable coupling_reflection_db
-    variable nf_limit
+    set nf_limit [::lawvce::limits::bound nf max]
+    set s22_limit [::lawvce::limits::bound s22 max]
+    set slow_hot [::lawvce::limits::corner slow_hot]
     dict with sizes {}
 
     set unit_n {1e-5 1e-6 2}
@@ -323,7 +315,7 @@ proc ::lawvce::size::devices {sizes} {
     lappend rows {*}[instances Q2 {c2 b2 vss vss} $q2 \
         "stage 2 current [number [expr {$stage_2 * 1e3}]] mA at the replica density of Q1"]
     lappend rows [resistor RL2 {vdd c2 vss} $RL2 [dict get $widths RL2] \
-        "S22: highest value of the design grid that holds -8 dB at the slow corners"]
+        "S22: highest value of the design grid that holds [number $s22_limit] dB at the slow corners"]
     lappend rows [resistor RF2 {c2 f2 vss} $RF2 [dict get $widths RF2] "gain of stage 2, design value"]
     lappend rows [capacitor CF2 {f2 b2} $feedback_capacitor "plan value, blocks DC in the feedback"]
     lappend rows [resistor RB2 {pb1 b2 vss} $RB2 [dict get $widths RB] \
@@ -346,7 +338,7 @@ proc ::lawvce::size::devices {sizes} {
     lappend rows [transistor MBN nmos {gb nb vss vss} {*}$unit_n $bleed_reference \
         "$bleed_reference units" "bleed reference"]
     lappend rows [transistor MBD pmos {gb gb vdd vdd} [expr {$bleed_width / $bleed_ratio}] $bleed_length 1 1 \
-        "ratio $bleed_ratio" "diode of the bleed mirror; the ratio holds VCE1 over the floor at 0.855 V and 70 C with slow MOS and HBT and fast passives"]
+        "ratio $bleed_ratio" "diode of the bleed mirror; the ratio holds VCE1 over the floor at [dict get $slow_hot vdd] V and [dict get $slow_hot temp] C with slow MOS and HBT and fast passives"]
 
     # replica loop, shared by both stages through RB1 and RB2
     lappend rows [transistor MR1 pmos {rc1 pg vdd vdd} {*}$unit_p $ratio_1 \
@@ -444,10 +436,10 @@ proc ::lawvce::size::csv_text {columns rows comment} {
 proc ::lawvce::size::deck {target corner netlist} {
     variable template
     variable corners
-    if {![dict exists $corners $corner]} {
+    if {$corner ni $corners} {
         fail "unknown corner $corner"
     }
-    set settings [dict get $corners $corner]
+    set settings [::lawvce::limits::corner $corner]
     string map [list \
         @MOS@ [dict get $settings mos] \
         @HBT@ [dict get $settings hbt] \
@@ -471,7 +463,7 @@ proc ::lawvce::size::simulate {target rows folder} {
     set netlist [::lawvce::schematic::lna_from_rows $rows $folder $folder]
 
     set result {}
-    foreach corner [dict keys $corners] {
+    foreach corner $corners {
         set run [file join $folder $corner]
         file mkdir $run
         ::lawvce::write_file [file join $run deck.sp] [deck $target $corner $netlist]
@@ -485,9 +477,9 @@ proc ::lawvce::size::simulate {target rows folder} {
 # both corners, NF holds there too, the typical supply current fits the
 # budget and VCE1 holds the floor at slow_hot
 proc ::lawvce::size::judge {target floor results} {
-    variable s21_limit
-    variable nf_limit
     variable slack
+    set s21_limit [::lawvce::limits::bound s21 min]
+    set nf_limit [::lawvce::limits::bound nf max]
     set edge "[number [expr {[tcl::mathfunc::max {*}[dict get $target band]] / 1e9}]] GHz"
     set misses {}
     set s21_short {}
@@ -546,8 +538,8 @@ proc ::lawvce::size::attempt_row {candidate emitters results verdict reason} {
 # Candidates are tried in order until one is accepted. When none is, the one
 # of least noise measure is kept, provided it misses only S21.
 proc ::lawvce::size::noise_holds {results} {
-    variable nf_limit
     variable slack
+    set nf_limit [::lawvce::limits::bound nf max]
     foreach corner {typical slow_hot} {
         if {[dict get $results $corner nf_max_db] > $nf_limit + $slack} {
             return 0
@@ -680,7 +672,6 @@ proc ::lawvce::size::bias_at {target bias noise_path candidate} {
 proc ::lawvce::size::run {target build {simulate ::lawvce::size::simulate}} {
     variable columns
     variable attempt_columns
-    variable s21_limit
 
     set folder [file join $build lawvce]
     set source [file join $folder bias_point.csv]

@@ -147,24 +147,7 @@ test lna-checks-shares-garbled "a garbled value fails" -body {
 
 test lna-checks-op-deck-no-q2 "an operating-point deck without a Q2 row fails" -body {
     ::lawvce::lna_checks::report_op_deck [list [dict create device Q1A kind npn13G2] \
-        [dict create device MBL kind sg13_lv_pmos]] [dict get $::lawvce::lna_checks::corners typical] /x/lna.spice
+        [dict create device MBL kind sg13_lv_pmos]] [::lawvce::limits::corner typical] /x/lna.spice
 } -returnCodes error -result {no device of q2 in the sizing table}
-
-# crossings
-
-foreach {value kind limit result} {
-    16.01 min 16 met  15.99 min 16 missed
-    3.49 max 3.5 met  3.51 max 3.5 missed
-    -10.01 max -10 met  -9.99 max -10 missed
-} {
-    test lna-checks-crossing-$kind-$value "a crossing figure just either side of its limit" -body {
-        ::lawvce::lna_checks::crossing_verdict $value $kind $limit
-    } -result $result
-}
-
-test lna-checks-crossings-no-netlist "the crossings fail without the lna netlist" -body {
-    set build [makeDirectory crossings_build]
-    ::lawvce::lna_checks::crossings [::lawvce::target::read $::default_target] $build
-} -returnCodes error -match glob -result {*lna.spice cannot be read*}
 
 cleanupTests

@@ -319,6 +319,24 @@ foreach {name file pattern} {
     } -result {1 1 {0 0} {}}
 }
 
+# attempt decks
+
+test size-deck-corner "the slow_hot deck takes its libraries, temperature and supply from the limits file" -body {
+    set lines [split [::lawvce::size::deck $::target slow_hot /x/lna.spice] \n]
+    set corner [::lawvce::limits::corner slow_hot]
+    list [expr {".lib cornerMOSlv.lib [dict get $corner mos]" in $lines}] \
+        [expr {".lib cornerHBT.lib [dict get $corner hbt]" in $lines}] \
+        [expr {".lib cornerRES.lib [dict get $corner res]" in $lines}] \
+        [expr {".lib cornerCAP.lib [dict get $corner cap]" in $lines}] \
+        [expr {".temp [dict get $corner temp]" in $lines}] \
+        [expr {".param vdd=[dict get $corner vdd]" in $lines}] \
+        [regexp {@[A-Z_]+@} [join [lrange $lines 2 end] \n]]
+} -result {1 1 1 1 1 1 0}
+
+test size-deck-other-corner "a corner that an attempt does not run fails" -body {
+    ::lawvce::size::deck $::target fast_cold /x/lna.spice
+} -returnCodes error -result {unknown corner fast_cold}
+
 test size-command-missing "lawvce size in an empty folder fails" -body {
     lassign [run_lawvce [list size $::default_target]] code output folder
     list $code [string match "*bias_point.csv: cannot be read*" $output] [file exists [file join $folder build lawvce sizing.csv]]

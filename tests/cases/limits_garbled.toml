@@ -1,0 +1,7 @@
+kind = "analog"
+
+[[corner]
+name = "typical"
+process = "tt"
+vdd = 1.2
+temp = 25
