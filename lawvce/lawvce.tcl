@@ -4,7 +4,7 @@ namespace eval ::lawvce {
     variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|plots TARGET"
 }
 
-foreach part {util limits target noise sweep choose plots checks lna_checks schematic size plan} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size plan} {
     source [file join $::lawvce::home $part.tcl]
 }
 
