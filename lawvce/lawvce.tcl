@@ -1,7 +1,7 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted check-lna report-lna plots}
-    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|plots TARGET"
+    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep plots}
+    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|plots TARGET"
 }
 
 foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size plan} {
@@ -31,6 +31,7 @@ proc ::lawvce::main {arguments} {
             check-extracted { ::lawvce::checks::run $target $build {extracted} }
             check-lna   { ::lawvce::lna_checks::run $target $build }
             report-lna  { ::lawvce::lna_checks::report $target $build }
+            trim-sweep  { ::lawvce::trim::sweep $build {typical slow_hot fast_hot} }
             plots       { ::lawvce::plots::run $target $build }
         }
     } message]} {

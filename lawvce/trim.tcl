@@ -84,3 +84,144 @@ proc ::lawvce::trim::control {bits target supply_source} {
     append text "end\n"
     return $text
 }
+
+# trim table of lawvce size: one row of bits, target_ma, base_units, unit_ua
+proc ::lawvce::trim::read_table {path} {
+    set columns {bits target_ma base_units unit_ua}
+    if {![file readable $path]} {
+        error "$path: cannot be read (make size)"
+    }
+    set lines {}
+    foreach line [split [::lawvce::read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend lines $line
+    }
+    if {[llength $lines] != 2} {
+        error "$path: [llength $lines] lines, a header and one row expected"
+    }
+    lassign $lines header row
+    if {[split $header ,] ne $columns} {
+        error "$path: header '$header' is not '[join $columns ,]'"
+    }
+    set values [split $row ,]
+    if {[llength $values] != [llength $columns]} {
+        error "$path: [llength $values] fields, [llength $columns] expected"
+    }
+    set table {}
+    foreach column $columns value $values {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path: $column '$value' is not a positive number"
+        }
+        dict set table $column $value
+    }
+    foreach column {bits base_units} {
+        if {![string is integer -strict [dict get $table $column]]} {
+            error "$path: $column '[dict get $table $column]' is not a whole number"
+        }
+    }
+    return $table
+}
+
+# bit values of a code, most significant first
+proc ::lawvce::trim::bits_of {code bits} {
+    set values {}
+    for {set bit [expr {$bits - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend values [expr {($code >> $bit) & 1}]
+    }
+    return $values
+}
+
+# every code in one process at the corner's models and temperature, supply at
+# the trim voltage
+proc ::lawvce::trim::sweep_deck {bits netlist settings} {
+    variable supply
+    set text "lna supply current over every trim code\n"
+    append text [join [::lawvce::lna_checks::models $settings $netlist] \n]\n
+    append text "xdut rfin rfout vdd 0 [join [ports $bits]] lna\n"
+    append text "vsup vdd 0 dc $supply\nrin rfin 0 50\nrout rfout 0 50\n"
+    append text [sources $bits vdd]\n
+    append text ".control\nset num_threads=1\n"
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        set bit [expr {$bits - 1}]
+        foreach value [bits_of $code $bits] {
+            append text "alter etrim$bit gain=$value\n"
+            incr bit -1
+        }
+        append text "op\nlet idd_$code = -i(vsup)*1e3\nprint idd_$code\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# least step between neighbouring codes in LSB, the LSB being the mean step
+# over the range; a current that falls with the code or is flat has no LSB
+proc ::lawvce::trim::least_step {currents} {
+    if {[llength $currents] < 2} {
+        error "a code sweep needs at least two codes"
+    }
+    foreach current $currents {
+        if {![string is double -strict $current]} {
+            error "current '$current' is not a number"
+        }
+    }
+    set lsb [expr {([lindex $currents end] - [lindex $currents 0]) / ([llength $currents] - 1.0)}]
+    if {$lsb <= 0} {
+        error "the current does not rise from the first code to the last"
+    }
+    set least ""
+    set at ""
+    for {set code 1} {$code < [llength $currents]} {incr code} {
+        set step [expr {([lindex $currents $code] - [lindex $currents $code-1]) / $lsb}]
+        if {$least eq "" || $step < $least} {
+            set least $step
+            set at $code
+        }
+    }
+    list $least $at $lsb
+}
+
+# the code sweep at each named corner; fails on a step back of a whole LSB
+proc ::lawvce::trim::sweep {build corners} {
+    set table [read_table [file join $build lawvce trim.csv]]
+    set bits [dict get $table bits]
+    set netlist [file join $build netlist lna.spice]
+    if {![file readable $netlist]} {
+        error "$netlist cannot be read (make schematic)"
+    }
+    set codes {}
+    for {set code 0} {$code < (1 << $bits)} {incr code} {
+        lappend codes $code
+    }
+    set names [lmap code $codes {format idd_%d $code}]
+    set columns [list code]
+    set failed {}
+    set sums {}
+    foreach corner $corners {
+        set settings [::lawvce::limits::corner $corner]
+        set folder [file join $build lawvce trim_sweep $corner]
+        set values [::lawvce::lna_checks::run_deck $folder sweep [sweep_deck $bits $netlist $settings] $names]
+        set currents [lmap name $names {dict get $values $name}]
+        lassign [least_step $currents] least at lsb
+        puts [format "trim_least_step_lsb_%s = %.3f" $corner $least]
+        puts [format "trim_lsb_ua_%s = %.4g" $corner [expr {$lsb * 1e3}]]
+        if {$least <= -1.0} {
+            lappend failed "$corner: the current steps back [format %.2f [expr {-$least}]] LSB at code $at"
+        }
+        lappend columns idd_ma_$corner
+        dict set sums $corner $currents
+    }
+    set lines [list [join $columns ,]]
+    foreach code $codes {
+        set line $code
+        foreach corner $corners {
+            append line [format ",%.6g" [lindex [dict get $sums $corner] $code]]
+        }
+        lappend lines $line
+    }
+    ::lawvce::write_file [file join $build lawvce trim_sweep.csv] \
+        "# generated by lawvce trim-sweep, supply at 0.9 V, models and temperature of each corner\n[join $lines \n]\n"
+    if {[llength $failed]} {
+        error "trim code not monotonic: [join $failed {; }]"
+    }
+}
