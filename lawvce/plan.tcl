@@ -65,16 +65,15 @@ proc ::lawvce::plan::npn_cell {target} {
     set instances [list [instance Q1 npn13G2 0 0 [dict create Nx $emitters]] \
                        [instance T1 ptap1 -6.39 -0.39 {}]]
 
-    # collector up, base down, emitter right on Metal2
+    # collector up, emitter right on Metal2, base pin on the device's strip
     set rects {}
     lappend rects [rect Metal1 $left_wire [lindex $npn_collector 0] $right_wire 6.0]
-    lappend rects [rect Metal1 $left_wire -6.0 $right_wire [lindex $npn_base 1]]
     set emitter_end [expr {$right + 4.0}]
     lappend rects [rect Metal2 $right -0.35 $emitter_end 0.35]
 
     set labels {}
     lappend labels [label Metal1 c $left_wire 5.0 $right_wire 6.0]
-    lappend labels [label Metal1 b $left_wire -6.0 $right_wire -5.0]
+    lappend labels [label Metal1 b $left_wire [lindex $npn_base 0] $right_wire [lindex $npn_base 1]]
     lappend labels [label Metal2 e [expr {$emitter_end - 1.0}] -0.35 $emitter_end 0.35]
     lappend labels [label Metal1 sub -6.25 -0.25 -5.75 0.25]
 

@@ -30,7 +30,7 @@ test plan-emitters-follow-target "a cell of six emitters widens the wires with i
     set target [::lawvce::target::read $::default_target]
     dict set target cell_emitters 6
     set plan [::json::json2dict [::lawvce::plan::npn_cell $target]]
-    set emitter [lindex [dict get $plan rects] 2]
+    set emitter [lindex [dict get $plan rects] 1]
     list [dict get [lindex [dict get $plan instances] 0] parameters Nx] [lindex [dict get $emitter box] 0]
 } -result {6 10.1750}
 
