@@ -7,7 +7,7 @@ namespace eval ::lawvce::plan {
     variable npn_base {-1.26 -1.02}
     variable npn_emitter {-0.785 0.77}
     variable npn_half 0.925
-    variable wire_width 0.7
+    variable pin_width 0.7
 }
 
 proc ::lawvce::plan::number {value} {
@@ -39,10 +39,6 @@ proc ::lawvce::plan::instance {name pcell x y parameters} {
         parameters [::json::write object {*}$fields]]
 }
 
-proc ::lawvce::plan::rect {layer x1 y1 x2 y2} {
-    return [::json::write object layer [::json::write string $layer] box [box $x1 $y1 $x2 $y2]]
-}
-
 proc ::lawvce::plan::label {layer text x1 y1 x2 y2} {
     return [::json::write object layer [::json::write string $layer] \
         text [::json::write string $text] box [box $x1 $y1 $x2 $y2]]
@@ -54,33 +50,28 @@ proc ::lawvce::plan::npn_cell {target} {
     variable npn_base
     variable npn_emitter
     variable npn_half
-    variable wire_width
+    variable pin_width
 
     set emitters [dict get $target cell_emitters]
     set right [expr {$npn_pitch * ($emitters - 1) + $npn_half}]
     set middle [expr {$npn_pitch * ($emitters - 1) / 2.0}]
-    set left_wire [expr {$middle - $wire_width / 2.0}]
-    set right_wire [expr {$middle + $wire_width / 2.0}]
+    set left_pin [expr {$middle - $pin_width / 2.0}]
+    set right_pin [expr {$middle + $pin_width / 2.0}]
 
     set instances [list [instance Q1 npn13G2 0 0 [dict create Nx $emitters]] \
                        [instance T1 ptap1 -6.39 -0.39 {}]]
 
-    # collector up, emitter right on Metal2, base pin on the device's strip
-    set rects {}
-    lappend rects [rect Metal1 $left_wire [lindex $npn_collector 0] $right_wire 6.0]
-    set emitter_end [expr {$right + 4.0}]
-    lappend rects [rect Metal2 $right -0.35 $emitter_end 0.35]
-
+    # pins on the device's own metal, because wiring at the base lowers Ropt
     set labels {}
-    lappend labels [label Metal1 c $left_wire 5.0 $right_wire 6.0]
-    lappend labels [label Metal1 b $left_wire [lindex $npn_base 0] $right_wire [lindex $npn_base 1]]
-    lappend labels [label Metal2 e [expr {$emitter_end - 1.0}] -0.35 $emitter_end 0.35]
+    lappend labels [label Metal1 c $left_pin [lindex $npn_collector 0] $right_pin [lindex $npn_collector 1]]
+    lappend labels [label Metal1 b $left_pin [lindex $npn_base 0] $right_pin [lindex $npn_base 1]]
+    lappend labels [label Metal2 e [expr {$right - 1.0}] [lindex $npn_emitter 0] $right [lindex $npn_emitter 1]]
     lappend labels [label Metal1 sub -6.25 -0.25 -5.75 0.25]
 
     return [::json::write object \
         cell [::json::write string npn_cell] \
         instances [::json::write array {*}$instances] \
-        rects [::json::write array {*}$rects] \
+        rects [::json::write array] \
         labels [::json::write array {*}$labels]]
 }
 

@@ -26,13 +26,17 @@ test plan-npn-cell "the cell plan names the PCell, Nx and every pin label" -body
         [dict get $device parameters Nx] [lsort $texts]
 } -result {0 npn_cell SG13_dev npn13G2 4 {Metal1:b Metal1:c Metal1:sub Metal2:e}}
 
-test plan-emitters-follow-target "a cell of six emitters widens the wires with it" -body {
+test plan-emitters-follow-target "a cell of six emitters moves the pins with it" -body {
     set target [::lawvce::target::read $::default_target]
     dict set target cell_emitters 6
     set plan [::json::json2dict [::lawvce::plan::npn_cell $target]]
-    set emitter [lindex [dict get $plan rects] 1]
-    list [dict get [lindex [dict get $plan instances] 0] parameters Nx] [lindex [dict get $emitter box] 0]
-} -result {6 10.1750}
+    set boxes {}
+    foreach label [dict get $plan labels] {
+        dict set boxes [dict get $label text] [dict get $label box]
+    }
+    list [dict get [lindex [dict get $plan instances] 0] parameters Nx] [llength [dict get $plan rects]] \
+        [lindex [dict get $boxes b] 0] [lindex [dict get $boxes e] 2]
+} -result {6 0 4.2750 10.1750}
 
 foreach command {schematic plan} file {build/xschem/npn_cell.sch build/layout/npn_cell.json} {
     foreach case {garbled missing_key} {
