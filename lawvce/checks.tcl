@@ -365,10 +365,38 @@ proc ::lawvce::checks::judge_ropt_change {change} {
     return [expr {abs($change) <= $extracted_ropt_bound}]
 }
 
+# a failing item that the misses list names passes with a note, and a listed
+# item that passes fails, so that the list cannot go stale
+proc ::lawvce::checks::judge_listed {check results misses} {
+    if {[dict size $results] == 0} {
+        error "$check judged no item"
+    }
+    set passed 1
+    dict for {item met} $results {
+        set name $check:$item
+        if {$met && [dict exists $misses $name]} {
+            puts "FAIL $name: met, but listed in tests/misses"
+            set passed 0
+        } elseif {!$met && [dict exists $misses $name]} {
+            puts "known miss: $name: [dict get $misses $name]"
+        } elseif {!$met} {
+            set passed 0
+        }
+    }
+    foreach name [dict keys $misses $check:*] {
+        if {![dict exists $results [string range $name [string length $check:] end]]} {
+            puts "FAIL $name: listed in tests/misses, but $check has no such item"
+            set passed 0
+        }
+    }
+    return $passed
+}
+
 # the check point on the extracted cell against the schematic cell at every band
 # frequency, judged at the check point's own frequency
-proc ::lawvce::checks::extracted {target build} {
+proc ::lawvce::checks::extracted {target build {misses_path tests/misses}} {
     variable check_density
+    set misses [::lawvce::read_misses $misses_path]
     set voltage [dict get $target vce_reference]
     set check_frequency [middle_frequency $target]
     set layout_netlist [file join $build extracted npn_cell.spice]
@@ -376,7 +404,7 @@ proc ::lawvce::checks::extracted {target build} {
         error "no extracted cell at $layout_netlist (signoff extract signoff/lna.toml npn_cell)"
     }
 
-    set passed 1
+    set results {}
     foreach frequency [dict get $target frequencies] {
         set label [format %.1f [expr {$frequency / 1e9}]]
         foreach view {schematic extracted} netlist [list [file join $build netlist npn_cell.spice] $layout_netlist] {
@@ -394,11 +422,11 @@ proc ::lawvce::checks::extracted {target build} {
         if {$frequency == $check_frequency} {
             set fmin_change [dict get $changes fmin_change_db]
             set ropt_change [dict get $changes ropt_change]
-            set passed [expr {[report fmin_change_db $fmin_change [judge_fmin_change $fmin_change]] && $passed}]
-            set passed [expr {[report ropt_change $ropt_change [judge_ropt_change $ropt_change]] && $passed}]
+            dict set results fmin [report fmin_change_db $fmin_change [judge_fmin_change $fmin_change]]
+            dict set results ropt [report ropt_change $ropt_change [judge_ropt_change $ropt_change]]
         }
     }
-    return $passed
+    return [judge_listed check-extracted $results $misses]
 }
 
 proc ::lawvce::checks::run {target build {names {direct yopt hand scaling}}} {

@@ -97,3 +97,27 @@ proc ::lawvce::parse_values {text names source} {
     }
     return $values
 }
+
+# tests/misses: a failing case a line, its name and then the reason
+proc ::lawvce::read_misses {path} {
+    set misses {}
+    if {![file exists $path]} {
+        return $misses
+    }
+    set number 0
+    foreach line [split [read_file $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+            error "$path line $number: '$line' is not a name followed by a reason"
+        }
+        if {[dict exists $misses $name]} {
+            error "$path line $number: $name is listed twice"
+        }
+        dict set misses $name $reason
+    }
+    return $misses
+}

@@ -3,16 +3,12 @@ package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
+source [file join $root lawvce util.tcl]
+
 # known misses stay in the suite and are printed, but do not fail the run
-set misses {}
-if {[file exists [file join $here misses]]} {
-    set channel [open [file join $here misses] r]
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        dict set misses [lindex $line 0] [lrange $line 1 end]
-    }
-    close $channel
+if {[catch {::lawvce::read_misses [file join $here misses]} misses]} {
+    puts "FAILED: $misses"
+    exit 1
 }
 
 # tclsh tests/all.tcl ?FILE.test? ?PATTERN? runs one file, or the matching cases of it

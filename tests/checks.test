@@ -195,7 +195,7 @@ test checks-judge-ropt-change "Ropt changes of 4.99 % pass and 5.01 % fail, up a
 
 # extract stands in for ngspice: each view and frequency gets its own Fmin and
 # Ropt; returns whether the check passed and the FAIL lines it printed
-proc extracted_case {figures} {
+proc extracted_case {figures {misses none}} {
     set build [makeDirectory extracted[incr ::extracted_count]]
     file delete -force $build
     file mkdir [file join $build extracted] [file join $build netlist]
@@ -204,7 +204,7 @@ proc extracted_case {figures} {
     set ::extracted_figures $figures
     rename ::lawvce::checks::extract ::extracted_saved
     proc ::lawvce::checks::extract {target density voltage frequency options folder {need_gain 1}} {
-        set view [expr {[string match */extracted/* [dict get $options netlist]] ? "extracted" : "schematic"}]
+        set view [expr {[string match */extracted/npn_cell.spice [dict get $options netlist]] ? "extracted" : "schematic"}]
         lassign [dict get $::extracted_figures $view [format %g $frequency]] fmin ropt
         cell $fmin $ropt
     }
@@ -213,7 +213,8 @@ proc extracted_case {figures} {
         lappend ::extracted_printed $line
     }
     set code [catch {
-        set passed [::lawvce::checks::extracted [::lawvce::target::read $::default_target] $build]
+        set passed [::lawvce::checks::extracted [::lawvce::target::read $::default_target] $build \
+            [checks_path misses_$misses]]
     } output]
     rename ::lawvce::checks::puts {}
     rename ::lawvce::checks::extract {}
@@ -253,7 +254,8 @@ test checks-extracted-other-frequency "a change at a band edge is printed and no
 test checks-extracted-missing "a missing extracted netlist fails the check" -setup {
     set build [makeDirectory extracted_missing]
 } -body {
-    list [catch {::lawvce::checks::extracted [::lawvce::target::read $::default_target] $build} message] \
+    list [catch {::lawvce::checks::extracted [::lawvce::target::read $::default_target] $build \
+        [checks_path misses_none]} message] \
         [string match "no extracted cell at */extracted/npn_cell.spice (signoff extract signoff/lna.toml npn_cell)" $message]
 } -cleanup {
     removeDirectory extracted_missing
@@ -271,9 +273,106 @@ test checks-extracted-garbled "an extracted netlist cut off in its middle fails 
     file copy -force [checks_path cell.spice] [file join $build netlist npn_cell.spice]
     file copy -force [checks_path extracted_garbled.spice] [file join $build extracted npn_cell.spice]
 } -body {
-    list [catch {::lawvce::checks::extracted [::lawvce::target::read $::default_target] $build} message] $message
+    list [catch {::lawvce::checks::extracted [::lawvce::target::read $::default_target] $build \
+        [checks_path misses_none]} message] $message
 } -cleanup {
     removeDirectory extracted_garbled
 } -match glob -result {1 {J 1.0 in */lawvce/checks/extracted_1.8: status sim_error *ngspice stopped with exit code 1*}}
+
+# listed misses
+
+test checks-read-misses "names and reasons as written, blank and comment lines skipped, other names kept" -body {
+    ::lawvce::read_misses [checks_path misses_good]
+} -result {check-extracted:fmin {{braces} and "quotes" stay as written} choose-floor-bad-high {a test case of another file}}
+
+test checks-read-misses-none "a missing misses file lists nothing" -body {
+    ::lawvce::read_misses [checks_path misses_none]
+} -result {}
+
+foreach {name pattern} {
+    garbled {*checks_misses_garbled line 2: 'check-extracted:ropt' is not a name followed by a reason}
+    twice   {*checks_misses_twice line 3: check-extracted:ropt is listed twice}
+} {
+    test checks-read-misses-$name "a misses line without a reason, or a name listed twice, fails" -body {
+        list [catch {::lawvce::read_misses [checks_path misses_$name]} message] $message
+    } -match glob -result [list 1 $pattern]
+}
+
+proc listed_case {results misses} {
+    set ::extracted_printed {}
+    proc ::lawvce::checks::puts {line} {
+        lappend ::extracted_printed $line
+    }
+    set code [catch {::lawvce::checks::judge_listed check-extracted $results $misses} passed]
+    rename ::lawvce::checks::puts {}
+    list $code $passed $::extracted_printed
+}
+
+foreach {name results misses result} {
+    unmet-listed   {fmin 1 ropt 0} {check-extracted:ropt {base wiring}}
+                   {0 1 {{known miss: check-extracted:ropt: base wiring}}}
+    unmet-unlisted {fmin 1 ropt 0} {choose-floor-bad-high {another file}}
+                   {0 0 {}}
+    both-listed    {fmin 0 ropt 0} {check-extracted:ropt {base wiring} check-extracted:fmin loss}
+                   {0 1 {{known miss: check-extracted:fmin: loss} {known miss: check-extracted:ropt: base wiring}}}
+    one-listed     {fmin 0 ropt 0} {check-extracted:ropt {base wiring}}
+                   {0 0 {{known miss: check-extracted:ropt: base wiring}}}
+    met-listed     {fmin 1 ropt 1} {check-extracted:ropt {base wiring}}
+                   {0 0 {{FAIL check-extracted:ropt: met, but listed in tests/misses}}}
+    no-such-item   {fmin 1 ropt 1} {check-extracted:gain {no such item}}
+                   {0 0 {{FAIL check-extracted:gain: listed in tests/misses, but check-extracted has no such item}}}
+    all-met        {fmin 1 ropt 1} {}
+                   {0 1 {}}
+    nothing-judged {} {}
+                   {1 {check-extracted judged no item} {}}
+} {
+    test checks-judge-listed-$name "failing items pass only when listed, and listed items must fail ($name)" -body {
+        listed_case $results $misses
+    } -result $result
+}
+
+test checks-extracted-listed "an Ropt past its bound and listed prints FAIL and the known miss, and passes" -body {
+    list [extracted_case [extracted_figures 0.2467 1899.6] ropt] \
+        [lsearch -inline $::extracted_printed "known miss:*"]
+} -result {{1 {{FAIL ropt_change}}} {known miss: check-extracted:ropt: base wiring lowers Ropt past 5 %}}
+
+test checks-extracted-listed-met "a listed Ropt within its bound fails the check" -body {
+    extracted_case [extracted_figures 0.2467 2000.0] ropt
+} -result {0 {{FAIL check-extracted:ropt: met, but listed in tests/misses}}}
+
+test checks-extracted-listed-other "a miss listed for Ropt does not cover Fmin" -body {
+    extracted_case [extracted_figures 0.2569 1899.6] ropt
+} -result {0 {{FAIL fmin_change_db} {FAIL ropt_change}}}
+
+# the command on ngspice, with the cell of the first layout as the extracted one
+proc extracted_command {extracted misses} {
+    set files [list build/netlist/npn_cell.spice [checks_path cell.spice] \
+                   build/extracted/npn_cell.spice [checks_path $extracted]]
+    if {$misses ne ""} {
+        lappend files tests/misses [checks_path misses_$misses]
+    }
+    lassign [run_lawvce [list check-extracted $::default_target] $files] code output
+    list $code [regexp -all -line -inline {^(?:FAIL|known miss:|lawvce check-extracted:) .*$} $output]
+}
+
+test checks-extracted-command-listed "unmet and listed: exit 0, FAIL and known miss printed" -body {
+    extracted_command extracted_wire.spice ropt
+} -result {0 {{FAIL ropt_change} {known miss: check-extracted:ropt: base wiring lowers Ropt past 5 %}}}
+
+test checks-extracted-command-unlisted "unmet and not listed: exit 1" -body {
+    extracted_command extracted_wire.spice other
+} -result {1 {{FAIL ropt_change} {lawvce check-extracted: noise checks failed: extracted}}}
+
+test checks-extracted-command-no-misses "unmet with no misses file: exit 1" -body {
+    extracted_command extracted_wire.spice ""
+} -result {1 {{FAIL ropt_change} {lawvce check-extracted: noise checks failed: extracted}}}
+
+test checks-extracted-command-stale "listed but met: exit 1" -body {
+    extracted_command cell.spice ropt
+} -result {1 {{FAIL check-extracted:ropt: met, but listed in tests/misses} {lawvce check-extracted: noise checks failed: extracted}}}
+
+test checks-extracted-command-garbled-misses "a garbled misses line: exit 1 before any run" -body {
+    extracted_command extracted_wire.spice garbled
+} -result {1 {{FAIL extracted: tests/misses line 2: 'check-extracted:ropt' is not a name followed by a reason} {lawvce check-extracted: noise checks failed: extracted}}}
 
 cleanupTests

@@ -6,11 +6,16 @@ set ::cases [file join $::root tests cases]
 set ::default_target [file join $::root targets lna_1g8_3g6.tcl]
 source [file join $::root lawvce lawvce.tcl]
 
-# run the command in a fresh folder, return exit code and what it printed
-proc run_lawvce {arguments} {
+# run the command in a fresh folder, holding copies of files {path source ...},
+# return exit code and what it printed
+proc run_lawvce {arguments {files {}}} {
     set folder [makeDirectory run[incr ::run_count]]
     file delete -force $folder
     file mkdir $folder
+    dict for {path source} $files {
+        file mkdir [file dirname [file join $folder $path]]
+        file copy $source [file join $folder $path]
+    }
     set here [pwd]
     cd $folder
     set code 0
