@@ -161,7 +161,7 @@ proc ::lawvce::trim::least_step {currents} {
         error "a code sweep needs at least two codes"
     }
     foreach current $currents {
-        if {![string is double -strict $current]} {
+        if {![string is double -strict $current] || [regexp -nocase {nan|inf} $current]} {
             error "current '$current' is not a number"
         }
     }

@@ -1,0 +1,93 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc case {name} {
+    file join $::cases $name
+}
+
+# least step
+
+test trim-step-even "an even staircase has a least step of one LSB" -body {
+    lassign [::lawvce::trim::least_step {1.0 1.1 1.2 1.3}] least at lsb
+    list [format %.3f $least] [format %.3f $lsb]
+} -result {1.000 0.100}
+
+foreach {order currents at} {
+    early {1.0 0.95 1.2 1.3 1.4} 1
+    late {1.0 1.15 1.3 1.45 1.4} 4
+} {
+    test trim-step-back-$order "a step back is found wherever it lies ($order)" -body {
+        lassign [::lawvce::trim::least_step $currents] least where
+        list [format %.3f $least] $where
+    } -result [list -0.500 $at]
+}
+
+foreach {order currents at} {
+    deeper_first {1.0 0.7 1.0 0.9 1.5} 1
+    deeper_last {1.0 0.9 1.0 0.7 1.5} 3
+} {
+    test trim-step-least-$order "the deeper of two steps back is kept ($order)" -body {
+        lassign [::lawvce::trim::least_step $currents] least where
+        list [format %.3f $least] $where
+    } -result [list -2.400 $at]
+}
+
+test trim-step-tie "of two equal steps back the first is kept" -body {
+    lassign [::lawvce::trim::least_step {1.0 0.9 1.2 1.1 1.4}] least where
+    list [format %.3f $least] $where
+} -result {-1.000 1}
+
+test trim-step-one-code "one code has no step" -body {
+    ::lawvce::trim::least_step {1.0}
+} -returnCodes error -result {a code sweep needs at least two codes}
+
+test trim-step-falling "a current that falls over the range has no LSB" -body {
+    ::lawvce::trim::least_step {1.3 1.2 1.1}
+} -returnCodes error -result {the current does not rise from the first code to the last}
+
+test trim-step-garbled "a current that is not a number fails" -body {
+    ::lawvce::trim::least_step {1.0 nan 1.2}
+} -returnCodes error -result {current 'nan' is not a number}
+
+# bits of a code
+
+test trim-bits "bits of a code, most significant first" -body {
+    list [::lawvce::trim::bits_of 0 3] [::lawvce::trim::bits_of 5 3] [::lawvce::trim::bits_of 7 3]
+} -result {{0 0 0} {1 0 1} {1 1 1}}
+
+test trim-sweep-deck "the sweep sets every code before its operating point" -body {
+    set deck [::lawvce::trim::sweep_deck 2 lna.spice {mos mos_tt hbt hbt_typ res res_typ cap cap_typ temp 27 vdd 0.9}]
+    set lines [split $deck \n]
+    list [lindex $lines 7] [llength [lsearch -all $lines op]] \
+        [lrange $lines [lsearch $lines {alter etrim1 gain=1}] [expr {[lsearch $lines {alter etrim1 gain=1}] + 2}]]
+} -result {{xdut rfin rfout vdd 0 trim[1] trim[0] lna} 4 {{alter etrim1 gain=1} {alter etrim0 gain=0} op}}
+
+# trim table
+
+test trim-table-good "the trim table gives its four figures" -body {
+    ::lawvce::trim::read_table [case trim_good.csv]
+} -result {bits 7 target_ma 1.74 base_units 50 unit_ua 0.62}
+
+test trim-table-missing "a missing trim table fails" -body {
+    ::lawvce::trim::read_table [case trim_none.csv]
+} -returnCodes error -match glob -result {*trim_none.csv: cannot be read (make size)}
+
+test trim-table-header "a wrong header fails" -body {
+    ::lawvce::trim::read_table [case trim_header.csv]
+} -returnCodes error -match glob -result {*trim_header.csv: header 'bits,target,base_units,unit_ua' is not 'bits,target_ma,base_units,unit_ua'}
+
+test trim-table-garbled "a figure that is not a number fails" -body {
+    ::lawvce::trim::read_table [case trim_garbled.csv]
+} -returnCodes error -match glob -result {*trim_garbled.csv: target_ma 'x1.74' is not a positive number}
+
+test trim-table-bits "a bit count that is not whole fails" -body {
+    ::lawvce::trim::read_table [case trim_bits.csv]
+} -returnCodes error -match glob -result {*trim_bits.csv: bits '6.5' is not a whole number}
+
+test trim-sweep-no-netlist "a sweep without the block's netlist fails" -body {
+    set build [makeDirectory trim_build]
+    file mkdir [file join $build lawvce]
+    file copy -force [case trim_good.csv] [file join $build lawvce trim.csv]
+    ::lawvce::trim::sweep $build {typical}
+} -returnCodes error -match glob -result {*lna.spice cannot be read (make schematic)}
+
+cleanupTests
