@@ -9,7 +9,7 @@ TCLSH := tclsh
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report crossings plots size schematic unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report crossings plots size size-search schematic unit test clean
 
 all: netlist layout sweep choose plots size schematic
 
@@ -43,8 +43,16 @@ build/lawvce/plots/vce_floor.png: build/lawvce/bias_point.csv lawvce/plots.tcl
 
 size: build/lawvce/sizing.csv
 
-build/lawvce/sizing.csv: build/lawvce/bias_point.csv lawvce/size.tcl lawvce/schematic.tcl benches/lna_size.sp
+SIZE_SOURCES := lawvce/size.tcl lawvce/trim.tcl lawvce/schematic.tcl benches/lna_size.sp benches/lna_size_noise.sp benches/lna_size_trim.sp
+
+# The committed winner of size-search and its neighbours are simulated again,
+# and the rule fails when a neighbour beats the winner.
+build/lawvce/sizing.csv: build/lawvce/bias_point.csv views/sizing.csv views/trim.csv views/sizing_samples.csv $(SIZE_SOURCES)
 	$(LAWVCE) size $(TARGET)
+
+# the whole sizing search, outside CI; it writes the views that size confirms
+size-search: build/lawvce/bias_point.csv $(SIZE_SOURCES)
+	$(LAWVCE) size-search $(TARGET)
 
 schematic: build/netlist/lna.spice
 
