@@ -292,7 +292,7 @@ proc ::lawvce::size::devices {sizes} {
     lappend rows [transistor MN2 nmos {pg nb ns vss} {*}$unit_n $reference_k "K = $reference_k" \
         "n VT ln K across RREF"]
     lappend rows [resistor RREF {ns vss vss} $RREF [dict get $widths RREF] \
-        "sets the unit current of the trim: $bits bits less [number $code_margin] codes at each end span the units every corner needs with the replica [number $area_sigmas] sigma off its area, at a step of at most [number [expr {$::lawvce::trim::residual * 100}]] % of the target"]
+        "sets the unit current of the trim, so that $bits bits above the base reach every corner with the replica [number $area_sigmas] sigma off its area at a step of at most [number [expr {$::lawvce::trim::residual * 100}]] % of the target; rescaled when a range run of the search misses"]
     lappend rows [transistor MP1 pmos {nb pg vdd vdd} {*}$unit_p 1 unit "reference mirror"]
     lappend rows [transistor MP2 pmos {pg pg vdd vdd} {*}$unit_p 1 unit "reference mirror"]
     lappend rows [transistor MS1 pmos {sx vss vdd vdd} 0.15e-6 10e-6 1 1 "" "weak pull-up of the start-up node"]
@@ -302,7 +302,7 @@ proc ::lawvce::size::devices {sizes} {
     # trim legs: a set bit turns its leg on, so the current rises with the code
     lassign $unit_leg leg_width leg_length
     lappend rows [transistor MR0 pmos {rc1 pg vdd vdd} $leg_width $leg_length 1 $base "$base units" \
-        "base units, always on: the fewest units a corner needs with the replica [number $area_sigmas] sigma off its area, less [number $code_margin] codes"]
+        "base units, always on: every corner needs at least this many with the replica [number $area_sigmas] sigma off its area; [number $code_margin] codes under the fewest when last rescaled"]
     lassign $inverter inverter_width inverter_length
     for {set bit 0} {$bit < $bits} {incr bit} {
         set weight [expr {1 << $bit}]
