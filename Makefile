@@ -9,9 +9,9 @@ TCLSH := tclsh
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report crossings plots size schematic unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report crossings plots size benches schematic unit test clean
 
-all: netlist layout sweep choose plots size schematic
+all: netlist layout sweep choose plots size benches schematic
 
 netlist: build/netlist/npn_cell.spice
 
@@ -46,6 +46,14 @@ size: build/lawvce/sizing.csv
 build/lawvce/sizing.csv: build/lawvce/bias_point.csv lawvce/size.tcl lawvce/schematic.tcl benches/lna_size.sp
 	$(LAWVCE) size $(TARGET)
 
+# lawvce size writes build/lawvce/trim.csv beside sizing.csv
+BENCHES := $(foreach bench,sp nf supply step,build/benches/$(bench).sp)
+
+benches: $(BENCHES)
+
+$(BENCHES) &: build/lawvce/sizing.csv $(wildcard benches/templates/*.sp) lawvce/benches.tcl lawvce/trim.tcl
+	$(LAWVCE) benches $(TARGET)
+
 schematic: build/netlist/lna.spice
 
 build/netlist/lna.spice: build/lawvce/sizing.csv lawvce/schematic.tcl
@@ -63,7 +71,7 @@ check-extracted: build/extracted/npn_cell.spice
 build/extracted/npn_cell.spice: build/gds/npn_cell.gds build/netlist/npn_cell.spice signoff/lna.toml
 	signoff extract signoff/lna.toml npn_cell
 
-check-lna: build/netlist/lna.spice
+check-lna: build/netlist/lna.spice $(BENCHES)
 	$(LAWVCE) check-lna $(TARGET)
 
 lna-report: build/netlist/lna.spice

@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size plan sweep choose check-noise check-yopt check-extracted check-lna report-lna plots}
-    variable usage "usage: lawvce schematic|schematic-lna|size|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|plots TARGET"
+    variable commands {schematic schematic-lna size benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna plots}
+    variable usage "usage: lawvce schematic|schematic-lna|size|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|plots TARGET"
 }
 
-foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size plan} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches plan} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -23,6 +23,7 @@ proc ::lawvce::main {arguments} {
             schematic   { ::lawvce::schematic::write $target $build }
             schematic-lna { ::lawvce::schematic::lna $build }
             size        { ::lawvce::size::run $target $build }
+            benches     { ::lawvce::benches::run $target $build }
             plan        { ::lawvce::plan::write $target $build }
             sweep       { ::lawvce::sweep::run $target $build }
             choose      { ::lawvce::choose::run $target $build }

@@ -1,5 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+set ::trim [::lawvce::trim::table [file join $::cases benches_trim.csv]]
+
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
@@ -147,7 +149,101 @@ test lna-checks-shares-garbled "a garbled value fails" -body {
 
 test lna-checks-op-deck-no-q2 "an operating-point deck without a Q2 row fails" -body {
     ::lawvce::lna_checks::report_op_deck [list [dict create device Q1A kind npn13G2] \
-        [dict create device MBL kind sg13_lv_pmos]] [::lawvce::limits::corner typical] /x/lna.spice
+        [dict create device MBL kind sg13_lv_pmos]] [::lawvce::limits::corner typical] /x/lna.spice $::trim
 } -returnCodes error -result {no device of q2 in the sizing table}
+
+# trim in the decks of its own
+
+test lna-checks-header-trim "a deck of its own instantiates the trim ports and drives them from vdd" -body {
+    set lines [split [::lawvce::lna_checks::corner_header [::lawvce::limits::corner typical] /x/lna.spice title $::trim] \n]
+    list [expr {"xdut rfin rfout vdd 0 trim\[6\] trim\[5\] trim\[4\] trim\[3\] trim\[2\] trim\[1\] trim\[0\] lna" in $lines}] \
+        [llength [lsearch -all -glob $lines {etrim? trim*0 vdd 0 0}]]
+} -result {1 7}
+
+test lna-checks-op-trim "the operating point runs after the trim search, with the code held" -body {
+    set text [::lawvce::lna_checks::op_deck [list [dict create device Q1A kind npn13G2]] /x/lna.spice $::trim]
+    set lines [split $text \n]
+    set start [lsearch -exact $lines .control]
+    list [lindex $lines $start+1] [expr {[lsearch -exact $lines "  if trim_trial gt 0.00174"] > $start}] \
+        [expr {[lsearch -exact $lines reset] < [lindex [lsearch -all -exact $lines op] end]}]
+} -result {{set num_threads=1} 1 1}
+
+test lna-checks-no-trim-table "the check fails without the trim table" -setup {
+    set build [makeDirectory lna_checks_trim]
+    foreach path {lawvce/sizing.csv netlist/lna.spice} {
+        file mkdir [file dirname [file join $build $path]]
+        ::lawvce::write_file [file join $build $path] ""
+    }
+} -body {
+    ::lawvce::lna_checks::inputs $build
+} -cleanup {
+    removeDirectory lna_checks_trim
+} -returnCodes error -match glob -result {*trim.csv cannot be read*}
+
+# input admittance at b1
+
+set ::admittance_rows [::lawvce::schematic::read_sizing [file join $::cases admittance_sizing.csv]]
+
+proc admittance_rows_with {row} {
+    concat $::admittance_rows [list $row]
+}
+
+proc admittance_rows_without {device} {
+    lmap row $::admittance_rows {expr {[dict get $row device] eq $device ? [continue] : $row}}
+}
+
+test lna-checks-admittance-split "on a made-up block the split adds up to the input admittance of the sp run within 1 %" -setup {
+    set folder [makeDirectory admittance]
+} -body {
+    set trim {bits 7 target_ma 1.5 base_units 0 unit_ua 10}
+    set deck [::lawvce::lna_checks::admittance_deck $::admittance_rows [::lawvce::limits::corner typical] \
+        [file join $::cases admittance_block.spice] $trim]
+    set values [::lawvce::lna_checks::run_deck $folder admittance $deck [::lawvce::lna_checks::admittance_figures]]
+    set groups 0.0
+    foreach group {q1 bleed feedback rb1} {
+        set groups [expr {$groups + [dict get $values ${group}_g_ms]}]
+    }
+    list [::lawvce::lna_checks::judge [::lawvce::lna_checks::admittance_miss $values] $::lawvce::lna_checks::admittance_bound] \
+        [near $groups [dict get $values sum_g_ms] 1e-5]
+} -cleanup {
+    removeDirectory admittance
+} -result {1 1}
+
+foreach {name sum expected} {
+    over_inside   10.099 1
+    over_outside  10.101 0
+    under_inside  9.901  1
+    under_outside 9.899  0
+} {
+    test lna-checks-admittance-miss-$name "a split that misses the whole by more than 1 % either way fails" -body {
+        ::lawvce::lna_checks::judge [::lawvce::lna_checks::admittance_miss \
+            [dict create sum_g_ms $sum sum_b_ms 0 total_g_ms 10 total_b_ms 0]] $::lawvce::lna_checks::admittance_bound
+    } -result $expected
+}
+
+test lna-checks-admittance-miss-missing "a figure missing from the run fails" -body {
+    ::lawvce::lna_checks::admittance_miss {sum_g_ms 10 sum_b_ms 0 total_g_ms 10}
+} -returnCodes error -result {no total_b_ms}
+
+test lna-checks-admittance-miss-zero "a zero input admittance fails" -body {
+    ::lawvce::lna_checks::admittance_miss {sum_g_ms 0 sum_b_ms 0 total_g_ms 0 total_b_ms 0.0}
+} -returnCodes error -result {the input admittance is zero}
+
+test lna-checks-admittance-groups "the made-up block's devices at b1 fall in their groups" -body {
+    lassign [::lawvce::lna_checks::admittance_elements $::admittance_rows b1] feed members
+    list [dict get $feed device] [dict map {group list} $members {lmap row $list {dict get $row device}}]
+} -result {CIN {q1 Q1A bleed CG1 feedback CF1 rb1 RB1}}
+
+foreach {name rows message} [list \
+    stray_capacitor [admittance_rows_with {device CX kind cap_cmim nets {b1 vss}}] {device CX at b1 is in no group of the admittance split} \
+    mos_gate [admittance_rows_with {device MX kind sg13_lv_nmos nets {c1 b1 vss vss}}] {device MX: no admittance of a sg13_lv_nmos at b1} \
+    no_feed [admittance_rows_without CIN] {no capacitor or resistor between rfin and b1} \
+    empty_group [admittance_rows_without CG1] {no device of the group bleed at b1} \
+    emitter [admittance_rows_with {device Q1B kind npn13G2 nets {c1 b1 e1 vss}}] {device Q1B: emitter and substrate are not on vss} \
+] {
+    test lna-checks-admittance-groups-$name "a device at b1 that the split cannot place, or a missing one, fails" -body {
+        ::lawvce::lna_checks::admittance_elements $rows b1
+    } -returnCodes error -result $message
+}
 
 cleanupTests

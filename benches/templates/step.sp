@@ -2,14 +2,17 @@ lna power-up and supply step
 .param tramp=1u
 .param tdown={tramp+6u}
 .param tup={tramp+13u}
-xdut rfin rfout vdd 0 lna
+* @DUT@
 vsup vdd 0 pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown+10n} {0.95*vdd} {tup} {0.95*vdd} {tup+10n} {vdd} {tup+7u} {vdd})
 rin rfin 0 50
 rout rfout 0 50
 
 * Both power-ups start with every node at 0 V (uic), so no operating point can
-* place the reference in its on state before the ramp.
+* place the reference in its on state before the ramp. The trim sources follow
+* vdd, so a set trim input ramps with the supply.
 .control
+* @TRIM@
+
 tran 2n 21u 0 2n uic
 let idd = -i(vsup)
 meas tran idd_fast find idd at=2u
@@ -37,18 +40,22 @@ let settle_us = settle_down_us
 if settle_up_us gt settle_down_us
   let settle_us = settle_up_us
 end
+* ngspice numbers plots on one count across analyses, so the name of this
+* plot is kept rather than written into the deck
+set fast_plot = $curplot
 
 alterparam tramp=10m
 reset
+* @HOLD@
 tran 1u 10.0015m 0 1u uic
 let idd = -i(vsup)
 meas tran idd_slow find idd at=10.001m
-let idd_on_ma = tran1.idd_fast*1e3
-if idd_slow lt tran1.idd_fast
-  let idd_on_ma = idd_slow*1e3
-end
-let settle_us = tran1.settle_us
-let idd_fast_ma = tran1.idd_fast*1e3
+let idd_fast_ma = {$fast_plot}.idd_fast*1e3
 let idd_slow_ma = idd_slow*1e3
+let idd_on_ma = idd_fast_ma
+if idd_slow_ma lt idd_fast_ma
+  let idd_on_ma = idd_slow_ma
+end
+let settle_us = {$fast_plot}.settle_us
 print idd_fast_ma idd_slow_ma idd_on_ma settle_us
 .endc

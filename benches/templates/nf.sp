@@ -1,5 +1,5 @@
 lna noise figure, 50 ohm source referred to 290 K
-xdut rfin rfout vdd 0 lna
+* @DUT@
 vsup vdd 0 dc {vdd}
 vsource source 0 dc 0 ac 1
 rsource source rfin 50 noisy=0
@@ -9,8 +9,11 @@ rload rfout 0 50 noisy=0
 * noise referred to the source. F = 1 + inoise^2/(4 k T0 Rs) then holds the
 * source at 290 K whatever the corner temperature.
 .control
+* @TRIM@
+
+* noise leaves the integrated plot current, and the spectra are in the one before
 noise v(rfout) vsource lin 19 1.8e9 3.6e9
-setplot noise1
+setplot previous
 let points = length(inoise_spectrum)
 if points ne 19
   echo "Error: noise sweep has $&points points, not 19"

@@ -1,10 +1,12 @@
 lna s-parameters, 50 ohm ports
-xdut rfin rfout vdd 0 lna
+* @DUT@
 vsup vdd 0 dc {vdd}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
+* @TRIM@
+
 sp lin 19 1.8e9 3.6e9
 let band_points = length(frequency)
 if band_points ne 19
@@ -17,6 +19,7 @@ let s21_min_db = vecmin(s21_band)
 let s11_max_db = vecmax(s11_band)
 let s22_max_db = vecmax(s22_band)
 let s21_2g7_db = s21_band[9]
+print s21_min_db s11_max_db s22_max_db s21_2g7_db
 
 * edwards-sinsky mu from 0.1 to 20 ghz
 * no dec sweep from 0.1 ghz lands on 20 ghz, so the sweep is linear in 10 mhz
@@ -30,7 +33,5 @@ let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let s11_conj = real(s_1_1) - j(imag(s_1_1))
 let mu = (1 - mag(s_1_1)^2)/(mag(s_2_2 - s11_conj*delta) + mag(s_1_2*s_2_1))
 let mu_min = vecmin(mu)
-
-print sp1.s21_min_db sp1.s11_max_db sp1.s22_max_db sp1.s21_2g7_db
 print mu_min
 .endc

@@ -1,10 +1,12 @@
 lna supply current and gain at low supply
-xdut rfin rfout vdd 0 lna
+* @DUT@
 vsup vdd 0 dc {vdd}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
+* @TRIM@
+
 op
 let idd_ma = -i(vsup)*1e3
 print idd_ma
