@@ -2,12 +2,15 @@ LNA benches
 ===========
 
 The LNA is judged by signoff on six benches in benches/, each a plain ngspice
-deck with a title line. A deck instantiates ``lna`` by name, feeds it from
-``{vdd}`` and prints each figure as ``name = value``. signoff supplies the
-models, the extracted netlist, the temperature, the seed and the corner, so a
-deck holds no model or cell of its own. Runs outside ``make`` need
-``PDK=ihp-sg13g2`` in the environment, because the default kit of the machine
-is another one. Every ngspice run is single-threaded.
+deck with a title line. A deck instantiates ``lna`` by name with its trim
+ports, feeds it from ``{vdd}``, trims it at test and prints each figure as
+``name = value``. signoff supplies the models, the extracted netlist, the
+temperature, the seed and the corner, so a deck holds no model or cell of its
+own. Runs outside ``make`` need ``PDK=ihp-sg13g2`` in the environment, because
+the default kit of the machine is another one. Every ngspice run is
+single-threaded. signoff sets ``num_threads=1`` for its own runs, and each
+bench sets it again as its first control line, so that the runs of
+``make check-lna`` are single-threaded too.
 
 The sp, nf, supply and step benches are built. The p1db and iip3 benches
 are not built yet, and this page describes them as planned.
@@ -48,14 +51,78 @@ are not built yet, and this page describes them as planned.
      - iip3_dbm
 
 The band is 1.8 to 3.6 GHz. Each short form must take under a minute a corner
-on the extracted netlist on one core.
+on the extracted netlist on one core. Every bench also prints the trim code
+(trim_code) and the supply current after the trim (trim_ma).
+
+Generated benches
+-----------------
+
+The committed benches are generated. ``lawvce benches`` (``make benches``,
+run by ``make`` after ``make size``) reads the trim table
+build/lawvce/trim.csv that ``lawvce size`` writes, and writes
+build/benches/NAME.sp from benches/templates/NAME.sp. The copies in benches/
+must equal the built ones, which signoff/lna.toml checks under ``rebuilt``. A
+template is an ordinary bench with three marks, each on a line of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - mark
+     - where
+     - replaced by
+   * - ``* @DUT@``
+     - ahead of ``.control``, once
+     - the ``xdut`` instance with the ports
+       ``rfin rfout vdd 0 trim[6] ... trim[0]`` and one controlled source a
+       trim bit
+   * - ``* @TRIM@``
+     - the line after ``.control``
+     - ``set num_threads=1`` and the trim search
+   * - ``* @HOLD@``
+     - the line after every ``reset``
+     - the code set again, bit by bit
+
+The generator fails on a template that breaks one of these rules, that has no
+supply source ``vsup vdd 0``, that instantiates ``xdut`` itself, or that names
+a plot by its number, and on a missing or garbled trim table. The second line
+of a generated bench names its template.
+
+Trim at test
+------------
+
+Each trim input is driven by a voltage-controlled source from ``vdd`` whose
+gain is the bit, so a set bit follows the supply at every corner and during
+the ramps of the step bench. The search runs at 27 degrees C (``option
+temp=27``) with the supply at 0.9 V. It is a successive approximation from the
+most significant bit, one operating point a bit, that keeps every bit whose
+trial current does not exceed the target. The bench then prints the code and
+the current, and prints an ngspice error, which voids the run, when the
+current is above the target (the target lies under the range) or more than
+2 % under it (above the range, or missed by the search). ``reset`` returns the
+corner's temperature and supply and also undoes every ``alter``, so the code
+is set again before the bench's own analyses, and again after any later
+``reset``.
+
+The search finds the largest code only where the supply current rises with
+the code. Where it does not, the search keeps the code its path reaches, and
+the 2 % check is the only guarantee: a run that is not void has a supply
+current within 2 % under the target at 27 degrees C and 0.9 V. The cases of
+tests/trim.test show both outcomes on a made-up block whose bit 5 takes
+current away.
+
+ngspice numbers its plots on one count across every analysis, so after the
+eight operating points of the search no bench may name a plot such as
+``sp1`` or ``tran1``. A bench prints a figure before its next analysis, keeps
+the name of a plot in a variable (``set name = $curplot``), or uses
+``setplot previous`` right after ``noise`` for the spectra.
 
 Rows
 ----
 
 The rows below hold on the extracted netlist at each of the five corners of
 signoff/lna.limits.toml (typical, slow_hot, fast_cold, slow_cold and
-fast_hot) unless the last column says otherwise. The two rows marked as added
+fast_hot) unless the last column says otherwise. The four rows marked as added
 are not in the locked file and are carried by signoff/lna.toml.
 
 .. list-table::
@@ -114,6 +181,14 @@ are not in the locked file and are carried by signoff/lna.toml.
      - supply.idd_ma
      - at most 2 mA
      - 30 samples at fast_hot, VDD = 0.9 V
+   * - added
+     - sp.s21_min_db
+     - at least 16 dB
+     - 30 samples at slow_hot
+   * - added
+     - nf.nf_max_db
+     - at most 3.5 dB
+     - 30 samples at slow_hot
    * - gain_at_075
      - supply.gain_drop_db
      - at most 1 dB
@@ -152,7 +227,8 @@ the circuit temperature, and in ngspice 45 ``temp=16.85`` on a resistor does
 not give 290 K either, so neither a plain nor a ``temp=`` source would serve.
 ``make check-lna`` repeats the bench at the typical corner with a noisy
 50 ohm source held at 290 K by ``dtemp`` and compares the two noise figures
-within 0.1 dB.
+within 0.1 dB. Its own decks are trimmed by the same search, with the target
+of build/lawvce/trim.csv.
 
 Supply bench
 ------------
@@ -194,7 +270,9 @@ state at power-up and that the supply current settles after a supply step.
      - a second run in which VDD rises from 0 V to the corner VDD in 10 ms
      - idd_on_ma, 1 us after the ramp ends
 
-Both ramps start from the discharged state, with every node at 0 V. The deck
+The trim search runs first, with the DC value of the supply source at 0.9 V.
+Both ramps then start from the discharged state, with every node at 0 V and
+the code held, so the trim inputs that are set ramp with VDD. The deck
 sets no ``.ic`` or ``.nodeset`` on the bias network, because either would
 lift the beta multiplier out of its zero-current state and hide a start-up
 leg that does not work. The slow ramp is needed because the dV/dt of the fast
@@ -233,12 +311,15 @@ Mismatch
 --------
 
 Mismatch runs the sp and supply benches on 30 fixed seeds. A sample is one
-run, and every sample must hold its limit. The locked rows s21_mismatch and
-idd_mismatch take their samples at the typical corner, where neither limit
-binds. signoff/lna.toml therefore adds two rows with the same limits,
-idd_mismatch_hot and s21_mismatch_slow. The first runs the 30 idd samples at
-fast_hot with VDD = 0.9 V, and the second runs the 30 S21 samples at
-slow_cold, the corner of least S21 in the corner runs. The typical current
+run, and every sample must hold its limit. Each sample is trimmed at test
+with its own mismatch, which signoff keeps across ``alterparam`` and
+``reset``. The locked rows s21_mismatch and idd_mismatch take their samples at
+the typical corner, where neither limit binds. signoff/lna.toml therefore adds
+four rows with the same limits. idd_mismatch_hot runs the 30 idd samples at
+fast_hot with VDD = 0.9 V, and s21_mismatch_slow runs the 30 S21 samples at
+slow_cold. s21_mismatch_slow_hot and nf_mismatch_slow_hot run 30 samples of
+S21 and NF at slow_hot, where VCE1 is least and the trim, which holds the
+total current, moves the replica's area error into the stage-1 load. The typical current
 budget must leave room for the spread at fast_hot. The kit gives each
 npn13G2 instance an area factor with a sigma of 10 %, and every stage current
 of this block follows the single replica instance.

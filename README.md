@@ -6,7 +6,7 @@ lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulatio
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block and its schematic |
+| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches and its schematic |
 | `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), then `signoff run signoff/lna.toml` |
 
 Single steps have targets of their own.
@@ -18,11 +18,12 @@ Single steps have targets of their own.
 | `choose` | `lawvce choose` | current_density.csv, vce_floor.csv, emitter_count.csv, bias_point.csv |
 | `plots` | `lawvce plots` | build/lawvce/plots/*.png |
 | `size` | `lawvce size` | sizing.csv and sizing_attempts.csv |
+| `benches` | `lawvce benches` | build/benches/*.sp from benches/templates/*.sp and the trim table |
 | `schematic` | `lawvce schematic-lna` | lna schematic, symbol and netlist |
 | `check-noise`, `check-yopt` | `lawvce check-noise`, `lawvce check-yopt` | noise parameters against direct NF, Yopt, hand and scaling checks |
 | `check-extracted` | `lawvce check-extracted` | the check point on the extracted npn_cell |
 | `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run |
-| `lna-report` | `lawvce report-lna` | the LNA operating point at every corner and its noise shares |
+| `lna-report` | `lawvce report-lna` | the LNA operating point and trim code at every corner, its noise shares, and the input admittance at b1 split by element |
 | `crossings` | `signoff sim signoff/crossings.toml BENCH --schematic` | the benches at the crossing corners of passives against transistors, outside CI |
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
