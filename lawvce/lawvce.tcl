@@ -1,10 +1,15 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
+<<<<<<< HEAD
     variable commands {schematic schematic-lna size size-search plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep plots}
     variable usage "usage: lawvce schematic|schematic-lna|size|size-search|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|plots TARGET"
+=======
+    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna plots}
+    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|plots TARGET"
+>>>>>>> issue10-trim
 }
 
-foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size plan} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches plan} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -24,6 +29,7 @@ proc ::lawvce::main {arguments} {
             schematic-lna { ::lawvce::schematic::lna $build }
             size        { ::lawvce::size::run $target $build }
             size-search { ::lawvce::size::search $target $build }
+            benches     { ::lawvce::benches::run $target $build }
             plan        { ::lawvce::plan::write $target $build }
             sweep       { ::lawvce::sweep::run $target $build }
             choose      { ::lawvce::choose::run $target $build }

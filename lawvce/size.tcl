@@ -569,26 +569,11 @@ proc ::lawvce::size::read_sizing {path} {
 
 # bits, target in A, base units and unit current in A
 proc ::lawvce::size::read_trim {path} {
-    variable trim_columns
-    set rows [::lawvce::choose::read_table $path $trim_columns]
-    if {[llength $rows] != 1} {
-        fail "$path: [llength $rows] rows, one trim expected"
+    if {[catch {::lawvce::trim::table $path} table]} {
+        fail $table
     }
-    set row [lindex $rows 0]
-    foreach column {bits base_units} {
-        set value [dict get $row $column]
-        if {![string is integer -strict $value] || $value < 1} {
-            fail "$path: $column '$value' is not a positive whole number"
-        }
-    }
-    foreach column {target_ma unit_ua} {
-        set value [dict get $row $column]
-        if {![::lawvce::choose::is_number $value] || $value <= 0} {
-            fail "$path: $column '$value' is not a positive number"
-        }
-    }
-    dict create bits [dict get $row bits] target [expr {[dict get $row target_ma] * 1e-3}] \
-        base_units [dict get $row base_units] unit [expr {[dict get $row unit_ua] * 1e-6}]
+    dict create bits [dict get $table bits] target [expr {[dict get $table target_ma] * 1e-3}] \
+        base_units [dict get $table base_units] unit [expr {[dict get $table unit_ua] * 1e-6}]
 }
 
 proc ::lawvce::size::trim_text {trim comment} {

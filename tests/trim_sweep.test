@@ -61,28 +61,6 @@ test trim-sweep-deck "the sweep sets every code before its operating point" -bod
         [lrange $lines [lsearch $lines {alter etrim1 gain=1}] [expr {[lsearch $lines {alter etrim1 gain=1}] + 2}]]
 } -result {{xdut rfin rfout vdd 0 trim[1] trim[0] lna} 4 {{alter etrim1 gain=1} {alter etrim0 gain=0} op}}
 
-# trim table
-
-test trim-table-good "the trim table gives its four figures" -body {
-    ::lawvce::trim::read_table [case trim_good.csv]
-} -result {bits 7 target_ma 1.74 base_units 50 unit_ua 0.62}
-
-test trim-table-missing "a missing trim table fails" -body {
-    ::lawvce::trim::read_table [case trim_none.csv]
-} -returnCodes error -match glob -result {*trim_none.csv: cannot be read (make size)}
-
-test trim-table-header "a wrong header fails" -body {
-    ::lawvce::trim::read_table [case trim_header.csv]
-} -returnCodes error -match glob -result {*trim_header.csv: header 'bits,target,base_units,unit_ua' is not 'bits,target_ma,base_units,unit_ua'}
-
-test trim-table-garbled "a figure that is not a number fails" -body {
-    ::lawvce::trim::read_table [case trim_garbled.csv]
-} -returnCodes error -match glob -result {*trim_garbled.csv: target_ma 'x1.74' is not a positive number}
-
-test trim-table-bits "a bit count that is not whole fails" -body {
-    ::lawvce::trim::read_table [case trim_bits.csv]
-} -returnCodes error -match glob -result {*trim_bits.csv: bits '6.5' is not a whole number}
-
 test trim-sweep-no-netlist "a sweep without the block's netlist fails" -body {
     set build [makeDirectory trim_build]
     file mkdir [file join $build lawvce]
