@@ -9,7 +9,7 @@ TCLSH := tclsh
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report crossings plots size size-search benches schematic unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic unit test clean
 
 all: netlist layout sweep choose plots size benches schematic
 
@@ -96,10 +96,19 @@ crossings: build/netlist/lna.spice signoff/crossings.toml
 	done; \
 	exit $$status
 
+# every trim code at typical and the two hot corners; fails on a step back of a whole LSB
+trim-sweep: build/netlist/lna.spice build/lawvce/sizing.csv
+	$(LAWVCE) trim-sweep $(TARGET)
+
+# 300 mismatch samples at fast_hot on seeds other than the 30 of signoff run, outside CI
+trim-spread: build/netlist/lna.spice $(BENCHES)
+	signoff sim signoff/lna.toml supply --schematic --corner fast_hot --samples 300 --seed 1000 --at vdd=0.9 -j 4 --out build/signoff/trim_spread
+	$(LAWVCE) trim-spread $(TARGET)
+
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit check-noise check-extracted check-lna lna-report
+test: unit check-noise check-extracted check-lna lna-report trim-sweep
 	signoff run signoff/lna.toml
 
 clean:

@@ -1,12 +1,7 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-<<<<<<< HEAD
-    variable commands {schematic schematic-lna size size-search plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep plots}
-    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|plots TARGET"
-=======
-    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna plots}
-    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|plots TARGET"
->>>>>>> issue10-trim
+    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots}
+    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots TARGET"
 }
 
 foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches plan} {
@@ -39,6 +34,7 @@ proc ::lawvce::main {arguments} {
             check-lna   { ::lawvce::lna_checks::run $target $build }
             report-lna  { ::lawvce::lna_checks::report $target $build }
             trim-sweep  { ::lawvce::trim::sweep $build {typical slow_hot fast_hot} }
+            trim-spread { ::lawvce::trim::spread_report $build }
             plots       { ::lawvce::plots::run $target $build }
         }
     } message]} {

@@ -603,8 +603,8 @@ foreach {name file pattern} {
     sizing-missing    {sizing.csv {}}                     "*sizing.csv: cannot be read, run lawvce size first"
     sizing-garbled    {sizing.csv size_sizing_garbled.csv} "*sizing.csv: line 4: 5 fields, the header has 6"
     trim-missing      {trim.csv {}}                       "*trim.csv: cannot be read"
-    trim-garbled      {trim.csv size_trim_garbled.csv}    "*trim.csv: line 3: column target_ma: '1.7x' is not a number"
-    trim-column       {trim.csv size_trim_column.csv}     "*trim.csv: column unit_ua: missing"
+    trim-garbled      {trim.csv size_trim_garbled.csv}    "*trim.csv: target_ma '1.7x' is not valid"
+    trim-column       {trim.csv size_trim_column.csv}     "*trim.csv: header 'bits,target_ma,base_units' is not bits,target_ma,base_units,unit_ua"
     samples-missing   {sizing_samples.csv {}}             "*sizing_samples.csv: cannot be read"
     samples-short     {sizing_samples.csv size_samples_short.csv} "*sizing_samples.csv: 29 samples at slow_hot, not 30"
     samples-garbled   {sizing_samples.csv size_samples_garbled.csv} "*sizing_samples.csv: line 6: column slope: 'x' is not a number"

@@ -68,4 +68,42 @@ test trim-sweep-no-netlist "a sweep without the block's netlist fails" -body {
     ::lawvce::trim::sweep $build {typical}
 } -returnCodes error -match glob -result {*lna.spice cannot be read (make schematic)}
 
+# mismatch spread
+
+proc spread_folder {logs} {
+    set folder [makeDirectory spread[incr ::spread_count]]
+    file delete -force $folder
+    set index 0
+    foreach log $logs {
+        set run [file join $folder spec supply fast_hot_sample_[incr index]]
+        file mkdir $run
+        set channel [open [file join $run run.log] w]
+        puts $channel $log
+        close $channel
+    }
+    return $folder
+}
+
+foreach {order logs} {
+    greatest_first {"trim_code = 127\nidd_ma = 1.99" "trim_code = 40\nidd_ma = 1.95" "trim_code = 0\nidd_ma = 1.90"}
+    greatest_last {"trim_code = 0\nidd_ma = 1.90" "trim_code = 40\nidd_ma = 1.95" "trim_code = 127\nidd_ma = 1.99"}
+} {
+    test trim-spread-$order "the greatest current and the codes at both ends are counted ($order)" -body {
+        set result [::lawvce::trim::spread [spread_folder [lmap log $logs {subst -nocommands -novariables $log}]] 7]
+        list [dict get $result samples] [dict get $result greatest_ma] [dict get $result pinned]
+    } -result {3 1.99 2}
+}
+
+test trim-spread-code-outside "a code outside the bits fails" -body {
+    ::lawvce::trim::spread [spread_folder [list "trim_code = 128\nidd_ma = 1.9"]] 7
+} -returnCodes error -match glob -result {*trim_code '128' is not a code of 7 bits}
+
+test trim-spread-no-current "a sample that printed no current fails" -body {
+    ::lawvce::trim::spread [spread_folder [list "trim_code = 12"]] 7
+} -returnCodes error -match glob -result {*no value for idd_ma}
+
+test trim-spread-empty "a folder without sample runs fails" -body {
+    ::lawvce::trim::spread [spread_folder {}] 7
+} -returnCodes error -match glob -result {*no sample runs of the supply bench}
+
 cleanupTests
