@@ -21,6 +21,10 @@ namespace eval ::lawvce::size {
     variable hot_corners {slow_hot fast_hot}
     variable headroom_corner slow_hot
     variable judged {s21 s11 nf s22}
+    # Rows met on the schematic that the search must keep met. Until the block
+    # has a layout the specification's pending list holds no schematic item of
+    # theirs, so they are constraints and not only margins.
+    variable held {nf s22}
 
     # search variables: first value, step, and the range the search may not leave
     variable variables {
@@ -55,11 +59,15 @@ namespace eval ::lawvce::size {
     # first trim of a search, kept only until the search has a winner
     variable start_target 1.71e-3
     variable start_base 50
-    variable start_reference 70e3
+    variable start_reference 9.9e3
     # codes left free at each end of the range, so that a reference a little
     # off the rescaled value still trims
     variable code_margin 2
-    variable unit_leg {10e-6 2e-6}
+    # A leg of a twentieth of the reference device's W/L keeps the gate area on
+    # pg small against the reference current, so the supply current settles
+    # after a supply step; legs of 10 um by 2 um with a reference of 0.8 uA
+    # took 4.9 us at slow_cold.
+    variable unit_leg {2e-6 4e-6}
     # Q1 and Q2 against their emitters times the replica current: the
     # replica runs at about 0.3 V VCE and heats itself less than the stages
     variable stage_tolerance 0.03
@@ -634,6 +642,16 @@ proc ::lawvce::size::judge {figures floor} {
     if {$vce < $floor_needed - $slack} {
         lappend misses "VCE1 [number $vce] V under [number $floor] + [number $vce_allowance] V at $headroom_corner"
         set violation [expr {$violation + ($floor_needed - $vce) / 0.01}]
+    }
+    variable held
+    foreach name $held {
+        foreach corner $corners {
+            set margin [dict get $margins $name $corner]
+            if {$margin < -$slack} {
+                lappend misses "$name misses by [number [expr {-$margin}]] dB at $corner"
+                set violation [expr {$violation - $margin / 0.01}]
+            }
+        }
     }
     set mu ""
     foreach corner $corners {

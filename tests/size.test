@@ -163,14 +163,16 @@ test size-margin-rows "margins of every row take their side and bound from the l
 foreach {name corner figure value feasible} {
     s21-past    fast_hot  s21_min_db 15.999 1
     s11-past    slow_cold s11_max_db -9.999 1
-    nf-past     slow_hot  nf_max_db 3.501 1
-    s22-past    typical   s22_max_db -7.999 1
+    nf-past     slow_hot  nf_max_db 3.501 0
+    s22-past    typical   s22_max_db -7.999 0
+    nf-inside   slow_hot  nf_max_db 3.499 1
+    s22-inside  typical   s22_max_db -8.001 1
 } {
-    test size-margin-$name "a row just past its limit has a negative least margin and stays feasible" -body {
+    test size-margin-$name "a row just past its limit has a negative least margin; past a held row the attempt is not feasible" -body {
         reset_standin
         set attempt [judged [start] $corner $figure $value]
         list [expr {[dict get $attempt judged least_margin] < 0}] [dict get $attempt judged feasible]
-    } -result [list 1 $feasible]
+    } -result [list [string match *-past $name] $feasible]
 }
 
 foreach {name corner figure value feasible} {

@@ -7,7 +7,7 @@ lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulatio
 | command | what it does |
 |---|---|
 | `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches and its schematic |
-| `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), then `signoff run signoff/lna.toml` |
+| `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), the trim code sweep (`trim-sweep`), then `signoff run signoff/lna.toml` |
 
 Single steps have targets of their own.
 
@@ -17,13 +17,16 @@ Single steps have targets of their own.
 | `sweep` | `lawvce sweep` | build/lawvce/noise_parameters.csv |
 | `choose` | `lawvce choose` | current_density.csv, vce_floor.csv, emitter_count.csv, bias_point.csv |
 | `plots` | `lawvce plots` | build/lawvce/plots/*.png |
-| `size` | `lawvce size` | sizing.csv and sizing_attempts.csv |
+| `size` | `lawvce size` | simulates the committed winner (views/sizing.csv) and its neighbours again, fails when a neighbour beats it, and writes sizing.csv, trim.csv and sizing_attempts.csv |
+| `size-search` | `lawvce size-search` | the whole sizing search and the trim target and range, outside CI; writes the views that `size` confirms |
 | `benches` | `lawvce benches` | build/benches/*.sp from benches/templates/*.sp and the trim table |
 | `schematic` | `lawvce schematic-lna` | lna schematic, symbol and netlist |
 | `check-noise`, `check-yopt` | `lawvce check-noise`, `lawvce check-yopt` | noise parameters against direct NF, Yopt, hand and scaling checks |
 | `check-extracted` | `lawvce check-extracted` | the check point on the extracted npn_cell |
 | `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run |
 | `lna-report` | `lawvce report-lna` | the LNA operating point and trim code at every corner, its noise shares, and the input admittance at b1 split by element |
+| `trim-sweep` | `lawvce trim-sweep` | the supply current at every trim code at typical, slow_hot and fast_hot (build/lawvce/trim_sweep.csv); fails on a step back of a whole LSB |
+| `trim-spread` | `signoff sim` and `lawvce trim-spread` | 300 mismatch samples at fast_hot on other seeds, outside CI: the greatest current and the codes at an end of the range (build/lawvce/trim_spread.csv) |
 | `crossings` | `signoff sim signoff/crossings.toml BENCH --schematic` | the benches at the crossing corners of passives against transistors, outside CI |
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
@@ -32,6 +35,6 @@ The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and d
 
 ## Tools
 
-The project needs Tcl 8.6 with tcllib, make, gnuplot, ngspice, xschem, KLayout with the kit's SG13_dev PCells, the sign-off command `signoff` and Python 3. `signoff` judges the cells in DRC, LVS and extraction and holds the block to the specification in signoff/lna.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Every row of the specification that is not met or not built yet stands in signoff/pending, and CI prints that list. Test cases that fail and stay in the suite are listed in tests/misses.
+The project needs Tcl 8.6 with tcllib, make, gnuplot, ngspice, xschem, KLayout with the kit's SG13_dev PCells, the sign-off command `signoff` and Python 3. `signoff` judges the cells in DRC, LVS and extraction and holds the block to the specification in signoff/lna.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Every row of the specification that is not met or not built yet stands in signoff/pending, and CI prints that list. Test cases that fail and stay in the suite, and failing items of the project's own checks, are listed in tests/misses.
 
 ngspice, xschem, KLayout, `signoff` and Python 3 come with the machine and are not installed by CI. `.ci/run` stops at once, naming the tool, when one of them is not on PATH. It then installs the Debian packages tcl8.6, tcllib, make and gnuplot-nox and runs `make` and `make test`. gnuplot comes as gnuplot-nox, because plots are only written to files. When HOME is unset, `.ci/run` sets it to a new temporary folder, and it makes the .xschem folder in HOME, without which xschem writes no netlist.
