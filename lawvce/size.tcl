@@ -25,6 +25,13 @@ namespace eval ::lawvce::size {
     # has a layout the specification's pending list holds no schematic item of
     # theirs, so they are constraints and not only margins.
     variable held {nf s22}
+    # The own rows s21_mismatch_slow_hot and nf_mismatch_slow_hot have no
+    # schematic item in the specification's pending list either, so at slow_hot
+    # S21 and NF must clear their limits by the spread of their 30 samples.
+    # signoff run put the worst sample 0.38 dB of S21 and 0.14 dB of NF off
+    # the nominal on the winners of the searches before these allowances, which
+    # round those up.
+    variable mismatch_allowances {s21 0.45 nf 0.18}
 
     # search variables: first value, step, and the range the search may not leave
     variable variables {
@@ -651,6 +658,14 @@ proc ::lawvce::size::judge {figures floor} {
                 lappend misses "$name misses by [number [expr {-$margin}]] dB at $corner"
                 set violation [expr {$violation - $margin / 0.01}]
             }
+        }
+    }
+    variable mismatch_allowances
+    dict for {name allowance} $mismatch_allowances {
+        set margin [dict get $margins $name $headroom_corner]
+        if {$margin < $allowance - $slack} {
+            lappend misses "$name [number [expr {$allowance - $margin}]] dB short of the limit plus [number $allowance] dB at $headroom_corner"
+            set violation [expr {$violation + ($allowance - $margin) / 0.01}]
         }
     }
     set mu ""

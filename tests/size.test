@@ -165,7 +165,7 @@ foreach {name corner figure value feasible} {
     s11-past    slow_cold s11_max_db -9.999 1
     nf-past     slow_hot  nf_max_db 3.501 0
     s22-past    typical   s22_max_db -7.999 0
-    nf-inside   slow_hot  nf_max_db 3.499 1
+    nf-inside   typical   nf_max_db 3.499 1
     s22-inside  typical   s22_max_db -8.001 1
 } {
     test size-margin-$name "a row just past its limit has a negative least margin; past a held row the attempt is not feasible" -body {
@@ -177,6 +177,11 @@ foreach {name corner figure value feasible} {
 
 foreach {name corner figure value feasible} {
     vce-under    slow_hot  vce1       0.5874 0
+    s21-hot-under slow_hot s21_min_db 16.449 0
+    s21-hot-over  slow_hot s21_min_db 16.451 1
+    s21-other     fast_hot s21_min_db 15.0   1
+    nf-hot-over   slow_hot nf_max_db  3.321  0
+    nf-hot-under  slow_hot nf_max_db  3.319  1
     vce-over     slow_hot  vce1       0.5876 1
     vce-other    fast_hot  vce1       0.40   1
     mu-under     fast_hot  mu_min     0.999  0
