@@ -100,9 +100,11 @@ crossings: build/netlist/lna.spice signoff/crossings.toml
 trim-sweep: build/netlist/lna.spice build/lawvce/sizing.csv
 	$(LAWVCE) trim-sweep $(TARGET)
 
-# 300 mismatch samples at fast_hot on seeds other than the 30 of signoff run, outside CI
+# 300 mismatch samples at fast_hot on seeds other than the 30 of signoff run, outside CI.
+# signoff sim exits 1 when a row misses or a run is voided, so its status is
+# ignored here and lawvce trim-spread counts the voided runs itself.
 trim-spread: build/netlist/lna.spice $(BENCHES)
-	signoff sim signoff/lna.toml supply --schematic --corner fast_hot --samples 300 --seed 1000 --at vdd=0.9 -j 4 --out build/signoff/trim_spread
+	-signoff sim signoff/lna.toml supply --schematic --corner fast_hot --samples 300 --seed 1000 --at vdd=0.9 -j 8 --out build/signoff/trim_spread
 	$(LAWVCE) trim-spread $(TARGET)
 
 unit:

@@ -94,6 +94,15 @@ foreach {order logs} {
     } -result {3 1.99 2}
 }
 
+test trim-spread-void "a voided run is counted apart and leaves the greatest current" -body {
+    set result [::lawvce::trim::spread [spread_folder [list "trim_code = 40\nidd_ma = 1.95" "trim_code = 41\nidd_ma = 2.5\nError: no convergence"]] 7]
+    list [dict get $result samples] [dict get $result void] [dict get $result greatest_ma] [lindex [dict get $result lines] end]
+} -result {2 1 1.95 {2,,,"Error: no convergence"}}
+
+test trim-spread-all-void "a run where every sample was voided fails" -body {
+    ::lawvce::trim::spread [spread_folder [list "Error: no convergence"]] 7
+} -returnCodes error -match glob -result {*every sample run was voided}
+
 test trim-spread-code-outside "a code outside the bits fails" -body {
     ::lawvce::trim::spread [spread_folder [list "trim_code = 128\nidd_ma = 1.9"]] 7
 } -returnCodes error -match glob -result {*trim_code '128' is not a code of 7 bits}
