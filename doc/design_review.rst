@@ -258,3 +258,65 @@ S2 and S3 are still open.
      - The settle row of ``signoff run`` with both steps: the longer time
        is 0.94 us at slow_cold, so no sink was needed beyond the one already on pb1.
      - fixed
+
+Second round: trimmed bias
+--------------------------
+
+After the first design missed s21 and s11 at the slow corners and the
+current tail at fast_hot, the plan's bias and sizing were changed to a bias
+trimmed at test and a sizing search. A second reading of that change found
+cases T1 to T5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - The reference rises by about 1.134 from 27 to 70 degrees C, so a
+       target of 1.8 mA at 27 degrees C draws over 2 mA at both hot corners.
+     - high
+     - The target is 2 mA over the largest slope idd(70)/idd(27) after the
+       trim, from the corners and the samples of ``make size-search``:
+       1.745 mA (views/trim.csv).
+     - The idd and idd_mismatch_hot rows of ``signoff run`` (1.995 and
+       1.992 mA). Open in part: the rule takes the slope from the fast_hot
+       samples only, and the 30 samples at slow_hot in
+       views/sizing_samples.csv reach 2.021 mA, which no row runs.
+   * - T2
+     - A bleed taken from the trimmed reference moves the replica's area
+       error into the current of RL1 and lowers VCE1 at slow_hot.
+     - high
+     - The bleed is mirrored from QB, an npn13G2 at the density of Q1 fed
+       from pb1, and the search holds VCE1 at slow_hot over the floor plus
+       0.05 V, at least twice the spread of its 30 samples.
+     - The own rows s21_mismatch_slow_hot and nf_mismatch_slow_hot of
+       ``signoff run`` (16.08 dB and 3.45 dB, met). The kept sizing is
+       1 mV short of the VCE1 constraint (doc/lna.rst, Sizing).
+   * - T3
+     - A range fitted to the 30 seeds that judge it leaves dice outside it,
+       and a binary search fails on a code that is not monotonic.
+     - medium
+     - The range covers every corner with the replica at 0.6 and 1.4 of its
+       area. ``make trim-sweep`` steps every code at typical, slow_hot and
+       fast_hot, and ``make trim-spread`` runs 300 samples on other seeds.
+     - ``make trim-sweep`` in ``make test`` (least step 0.969 LSB);
+       ``make trim-spread``: codes 15 to 71 of 127, none at an end, one
+       sample voided at its 0.75 V operating point.
+   * - T4
+     - The full sizing search does not fit in CI.
+     - medium
+     - ``make size-search`` runs outside CI and commits its winner and
+       attempts; ``make size`` simulates the winner and its neighbours again
+       and fails when a neighbour would be kept.
+     - ``make`` in CI; tests/size.test with a stale winner.
+   * - T5
+     - Halving the input emitters may not fail S11.
+     - low
+     - The input_emitters fault names spec:nf.
+     - Not built: the fault comes with the LNA layout and stands in
+       signoff/pending.

@@ -4,11 +4,13 @@ LNA proof block
 The proof block of lawvce is a two-stage resistive-feedback LNA for 1.8 to
 3.6 GHz from a 0.9 V supply, with no inductor. Both stages are common-emitter
 npn13G2 stages with shunt feedback through an rppd resistor and a cap_cmim
-that blocks DC, so each collector can sit below its base. Every size comes
-from build/lawvce/sizing.csv, which ``lawvce size`` writes from the bias
-point of ``lawvce choose``, and ``lawvce schematic-lna`` turns that table
-into build/xschem/lna.sch, lna.sym and build/netlist/lna.spice. The block
-holds kit devices only.
+that blocks DC, so each collector can sit below its base. The bias is a CMOS
+beta multiplier whose current reaches a replica npn13G2 through a mirror of
+binary-weighted legs, switched by the trim inputs and set at test. Every size
+comes from views/sizing.csv and views/trim.csv, which ``make size-search``
+writes and ``make size`` confirms, and ``lawvce schematic-lna`` turns the
+sizing table into build/xschem/lna.sch, lna.sym and build/netlist/lna.spice.
+The block holds kit devices only.
 
 .. list-table::
    :header-rows: 1
@@ -29,6 +31,9 @@ holds kit devices only.
    * - vss
      - supply
      - ground and substrate
+   * - trim[6] to trim[0]
+     - input
+     - trim code, CMOS levels, held static; a set bit raises the current
 
 Circuit
 -------
@@ -36,439 +41,160 @@ Circuit
 Q1 (17 emitters as Nx = 10 and Nx = 7) is the input device, with the emitter
 count that ``lawvce choose`` gives for the density of least noise measure.
 Its collector load is RL1 in parallel with a PMOS bleed (MBL) that carries
-part of the stage current, so RL1 can be larger than the headroom alone would
-allow while VCE1 stays above the VCE floor of the bias choice. MBL is short
-(0.15 um) so that it stays near saturation with the 0.25 to 0.32 V left
-across it. Its gate is biased from the bleed mirror through RG1 and
-AC-coupled to b1 through CG1, so the bleed adds its own transconductance to
-that of Q1 at no extra current. RF1 and CF1 feed back from c1 to b1.
+part of the stage current, so RL1 can be larger than the headroom alone
+would allow while VCE1 stays above the VCE floor. MBL is short (0.15 um) so
+that it stays near saturation with the 0.2 to 0.3 V left across it. Its gate
+is biased through RG1 and AC-coupled to b1 through CG1, so the bleed adds its
+own transconductance to that of Q1 at no extra current. RF1 and CF1 feed
+back from c1 to b1.
 
-C12 couples c1 to Q2 (13 emitters as Nx = 10 and Nx = 3), whose load RL2 is
-chosen for S22 and whose feedback RF2 and CF2 set the stage gain. COUT
-couples c2 to rfout.
+C12 couples c1 to Q2 (15 emitters as Nx = 10 and Nx = 5), whose load RL2
+sets S22 and whose feedback RF2 and CF2 set the stage gain. COUT couples c2
+to rfout.
 
-Bias
-----
+Bias and trim
+-------------
 
-An rppd resistor (RREF) sets the current of a CMOS beta multiplier in weak
-inversion (MN1, MN2 with K = 8, MP1, MP2), with a start-up leg (MS1 to MS3).
-Its current, n VT ln K / RREF, follows absolute temperature and the inverse
-of the rppd corner, so gm times the rppd loads stays nearly constant. MR1
-mirrors ten reference currents into the replica QR1, one emitter at the
-density of Q1. The replica's collector drives the inverting NMOS MI1 into the
-diode MD1, whose voltage steers the PMOS pass device MP1P in triode from vdd
-to pb1. RB1 (5 kohm) feeds b1 from pb1 and RR1 (17 times RB1) feeds the
-replica's base from the same node, so both carry the same IB RB drop. Q2 is
-fed from pb1 too, through RB2 = RB1 x 17 / 13, so Q1, Q2 and the replica sit
-at one current density and the second replica loop of the plan is not
-needed. CD1 decouples pb1 and CC1 sets the dominant pole of the replica loop,
-which oscillates without it. MBN and MBD mirror four reference currents into
-the bleed with a width ratio of 41.
+An rppd resistor (RREF) sets the current of a CMOS beta multiplier (MN1, MN2
+with K = 8, MP1, MP2), with a start-up leg (MS1 to MS3). Its current follows
+absolute temperature, so gm stays nearly constant over temperature. The
+mirror from pg into the replica's collector rc1 holds MR0 (62 base units,
+always on) and seven legs MT0 to MT6 of 1 to 64 units. Each leg has a PMOS
+switch (MW0 to MW6) whose gate is driven by an inverter from its trim bit. A
+unit leg is 2 um by 4 um, a twentieth of the W/L of MP1, so the gate area on
+pg stays small against the reference current and the supply current settles
+after a supply step. Legs of 10 um by 2 um with a reference of about 0.8 uA
+took 4.9 us to settle at slow_cold in ``signoff sim`` on the first winner of
+the search.
 
-Q1 and Q2 are built below the chosen density of 0.792 mA/um2, at about
-0.72 mA/um2 (IC1 0.768 mA at typical in the operating-point table). The mirror
-ratio of MR1 is the stage current of the bias point (0.849 mA) over the
-emitters and the reference, rounded down, which gives 10 in place of 10.65.
-The reference itself runs at 16/17 of the current that the ratio is set for,
-because the supply_budget of the target alone does not hold idd at fast_hot
-and 0.9 V under 2 mA. Together these set stage 1 to 0.750 mA (0.700 mA/um2)
-by design, and the operating point at typical lies 2.4 % above that value.
+The replica QR1 (one emitter) sits at the density of both stages. Its
+collector drives the inverting NMOS MI1 into the diode MD1, whose voltage
+steers the PMOS pass device MP1P in triode from vdd to pb1. RB1 (5 kohm)
+feeds b1 from pb1 and RR1 (17 times RB1) feeds the replica's base from the
+same node, so both carry the same IB RB drop. Q2 is fed from pb1 through
+RB2 = RB1 x 17 / 15. CD1 decouples pb1 and CC1 sets the dominant pole of
+the replica loop.
+
+The bleed is derived from the replica side. QB, one npn13G2 emitter fed from
+pb1 through RBB (17 times RB1), sits at the density of Q1, and its collector
+current drives the diode MBD that MBL mirrors. The bleed therefore follows
+Q1 over the trim and the corners, while a bleed taken from the trimmed
+reference would move the replica's area error into the current of RL1.
+
+The block is trimmed at test. With the block at 27 degrees C and 0.9 V, a
+successive approximation from the most significant bit, one operating point
+a bit, keeps the largest code whose supply current does not exceed the
+target. Every bench applies the same search (lawvce/trim.tcl), holds the
+code and then runs at the temperature and supply of its corner. A run whose
+trimmed current is above the target or more than 2 % under it is void.
+
+.. list-table:: trim (views/trim.csv, ``make size-search``)
+   :header-rows: 1
+   :widths: 40 60
+
+   * - figure
+     - value
+   * - bits
+     - 7
+   * - target at 27 degrees C and 0.9 V
+     - 1.745 mA
+   * - base units, unit current
+     - 62, 0.403 uA
+   * - RREF
+     - 11.9 kohm
+   * - step at typical, slow_hot, fast_hot
+     - 13.8, 13.1, 18.7 uA of supply current (``make trim-sweep``)
+   * - least step between neighbouring codes
+     - 0.978, 0.969, 0.985 LSB at typical, slow_hot, fast_hot (``make trim-sweep``)
+
+The target is 2 mA over the largest slope idd(70)/idd(27) after the trim
+that ``make size-search`` found at the corners and over 30 samples at
+fast_hot on seeds 101 to 130, rounded down to 5 uA. The range runs of the
+search simulate every corner with the replica at 0.6 and at 1.4 of its area
+(four sigma of the kit's area factor), and the base units and RREF are set
+so that the lowest code any corner needs is at least 0 with a step of at
+most 2 % of the target, and the highest at most 127.
 
 Devices
 -------
 
-The table is build/lawvce/sizing.csv as written by ``make size`` for the
-default target. The rppd lengths follow the kit's value at b = 0,
+The full table, with the rule behind every size, is views/sizing.csv. The
+sizes that the search chose are below.
+
+.. list-table:: search variables of the winner (views/sizing.csv)
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - variable
+     - value
+     - step of the search
+   * - RF1
+     - 1050 ohm
+     - 25 ohm
+   * - RL1
+     - 725 ohm
+     - 25 ohm
+   * - MBL width (MBD 2.14 um)
+     - 33 um
+     - 1 um
+   * - Q2 emitters
+     - 15
+     - 1
+   * - RL2
+     - 115 ohm
+     - 5 ohm
+
+RF2 is 8780 ohm, CIN and COUT 10 pF, C12 5 pF, CF1 and CF2 3 pF, CG1, CD1
+and CC1 2 pF. The rppd lengths follow the kit's value at b = 0,
 R = 70e-6 / w + 260 l / (w + 6 nm), and the cap_cmim sides follow
 1.5 fF/um2.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 10 14 18 22 36
-
-   * - device
-     - kind
-     - nets
-     - size
-     - rule
-   * - CIN
-     - cap_cmim
-     - rfin b1
-     - w=8.165e-05 l=8.165e-05 m=1 (10 pF)
-     - S11: reflection of -21 dB in 50 ohm at 1.8 GHz, whole pF
-   * - Q1A
-     - npn13G2
-     - c1 b1 vss vss
-     - Nx=10 (10 of 17 emitters)
-     - emitter count of the bias point at J 0.792447 mA/um2, at most Nx 10 an instance
-   * - Q1B
-     - npn13G2
-     - c1 b1 vss vss
-     - Nx=7 (7 of 17 emitters)
-     - emitter count of the bias point at J 0.792447 mA/um2, at most Nx 10 an instance
-   * - RL1
-     - rppd
-     - vdd c1 vss
-     - w=2e-06 l=8.371e-06 b=0 m=1 (1120 ohm)
-     - design grid value; the bleed carries the rest of the stage current
-   * - RF1
-     - rppd
-     - c1 f1 vss
-     - w=1e-06 l=6.944e-06 b=0 m=1 (1865 ohm)
-     - least RF1 in steps of 15 % from the match value 460.9 ohm that holds NF at 3.5 dB at typical and slow_hot
-   * - CF1
-     - cap_cmim
-     - f1 b1
-     - w=4.472e-05 l=4.472e-05 m=1 (3 pF)
-     - plan value, blocks DC in the feedback
-   * - RB1
-     - rppd
-     - pb1 b1 vss
-     - w=5e-07 l=9.458e-06 b=0 m=1 (5000 ohm)
-     - least value for under 0.05 dB of added noise
-   * - MBL
-     - sg13_lv_pmos
-     - c1 gbl vdd vdd
-     - w=3e-05 l=1.5e-07 ng=8 m=1 (0.574 mA needed)
-     - headroom: at 0.855 V and 70 C, IC1 0.8574 mA (PTAT) and VCE1 at least 0.5375 V; short so that it stays near saturation
-   * - CG1
-     - cap_cmim
-     - b1 gbl
-     - w=3.651e-05 l=3.651e-05 m=1 (2 pF)
-     - couples the bleed gate to b1, so the bleed adds its transconductance at no extra current
-   * - RG1
-     - rppd
-     - gb gbl vss
-     - w=5e-07 l=3.865e-05 b=0 m=1 (2e+04 ohm)
-     - isolates the bleed gate from the mirror at RF
-   * - C12
-     - cap_cmim
-     - c1 b2
-     - w=5.774e-05 l=5.774e-05 m=1 (5 pF)
-     - plan value
-   * - Q2A
-     - npn13G2
-     - c2 b2 vss vss
-     - Nx=10 (10 of 13 emitters)
-     - stage 2 current 0.5735 mA at the replica density of Q1
-   * - Q2B
-     - npn13G2
-     - c2 b2 vss vss
-     - Nx=3 (3 of 13 emitters)
-     - stage 2 current 0.5735 mA at the replica density of Q1
-   * - RL2
-     - rppd
-     - vdd c2 vss
-     - w=4e-06 l=1.548e-06 b=0 m=1 (118 ohm)
-     - S22: highest value of the design grid that holds -8 dB at the slow corners
-   * - RF2
-     - rppd
-     - c2 f2 vss
-     - w=5e-07 l=1.681e-05 b=0 m=1 (8780 ohm)
-     - gain of stage 2, design value
-   * - CF2
-     - cap_cmim
-     - f2 b2
-     - w=4.472e-05 l=4.472e-05 m=1 (3 pF)
-     - plan value, blocks DC in the feedback
-   * - RB2
-     - rppd
-     - pb1 b2 vss
-     - w=5e-07 l=1.245e-05 b=0 m=1 (6538 ohm)
-     - RB1 times 17 / 13, so Q1 and Q2 carry the same IB RB drop from pb1
-   * - COUT
-     - cap_cmim
-     - c2 rfout
-     - w=8.165e-05 l=8.165e-05 m=1 (10 pF)
-     - S22: reflection of -21 dB in 50 ohm at 1.8 GHz, whole pF
-   * - MN1
-     - sg13_lv_nmos
-     - nb nb vss vss
-     - w=1e-05 l=1e-06 ng=2 m=1 (unit)
-     - beta multiplier unit in weak inversion
-   * - MN2
-     - sg13_lv_nmos
-     - pg nb ns vss
-     - w=1e-05 l=1e-06 ng=2 m=8 (K = 8)
-     - n VT ln K of about 75 mV across RREF at typical
-   * - RREF
-     - rppd
-     - ns vss vss
-     - w=1e-06 l=6.551e-05 b=0 m=1 (1.7e+04 ohm)
-     - reference current 4.412 uA
-   * - MP1
-     - sg13_lv_pmos
-     - nb pg vdd vdd
-     - w=1e-05 l=1e-06 ng=1 m=1 (unit)
-     - reference mirror
-   * - MP2
-     - sg13_lv_pmos
-     - pg pg vdd vdd
-     - w=1e-05 l=1e-06 ng=1 m=1 (unit)
-     - reference mirror
-   * - MS1
-     - sg13_lv_pmos
-     - sx vss vdd vdd
-     - w=1.5e-07 l=1e-05 ng=1 m=1
-     - weak pull-up of the start-up node
-   * - MS2
-     - sg13_lv_nmos
-     - sx nb vss vss
-     - w=1e-05 l=1e-06 ng=2 m=1 (unit)
-     - start-up sense
-   * - MS3
-     - sg13_lv_nmos
-     - pg sx vss vss
-     - w=5e-07 l=5e-07 ng=1 m=1
-     - pulls pg low while the reference is off
-   * - MBN
-     - sg13_lv_nmos
-     - gb nb vss vss
-     - w=1e-05 l=1e-06 ng=2 m=4 (4 units)
-     - bleed reference
-   * - MBD
-     - sg13_lv_pmos
-     - gb gb vdd vdd
-     - w=7.317e-07 l=1.5e-07 ng=1 m=1 (ratio 41)
-     - diode of the bleed mirror; the ratio holds VCE1 over the floor at 0.855 V and 70 C with slow MOS and HBT and fast passives
-   * - MR1
-     - sg13_lv_pmos
-     - rc1 pg vdd vdd
-     - w=1e-05 l=1e-06 ng=1 m=10 (44.12 uA)
-     - mirror ratio: stage current over emitters and reference, rounded down; stage 1 at 0.75 mA
-   * - QR1
-     - npn13G2
-     - rc1 br1 vss vss
-     - Nx=1 (1 emitter)
-     - replica at the density of both stages
-   * - RR1
-     - rppd
-     - pb1 br1 vss
-     - w=5e-07 l=0.0001652 b=0 m=1 (8.5e+04 ohm)
-     - replica: 17 times RB1
-   * - MI1
-     - sg13_lv_nmos
-     - gp1 rc1 vss vss
-     - w=1e-06 l=1e-06 ng=1 m=1
-     - inverting stage of the replica loop
-   * - MD1
-     - sg13_lv_pmos
-     - gp1 gp1 vdd vdd
-     - w=1e-06 l=1.3e-07 ng=1 m=1
-     - diode load of the inverting stage
-   * - MP1P
-     - sg13_lv_pmos
-     - pb1 gp1 vdd vdd
-     - w=2e-05 l=1.3e-07 ng=1 m=1
-     - pass device, 20 times the diode
-   * - MK1
-     - sg13_lv_nmos
-     - pb1 nb vss vss
-     - w=1e-05 l=1e-06 ng=2 m=1 (unit)
-     - sink on pb1
-   * - CD1
-     - cap_cmim
-     - pb1 vss
-     - w=3.651e-05 l=3.651e-05 m=1 (2 pF)
-     - decoupling of pb1
-   * - CC1
-     - cap_cmim
-     - rc1 vss
-     - w=3.651e-05 l=3.651e-05 m=1 (2 pF)
-     - dominant pole of the replica loop; the loop oscillates without it
 
 Sizing
 ------
 
-``lawvce size`` sizes the block at the chosen density first and then at the
-other densities that pass headroom, in order of noise measure. At each
-density RF1 starts at the match value, (RF1 + RL') / (1 + gm1 RL') = 50 ohm
-with RL' = RL1 || Rin2, and rises in steps of 15 % until NF holds 3.5 dB at
-typical and slow_hot. An attempt is accepted when S21 at 3.6 GHz meets 16 dB
-at typical and slow_hot, NF holds, the typical supply current fits
-supply_budget and VCE1 holds the floor at slow_hot.
-build/lawvce/sizing_attempts.csv records every density tried, and
-build/lawvce/runs/size/ keeps the decks and the printed figures of every RF1
-step. For the default target no density is accepted, so the density of least
-noise measure whose NF holds is kept, and the command says by how much S21
-falls short.
+``make size-search`` climbs from a fixed start over RF1, RL1, the bleed
+width, the emitter count of Q2 and RL2, one step in each variable at a time,
+at typical, slow_hot, slow_cold and fast_hot with the trim applied, at most
+300 attempts. Q2 sits at the replica density, so its emitter count also sets
+the split of the current between the stages. It keeps the attempt with the
+largest least margin over the s21, s11, nf and s22 rows among those that
+hold these constraints:
 
-.. list-table:: sizing attempts (``make size``, typical and slow_hot)
-   :header-rows: 1
-   :widths: 12 10 14 14 12 12 26
+* VCE1 at slow_hot at least the bias point's VCE (0.5375 V) plus 0.05 V,
+  which is at least twice the spread of VCE1 over 30 samples at slow_hot
+  (23.6 mV in views/sizing_samples.csv);
+* nf and s22 met at every corner, because the specification's pending list
+  holds no schematic item of theirs;
+* S21 at slow_hot at least 0.45 dB and NF at slow_hot at least 0.18 dB
+  inside their limits, so that the own mismatch rows at slow_hot hold over
+  their 30 samples;
+* mu at least 1 and the supply current at 0.9 V and 70 degrees C within the
+  idd row.
 
-   * - J (mA/um2)
-     - emitters
-     - S21 at 3.6 GHz, typical (dB)
-     - S21 at 3.6 GHz, slow_hot (dB)
-     - S11 (dB)
-     - NF (dB)
-     - result
-   * - 0.792
-     - 17
-     - 16.47
-     - 13.94
-     - -6.16
-     - 3.455
-     - kept, S21 missed at slow_hot
-   * - 1.077
-     - 12
-     - 17.44
-     - 15.14
-     - -5.55
-     - 3.624
-     - S21 and NF missed
-   * - 0.583
-     - 23
-     - 14.62
-     - 11.94
-     - -5.84
-     - 3.54
-     - S21 and NF missed
-   * - 1.464
-     - 9
-     - 18.64
-     - 16.47
-     - -5.28
-     - 3.794
-     - S21 met, NF missed
-   * - 0.429
-     - 31
-     - 12.50
-     - 9.68
-     - -5.79
-     - 3.754
-     - S21 and NF missed
-   * - 1.991
-     - 6
-     - 17.14
-     - 15.36
-     - -5.23
-     - 4.556
-     - S21 and NF missed
+``make size-search`` made 157 attempts (views/sizing_attempts.csv). No
+attempt holds every constraint. The one kept is 1 mV short of the VCE1
+constraint (0.5865 V against 0.5875 V), which the own mismatch rows at
+slow_hot then judge, and its least margin is -1.82 dB, from s11 at fast_hot.
+``make size``, which ``make`` runs in CI, simulates the committed winner and
+its ten neighbours one step away again and fails when a neighbour would be
+kept over it.
 
-Lower densities either miss both by more or cannot be sized at all (no
-positive RF1 matches, or the stage current is under one reference current
-per emitter).
-
-At the chosen density the match value of RF1 (460.9 ohm) leaves NF at 3.93 dB
-at typical and 4.75 dB at slow_hot, and NF holds first at step 10 (1865 ohm),
-where the search stops. The steps are those of ``make size``
-(build/lawvce/runs/size/J0.792447/, RF1_0 to RF1_10), with S21 at 3.6 GHz and
-the largest S11 and NF over the band.
-
-.. list-table:: RF1 steps at 0.792 mA/um2 (``make size``)
-   :header-rows: 1
-   :widths: 8 12 14 14 13 13 13 13
-
-   * - step
-     - RF1 (ohm)
-     - S21, typical (dB)
-     - S21, slow_hot (dB)
-     - S11, typical (dB)
-     - S11, slow_hot (dB)
-     - NF, typical (dB)
-     - NF, slow_hot (dB)
-   * - 0
-     - 460.9
-     - 12.47
-     - 10.53
-     - -16.01
-     - -12.23
-     - 3.93
-     - 4.75
-   * - 1
-     - 530.1
-     - 13.15
-     - 11.14
-     - -14.34
-     - -11.18
-     - 3.72
-     - 4.52
-   * - 2
-     - 609.6
-     - 13.75
-     - 11.68
-     - -12.96
-     - -10.30
-     - 3.55
-     - 4.32
-   * - 3
-     - 701.0
-     - 14.29
-     - 12.15
-     - -11.82
-     - -9.55
-     - 3.39
-     - 4.15
-   * - 4
-     - 806.2
-     - 14.75
-     - 12.55
-     - -10.86
-     - -8.92
-     - 3.26
-     - 4.00
-   * - 5
-     - 927.1
-     - 15.16
-     - 12.89
-     - -10.05
-     - -8.38
-     - 3.14
-     - 3.87
-   * - 6
-     - 1066
-     - 15.51
-     - 13.17
-     - -9.37
-     - -7.92
-     - 3.04
-     - 3.76
-   * - 7
-     - 1226
-     - 15.81
-     - 13.42
-     - -8.66
-     - -7.54
-     - 2.95
-     - 3.67
-   * - 8
-     - 1410
-     - 16.07
-     - 13.62
-     - -7.91
-     - -7.10
-     - 2.88
-     - 3.59
-   * - 9
-     - 1622
-     - 16.29
-     - 13.80
-     - -7.26
-     - -6.60
-     - 2.81
-     - 3.52
-   * - 10
-     - 1865
-     - 16.47
-     - 13.94
-     - -6.69
-     - -6.16
-     - 2.76
-     - 3.45
+Q1 is built at the density that the trim sets, not at the chosen 0.792
+mA/um2. IC1 is 0.854 mA at typical (0.80 mA/um2), and 0.956 mA at slow_hot,
+where the current has risen with temperature.
 
 Operating point
 ---------------
 
-Made by ``make lna-report`` (build/lawvce/lna_operating_point.csv) at the VDD
-of each corner. The pass drop is VDD - V(pb1).
+Made by ``make lna-report`` (build/lawvce/lna_operating_point.csv), at the
+VDD of each corner after the trim at test.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 10 10 10 10 10 10 10 12
+   :widths: 14 8 10 10 10 10 10 10 10
 
    * - corner
+     - code
      - IC1 (mA)
      - IC2 (mA)
      - bleed (mA)
@@ -476,205 +202,194 @@ of each corner. The pass drop is VDD - V(pb1).
      - VCE1 (V)
      - VCE2 (V)
      - VBE1 (V)
-     - pass drop (mV)
    * - typical
-     - 0.768
-     - 0.590
-     - 0.550
-     - 1.440
-     - 0.656
-     - 0.831
-     - 0.768
-     - 127.6
+     - 62
+     - 0.854
+     - 0.756
+     - 0.560
+     - 1.737
+     - 0.687
+     - 0.813
+     - 0.771
    * - slow_hot
-     - 0.738
-     - 0.566
-     - 0.505
-     - 1.383
-     - 0.568
-     - 0.783
-     - 0.730
-     - 113.7
-   * - fast_cold
-     - 0.843
-     - 0.647
-     - 0.626
-     - 1.580
-     - 0.727
-     - 0.875
-     - 0.792
-     - 151.0
-   * - slow_cold
-     - 0.568
-     - 0.436
-     - 0.369
-     - 1.065
-     - 0.612
-     - 0.799
-     - 0.796
-     - 53.8
-   * - fast_hot
-     - 1.025
-     - 0.788
-     - 0.761
-     - 1.920
+     - 87
+     - 0.956
+     - 0.846
+     - 0.619
+     - 1.940
      - 0.587
-     - 0.770
-     - 0.723
-     - 127.9
+     - 0.750
+     - 0.738
+   * - fast_cold
+     - 41
+     - 0.803
+     - 0.711
+     - 0.517
+     - 1.636
+     - 0.758
+     - 0.870
+     - 0.791
+   * - slow_cold
+     - 87
+     - 0.761
+     - 0.674
+     - 0.487
+     - 1.546
+     - 0.638
+     - 0.771
+     - 0.803
+   * - fast_hot
+     - 41
+     - 0.944
+     - 0.836
+     - 0.626
+     - 1.924
+     - 0.646
+     - 0.767
+     - 0.720
 
-VCE1 stays above the floor of 0.5375 V at every corner, by 30 mV at
-slow_hot. IC1 is 26 % under typical at slow_cold and 33 % over it at
-fast_hot.
+The stage currents follow temperature and not the process corner, which is
+what the trim is for.
 
 Rows at the corners
 -------------------
 
-Made by ``signoff run signoff/lna.toml`` on the schematic netlist
-(build/signoff/lna/spec/values.csv). The idd row is taken at 0.9 V at every
-corner.
+From ``signoff run signoff/lna.toml`` on the schematic (spec/table.md), with
+the trim applied in every bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 11 11 11 11 11 17
+   :widths: 24 18 18 16 24
 
    * - row
+     - worst
+     - at
      - limit
-     - typical
-     - slow_hot
-     - fast_cold
-     - slow_cold
-     - fast_hot
      - result
-   * - s21 (dB)
-     - >= 16
-     - 16.47
-     - 13.94
-     - 18.83
-     - 13.81
-     - 18.29
-     - missed
-   * - nf (dB)
-     - <= 3.5
-     - 2.76
-     - 3.45
-     - 2.23
-     - 2.96
-     - 2.74
+   * - s21
+     - 16.03 dB
+     - fast_hot
+     - >= 16 dB
      - met
-   * - s11 (dB)
-     - <= -10
-     - -6.69
-     - -6.16
-     - -7.19
-     - -6.16
-     - -7.20
-     - missed
-   * - s22 (dB)
-     - <= -8
-     - -8.97
-     - -8.34
-     - -9.72
-     - -8.36
-     - -9.72
+   * - nf
+     - 3.32 dB
+     - slow_hot
+     - <= 3.5 dB
      - met
-   * - idd (mA)
-     - <= 2
-     - 1.440
-     - 1.423
-     - 1.541
-     - 1.101
-     - 1.966
+   * - s11
+     - -8.18 dB
+     - fast_hot
+     - <= -10 dB
+     - missed at every corner
+   * - s22
+     - -8.42 dB
+     - slow_hot
+     - <= -8 dB
      - met
-   * - mu
-     - >= 1
-     - 1.33
-     - 1.39
+   * - idd (0.9 V)
+     - 1.995 mA
+     - slow_hot
+     - <= 2 mA
+     - met
+   * - stability
      - 1.27
-     - 1.39
-     - 1.26
+     - fast_cold
+     - >= 1
      - met
-   * - startup (mA)
-     - >= 0.5
-     - 1.42
-     - 1.34
-     - 1.58
-     - 1.02
-     - 1.92
+   * - startup
+     - 1.43 mA
+     - slow_cold
+     - >= 0.5 mA
      - met
-   * - settle (us)
-     - <= 2
-     - 0.79
-     - 0.79
-     - 0.75
-     - 0.94
-     - 0.63
+   * - settle
+     - 0.94 us
+     - slow_cold
+     - <= 2 us
      - met
-   * - gain_at_075 (dB, stretch)
-     - <= 1
-     - 15.1
-     - 1.28
-     - 33.5
-     - 36.8
-     - 0.62
+   * - gain_at_075 (stretch)
+     - 38.8 dB
+     - slow_cold
+     - <= 1 dB
      - missed
 
-NF at slow_hot has 0.045 dB of margin.
+The reference and the replica loop stop regulating at 0.75 V, so the
+stretch row gain_at_075 misses at every corner.
+
+Mismatch
+--------
+
+``signoff run signoff/lna.toml`` runs 30 fixed seeds with the trim applied
+in every sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 24 14 22
+
+   * - row
+     - corner
+     - worst of the 30 samples
+     - limit
+     - result
+   * - s21_mismatch
+     - typical
+     - 16.38 dB
+     - >= 16 dB
+     - met
+   * - idd_mismatch
+     - typical
+     - 1.745 mA
+     - <= 2 mA
+     - met
+   * - idd_mismatch_hot
+     - fast_hot
+     - 1.992 mA
+     - <= 2 mA
+     - met
+   * - s21_mismatch_slow
+     - slow_cold
+     - 16.38 dB
+     - >= 16 dB
+     - met
+   * - s21_mismatch_slow_hot
+     - slow_hot
+     - 16.08 dB
+     - >= 16 dB
+     - met
+   * - nf_mismatch_slow_hot
+     - slow_hot
+     - 3.45 dB
+     - <= 3.5 dB
+     - met
+
+``make trim-spread`` runs 300 samples at fast_hot and 0.9 V on seeds other
+than those of the rows (``--seed 1000``), outside CI, and
+``lawvce trim-spread`` summarises them in build/lawvce/trim_spread.csv. The
+codes run from 15 to 71 of 127, so no sample pins at an end of the range,
+and the greatest supply current is 1.987 mA. One sample was voided by
+ngspice, whose operating point at 0.75 V (the gain_at_075 part of the
+supply bench) did not converge. Its trimmed current at 0.9 V and 70 degrees
+C had been printed as 1.958 mA before that.
+
+The target rule takes the slope from the fast_hot samples only. The 30
+samples at slow_hot that the search also runs (views/sizing_samples.csv)
+reach 2.021 mA at 0.9 V and 70 degrees C, with a slope of up to 1.163
+against 1.143 at fast_hot, and 4 of them exceed 2 mA. No row of the
+specification runs the supply current at slow_hot with mismatch, so
+``signoff run`` does not see it.
 
 Crossings
 ---------
 
 The five corners pair slow passives with slow transistors and fast passives
-with fast transistors. The crossings of passives against transistors are run
-outside CI with ``make crossings``, which calls
-``signoff sim signoff/crossings.toml BENCH --schematic``. signoff/crossings.toml
-includes signoff/lna.toml and adds each crossing as a corner of its own, with
-its process, hbt, res, cap, temp and vdd. The extracted netlist takes the
-place of the schematic once the layout exists. The rows that the crossings
-miss and their figures are kept in signoff/pending.
-
-Mismatch
---------
-
-``signoff run signoff/lna.toml`` runs 30 fixed seeds.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 16 26 14 22
-
-   * - row
-     - corner
-     - range of the 30 samples
-     - limit
-     - result
-   * - s21_mismatch
-     - typical
-     - 13.65 to 18.40 dB
-     - >= 16 dB
-     - missed by 15 samples
-   * - idd_mismatch
-     - typical
-     - 1.226 to 1.615 mA
-     - <= 2 mA
-     - met
-   * - idd_mismatch_hot
-     - fast_hot
-     - 1.665 to 2.219 mA
-     - <= 2 mA
-     - missed by 11 samples
-   * - s21_mismatch_slow
-     - slow_cold
-     - 11.12 to 15.38 dB
-     - >= 16 dB
-     - missed by every sample
-
-The kit's HBT mismatch library (sg13g2_hbt_mod_mismatch.lib) gives every
-npn13G2 instance its own area factor, agauss(1, 0.1), whatever its Nx. Q1
-and Q2 take their currents from the single replica instance QR1, so its area
-factor can move both stage currents together by about 10 % (1 sigma). Runs on an
-earlier design with the HBT mismatch switched off (mm_ok=0) and with larger
-reference and mirror devices were made while designing and were not recorded,
-so this page gives no figure for the share of the replica in the spread.
+with fast transistors. ``make crossings`` runs the crossings of passives
+against transistors outside CI through
+``signoff sim signoff/crossings.toml BENCH --schematic``.
+signoff/crossings.toml includes signoff/lna.toml and adds each crossing as a
+corner of its own (passives_slow_0, _27, _70 and passives_fast_0, _27, _70,
+at 0.855 V). In its last run s21 missed at the three passives_fast corners
+(15.19 dB at passives_fast_70), s11 at all six (-8.23 dB at
+passives_slow_70) and nf at passives_fast_70 (3.55 dB), while idd, s22,
+stability, startup and settle held. These misses stand in signoff/pending.
 
 Noise contributions
 -------------------
@@ -691,76 +406,93 @@ noiseless 50 ohm source and load.
      - typical (%)
      - slow_hot (%)
    * - Q1
-     - 62.3
-     - 62.1
-   * - bleed (MBL, RG1)
-     - 20.6
-     - 21.6
+     - 58.2
+     - 60.8
+   * - bleed (MBL, RG1, QB, MBD, RBB)
+     - 18.5
+     - 17.9
    * - RF1
-     - 9.9
-     - 9.0
+     - 15.4
+     - 13.7
    * - stage 2 (Q2, RL2, RF2, RB2)
-     - 4.9
-     - 6.2
+     - 5.3
+     - 5.1
    * - RL1
-     - 2.8
-     - 3.2
+     - 3.6
+     - 3.3
    * - RB1
-     - 1.3
+     - 1.2
      - 1.0
-   * - bias (reference, replica, mirrors)
+   * - trim and bias
      - under 0.05
      - under 0.05
 
-ngspice integrates each device on its own, so the shares add to about 102 %
-(the correlated parts inside each device are counted apart). Against the
-plan's budget, Q1 and the bleed together take the place of Q1 alone, RF1
-costs less than planned because RF1 is three times larger, and the bias
-network adds nothing measurable.
+ngspice integrates each device on its own, so the shares add to about 102 %.
+
+Input admittance
+----------------
+
+Made by ``make lna-report`` (build/lawvce/lna_input_admittance.csv): the
+admittance into b1 at 3.6 GHz split by element, against the total from an
+``sp`` run without CIN. The split misses the total by 0.12 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - element
+     - typical (mS)
+     - slow_hot (mS)
+   * - Q1
+     - 3.23 + j4.82
+     - 3.92 + j4.94
+   * - bleed through CG1
+     - 1.69 + j2.70
+     - 1.63 + j2.29
+   * - RF1 and CF1
+     - 4.84 - j4.09
+     - 3.84 - j3.98
+   * - RB1
+     - 0.20
+     - 0.19
+   * - total
+     - 9.95 + j3.43
+     - 9.57 + j3.26
+   * - stage-1 gain, b1 to c1
+     - 5.91 at 132.5 degrees
+     - 5.71 at 125.9 degrees
+
+The input conductance is about 10 mS, under the 20 mS that a match to
+50 ohm needs, and the feedback path supplies half of it. The phase of the
+stage-1 gain, about 130 degrees instead of 180, is why RF1 gives less
+conductance than (1 + A1) / RF1.
 
 Bench checks
 ------------
 
-``make check-lna`` compares the sp bench's S21 at 2.7 GHz with a hand-built
-small-signal model that lawvce solves by nodal analysis (each npn13G2 as a
-hybrid pi and each MOS as gm, gds and its capacitances, all from the
-operating point, with the passives of the sizing table), within 2.5 dB, and
-the nf bench's NF with a second ``.noise`` run whose 50 ohm source is noisy
-and held at 290 K by ``dtemp``, within 0.1 dB. On the default target
-``make check-lna`` gave 19.78 dB from the model against 18.02 dB from the
-bench, and 2.758 dB by both noise methods.
+``make check-lna`` compares the sp bench's S21 at 2.7 GHz with a small-signal
+model that lawvce solves by nodal analysis from the operating point, within
+2.5 dB, and the nf bench's NF with a second ``.noise`` run whose 50 ohm
+source is noisy and held at 290 K by ``dtemp``, within 0.1 dB. In the last
+``make test`` the model was 1.51 dB over the bench and both noise methods
+agreed to 0.0000 dB.
 
 Rows out of reach
 -----------------
 
-The block misses s21 and s11 at the slow corners and the three mismatch rows
-above. The runs of ``make size``, ``make lna-report`` and ``signoff run``
-bound the result on this design as follows.
+S11 misses -10 dB at every corner (-8.18 dB at fast_hot). In the 157
+attempts of ``make size-search`` S11 improves with a lower RF1, which costs
+the S21 and NF margins at slow_hot that the own mismatch rows need, and the
+VCE1 constraint keeps RL1 and the bleed from raising the loop gain. The
+input admittance above shows the conductance is about half of what a match
+needs. The row stays on signoff/pending with its figure.
 
-* S21 at 3.6 GHz misses 16 dB at slow_hot at every density that holds NF
-  (sizing attempts table). The one density that meets it at both corners,
-  1.464 mA/um2, leaves NF at 3.794 dB with the largest RF1 tried. At the
-  chosen density S21 at slow_hot rises by 0.17 and 0.15 dB over the last
-  two RF1 steps.
-* The idd row binds at fast_hot (1.966 mA), where IC1 is 33 % over typical,
-  while IC1 at slow_cold is 26 % under it (operating-point table). Both
-  stages follow the one reference at every corner, so more current at the
-  slow corners means more at fast_hot too.
-* S11 holds -10 dB at both corners only up to step 2 of RF1 (609.6 ohm),
-  where S21 at 3.6 GHz is 13.75 dB at typical and NF is 3.55 dB at typical
-  and 4.32 dB at slow_hot. No RF1 step meets S11 together with S21 or with
-  NF.
-* The nominal S21 at slow_cold (13.81 dB) is already under the limit of
-  s21_mismatch_slow. s21_mismatch and idd_mismatch_hot miss by the spread of
-  the 30 samples around nominals of 16.47 dB and 1.966 mA. How much of that
-  spread the replica's area factor causes is not known, because no such run
-  was recorded.
+Known weaknesses
+----------------
 
-Other topologies were tried on the schematic before this design: a triode
-bleed with two replica loops, an ideal current source in place of the bleed,
-a raised reference at slow_hot, pair feedback from Q2's emitter, a low RF2 at
-the output and a VCE1 servo in place of the replica. They were run with their
-own decks in working copies and were not recorded, so this page gives none of
-their figures and rests no claim on them.
-
-These rows stay on signoff/pending with their figures.
+* The replica's collector sits at the gate voltage of MI1, 0.366 V at
+  typical against a VBE of 0.771 V (an operating point of the sp bench on
+  build/netlist/lna.spice), so the replica is in saturation while Q1 is not. The trim takes out the resulting offset of
+  the current, but the replica does not copy Q1's base current exactly.
+* The target rule does not take the slow_hot samples into account, see
+  Mismatch.
