@@ -1693,7 +1693,7 @@ proc ::lawvce::size::run {target build {simulator ::lawvce::size::spice} {views 
     if {![dict get $winner failed]} {
         puts [summary $winner $trim]
     }
-    puts [format "lawvce size: hand check at typical, replica %.3f uA against %.3f uA by hand (%.2f LSB), Q1 %+.2f %%, Q2 %+.2f %%" \
+    puts [format "lawvce size: hand check at typical, replica %.3f uA against %.3f uA from the mirror ratio (%.2f LSB), Q1 %+.2f %%, Q2 %+.2f %%" \
         [dict get $check replica_ua] [dict get $hand replica_ua] [dict get $hand error_lsb] \
         [expr {[dict get $hand q1_error] * 100}] [expr {[dict get $hand q2_error] * 100}]]
     puts "lawvce size: [dict get $state count] attempts"
