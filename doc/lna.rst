@@ -64,8 +64,8 @@ switch (MW0 to MW6) whose gate is driven by an inverter from its trim bit. A
 unit leg is 2 um by 4 um, a twentieth of the W/L of MP1, so the gate area on
 pg stays small against the reference current and the supply current settles
 after a supply step. Legs of 10 um by 2 um with a reference of about 0.8 uA
-took 4.9 us to settle at slow_cold in ``signoff sim`` on the first winner of
-the search.
+took 4.9 us to settle at slow_cold in ``signoff run signoff/lna.toml`` on
+the winner of commit 8d9fad5 (views/sizing.csv and views/trim.csv there).
 
 The replica QR1 (one emitter) sits at the density of both stages. Its
 collector drives the inverting NMOS MI1 into the diode MD1, whose voltage

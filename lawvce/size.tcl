@@ -28,9 +28,11 @@ namespace eval ::lawvce::size {
     # The own rows s21_mismatch_slow_hot and nf_mismatch_slow_hot have no
     # schematic item in the specification's pending list either, so at slow_hot
     # S21 and NF must clear their limits by the spread of their 30 samples.
-    # signoff run put the worst sample 0.38 dB of S21 and 0.14 dB of NF off
-    # the nominal on the winners of the searches before these allowances, which
-    # round those up.
+    # The allowances were set from signoff run on the winners of earlier
+    # searches, of which only the S21 figure has a committed winner (0.38 dB
+    # at commit 597b652). On the present winner signoff run puts the worst
+    # sample 0.47 dB of S21 and 0.13 dB of NF off the nominal, so the S21
+    # allowance is under that spread and the row holds by its nominal margin.
     variable mismatch_allowances {s21 0.45 nf 0.18}
 
     # search variables: first value, step, and the range the search may not leave
@@ -73,7 +75,7 @@ namespace eval ::lawvce::size {
     # A leg of a twentieth of the reference device's W/L keeps the gate area on
     # pg small against the reference current, so the supply current settles
     # after a supply step; legs of 10 um by 2 um with a reference of 0.8 uA
-    # took 4.9 us at slow_cold.
+    # took 4.9 us at slow_cold in signoff run on the winner of commit 8d9fad5.
     variable unit_leg {2e-6 4e-6}
     # Q1 and Q2 against their emitters times the replica current: the
     # replica runs at about 0.3 V VCE and heats itself less than the stages
