@@ -24,7 +24,7 @@ namespace eval ::lawvce::size {
     # Rows met on the schematic that the search must keep met. Until the block
     # has a layout the specification's pending list holds no schematic item of
     # theirs, so they are constraints and not only margins.
-    variable held {nf s22}
+    variable held {s21 nf s22}
     # The own rows s21_mismatch_slow_hot and nf_mismatch_slow_hot have no
     # schematic item in the specification's pending list either, so at slow_hot
     # S21 and NF must clear their limits by the spread of their 30 samples.
@@ -56,7 +56,8 @@ namespace eval ::lawvce::size {
     variable vce_allowance 0.05
     variable sample_count 30
     variable first_seed 101
-    # the slope idd(70)/idd(27) is also taken over samples where idd binds
+    # the slope idd(70)/idd(27) is also taken over the samples at this corner,
+    # where idd binds, and at the headroom corner
     variable slope_corner fast_hot
 
     # trim
@@ -1359,7 +1360,6 @@ proc ::lawvce::size::read_samples {path} {
 
 # the sample slopes as where slope pairs, and the spread of VCE1
 proc ::lawvce::size::sample_figures {rows} {
-    variable slope_corner
     variable headroom_corner
     set slopes {}
     set vce {}
@@ -1367,9 +1367,10 @@ proc ::lawvce::size::sample_figures {rows} {
         if {[dict get $row reason] ne ""} {
             fail "sample [dict get $row seed] at [dict get $row corner]: [dict get $row reason]"
         }
-        if {[dict get $row corner] eq $slope_corner} {
-            lappend slopes "$slope_corner seed [dict get $row seed]" [dict get $row slope]
-        } elseif {[dict get $row corner] eq $headroom_corner} {
+        # the slope of every sample at both corners: idd binds at fast_hot,
+        # and the slower devices at slow_hot rise as steeply with temperature
+        lappend slopes "[dict get $row corner] seed [dict get $row seed]" [dict get $row slope]
+        if {[dict get $row corner] eq $headroom_corner} {
             lappend vce [dict get $row vce1]
         }
     }

@@ -161,7 +161,8 @@ test size-margin-rows "margins of every row take their side and bound from the l
 } -result {0.050 {nf at typical} 0.200 0.050 0.300}
 
 foreach {name corner figure value feasible} {
-    s21-past    fast_hot  s21_min_db 15.999 1
+    s21-past    fast_hot  s21_min_db 15.999 0
+    s21-inside  fast_hot  s21_min_db 16.001 1
     s11-past    slow_cold s11_max_db -9.999 1
     nf-past     slow_hot  nf_max_db 3.501 0
     s22-past    typical   s22_max_db -7.999 0
@@ -179,7 +180,7 @@ foreach {name corner figure value feasible} {
     vce-under    slow_hot  vce1       0.5874 0
     s21-hot-under slow_hot s21_min_db 16.449 0
     s21-hot-over  slow_hot s21_min_db 16.451 1
-    s21-other     fast_hot s21_min_db 15.0   1
+    s21-other     fast_hot s21_min_db 16.1   1
     nf-hot-over   slow_hot nf_max_db  3.321  0
     nf-hot-under  slow_hot nf_max_db  3.319  1
     vce-over     slow_hot  vce1       0.5876 1
@@ -366,6 +367,24 @@ test size-trim-target-grid "a target exactly on the grid stays, one just under f
     list [lindex [::lawvce::size::trim_target [list a [expr {2.0 / 1.75}]]] 0] \
         [lindex [::lawvce::size::trim_target [list a [expr {2.0 / 1.75 + 1e-6}]]] 0]
 } -result {0.00175 0.001745}
+
+proc sample_row {corner seed slope vce1} {
+    dict create corner $corner seed $seed trim_code 40 trim_ma 1.74 idd_hot_ma [expr {1.74 * $slope}] slope $slope vce1 $vce1 reason ""
+}
+
+test size-sample-slopes "the slopes of the samples at both corners reach the target, the steeper at either corner binds" -body {
+    set fast_steeper [list [sample_row fast_hot 101 1.15 0.70] [sample_row slow_hot 101 1.14 0.60] [sample_row slow_hot 102 1.13 0.62]]
+    set slow_steeper [list [sample_row fast_hot 101 1.14 0.70] [sample_row slow_hot 101 1.15 0.60] [sample_row slow_hot 102 1.13 0.62]]
+    lmap rows [list $fast_steeper $slow_steeper] {
+        lrange [::lawvce::size::trim_target [dict get [::lawvce::size::sample_figures $rows] slopes]] 1 2
+    }
+} -result {{1.15 {fast_hot seed 101}} {1.15 {slow_hot seed 101}}}
+
+test size-sample-vce "the VCE1 spread is taken over the slow_hot samples only" -body {
+    set rows [list [sample_row fast_hot 101 1.14 0.90] [sample_row slow_hot 101 1.14 0.60] [sample_row slow_hot 102 1.13 0.62]]
+    set figures [::lawvce::size::sample_figures $rows]
+    format "%.4f %.4f" [dict get $figures spread] [dict get $figures least]
+} -result {0.0141 0.6000}
 
 test size-trim-target-none "no slope fails" -body {
     ::lawvce::size::trim_target {}
