@@ -25,15 +25,18 @@ namespace eval ::lawvce::size {
     # has a layout the specification's pending list holds no schematic item of
     # theirs, so they are constraints and not only margins.
     variable held {s21 nf s22}
+    # A held row must clear its limit by this much, because a winner that
+    # meets it to the last digit of the search's deck can fail in signoff
+    # run (S21 16.000 dB in the search and 15.99997 dB in signoff run at
+    # fast_hot, commit 57fa790).
+    variable held_guard 0.05
     # The own rows s21_mismatch_slow_hot and nf_mismatch_slow_hot have no
     # schematic item in the specification's pending list either, so at slow_hot
     # S21 and NF must clear their limits by the spread of their 30 samples.
-    # The allowances were set from signoff run on the winners of earlier
-    # searches, of which only the S21 figure has a committed winner (0.38 dB
-    # at commit 597b652). On the present winner signoff run puts the worst
-    # sample 0.47 dB of S21 and 0.13 dB of NF off the nominal, so the S21
-    # allowance is under that spread and the row holds by its nominal margin.
-    variable mismatch_allowances {s21 0.45 nf 0.18}
+    # signoff run put the worst sample 0.47 dB of S21 and 0.13 dB of NF off
+    # the nominal on the winner of commit 9e339aa, and 0.46 dB and 0.12 dB on
+    # that of commit 57fa790.
+    variable mismatch_allowances {s21 0.5 nf 0.18}
 
     # search variables: first value, step, and the range the search may not leave
     variable variables {
@@ -52,8 +55,8 @@ namespace eval ::lawvce::size {
     # VCE1 must clear the floor by this allowance at slow_hot. It must be at
     # least twice the standard deviation of VCE1 over the 30 mismatch samples
     # at slow_hot that make size-search records, and make size checks that
-    # record.
-    variable vce_allowance 0.05
+    # record. The winner of a search with 0.05 V had a spread of 26 mV.
+    variable vce_allowance 0.06
     variable sample_count 30
     variable first_seed 101
     # the slope idd(70)/idd(27) is also taken over the samples at this corner,
@@ -101,6 +104,9 @@ namespace eval ::lawvce::size {
     variable interstage_capacitor 5e-12
     variable decoupling_capacitor 2e-12
     variable compensation_capacitor 2e-12
+    # largest MIM device of the kit's DRC (MIM.g), in m2, and the layout grid
+    variable cmim_plate_limit 5625e-12
+    variable grid 5e-9
     variable coupling_reflection_db -21.0
 
     variable reference_k 8
@@ -139,6 +145,18 @@ proc ::lawvce::size::cmim_side {capacitance} {
     expr {sqrt($capacitance / 1.5e-3)}
 }
 
+# plates of one capacitor, each under the kit's largest MIM device (MIM.g)
+proc ::lawvce::size::cmim_plates {capacitance} {
+    variable cmim_plate_limit
+    expr {int(ceil($capacitance / 1.5e-3 / $cmim_plate_limit - 1e-9))}
+}
+
+# the layout grid, so the netlist holds the sizes that the layout draws
+proc ::lawvce::size::on_grid {length} {
+    variable grid
+    format %.6g [expr {round($length / $grid) * $grid}]
+}
+
 proc ::lawvce::size::coupling_capacitor {frequency resistance reflection_db} {
     variable pi
     set gamma [expr {pow(10, $reflection_db / 20.0)}]
@@ -152,14 +170,18 @@ proc ::lawvce::size::coupling_capacitor {frequency resistance reflection_db} {
 proc ::lawvce::size::resistor {name nets resistance width rule} {
     set length [rppd_length $resistance $width]
     dict create device $name kind rppd nets $nets \
-        parameters "w=[number $width] l=[number $length] b=0 m=1" \
+        parameters "w=[on_grid $width] l=[on_grid $length] b=0 m=1" \
         value "[number $resistance] ohm" rule $rule
 }
 
 proc ::lawvce::size::capacitor {name nets capacitance rule} {
-    set side [number [cmim_side $capacitance]]
+    set plates [cmim_plates $capacitance]
+    set side [on_grid [cmim_side [expr {$capacitance / $plates}]]]
+    if {$plates > 1} {
+        append rule ", in $plates plates under the kit's largest MIM device"
+    }
     dict create device $name kind cap_cmim nets $nets \
-        parameters "w=$side l=$side m=1" \
+        parameters "w=$side l=$side m=$plates" \
         value "[number [expr {$capacitance * 1e12}]] pF" rule $rule
 }
 
@@ -654,12 +676,13 @@ proc ::lawvce::size::judge {figures floor} {
         set violation [expr {$violation + ($floor_needed - $vce) / 0.01}]
     }
     variable held
+    variable held_guard
     foreach name $held {
         foreach corner $corners {
             set margin [dict get $margins $name $corner]
-            if {$margin < -$slack} {
-                lappend misses "$name misses by [number [expr {-$margin}]] dB at $corner"
-                set violation [expr {$violation - $margin / 0.01}]
+            if {$margin < $held_guard - $slack} {
+                lappend misses "$name [number [expr {$held_guard - $margin}]] dB short of the limit plus [number $held_guard] dB at $corner"
+                set violation [expr {$violation + ($held_guard - $margin) / 0.01}]
             }
         }
     }

@@ -162,14 +162,17 @@ test size-margin-rows "margins of every row take their side and bound from the l
 
 foreach {name corner figure value feasible} {
     s21-past    fast_hot  s21_min_db 15.999 0
-    s21-inside  fast_hot  s21_min_db 16.001 1
+    s21-guard   fast_hot  s21_min_db 16.049 0
+    s21-inside  fast_hot  s21_min_db 16.051 1
     s11-past    slow_cold s11_max_db -9.999 1
     nf-past     slow_hot  nf_max_db 3.501 0
     s22-past    typical   s22_max_db -7.999 0
-    nf-inside   typical   nf_max_db 3.499 1
-    s22-inside  typical   s22_max_db -8.001 1
+    nf-guard    typical   nf_max_db 3.451 0
+    nf-inside   typical   nf_max_db 3.449 1
+    s22-guard   typical   s22_max_db -8.049 0
+    s22-inside  typical   s22_max_db -8.051 1
 } {
-    test size-margin-$name "a row just past its limit has a negative least margin; past a held row the attempt is not feasible" -body {
+    test size-margin-$name "a row just past its limit has a negative least margin; a held row inside its limit by less than the guard makes the attempt not feasible" -body {
         reset_standin
         set attempt [judged [start] $corner $figure $value]
         list [expr {[dict get $attempt judged least_margin] < 0}] [dict get $attempt judged feasible]
@@ -177,13 +180,13 @@ foreach {name corner figure value feasible} {
 }
 
 foreach {name corner figure value feasible} {
-    vce-under    slow_hot  vce1       0.5874 0
-    s21-hot-under slow_hot s21_min_db 16.449 0
-    s21-hot-over  slow_hot s21_min_db 16.451 1
+    vce-under    slow_hot  vce1       0.5974 0
+    s21-hot-under slow_hot s21_min_db 16.499 0
+    s21-hot-over  slow_hot s21_min_db 16.501 1
     s21-other     fast_hot s21_min_db 16.1   1
     nf-hot-over   slow_hot nf_max_db  3.321  0
     nf-hot-under  slow_hot nf_max_db  3.319  1
-    vce-over     slow_hot  vce1       0.5876 1
+    vce-over     slow_hot  vce1       0.5976 1
     vce-other    fast_hot  vce1       0.40   1
     mu-under     fast_hot  mu_min     0.999  0
     mu-over      fast_hot  mu_min     1.001  1
@@ -237,7 +240,7 @@ test size-keep-resolution "margins 0.0004 dB apart tie, 0.002 dB apart do not" -
 
 test size-keep-feasible "an infeasible attempt of larger least margin is never kept over a feasible one, in both orders" -body {
     reset_standin
-    set feasible [judged [moved RF1 950] fast_hot s21_min_db 16.01]
+    set feasible [judged [moved RF1 950] fast_hot s21_min_db 16.06]
     set infeasible [judged [moved RF1 1050] slow_hot vce1 0.58 fast_hot s21_min_db 17.0]
     list [dict get [::lawvce::size::best [list $feasible $infeasible]] point RF1] \
         [dict get [::lawvce::size::best [list $infeasible $feasible]] point RF1]
@@ -565,7 +568,7 @@ test size-search-infeasible "with no feasible attempt the least shortfall is kep
     set attempts [table [file join $folder views sizing_attempts.csv]]
     set rows [lsearch -all -inline -index 1 -exact [lmap row $attempts {list [dict get $row RL1] [dict get $row verdict] [dict get $row reason]}] kept]
     lindex $rows end
-} -result {650 kept {no attempt is feasible, so the least shortfall is kept: VCE1 0.51 V under 0.5375 + 0.05 V at slow_hot}}
+} -result {650 kept {no attempt is feasible, so the least shortfall is kept: VCE1 0.51 V under 0.5375 + 0.06 V at slow_hot}}
 
 test size-search-missing "a missing bias point fails and writes nothing" -body {
     reset_standin
@@ -681,3 +684,19 @@ test size-command-missing "lawvce size in an empty folder fails" -body {
 } -result {1 1 0}
 
 cleanupTests
+
+# plates and grid
+
+test size-cmim-plates "a capacitor just over the largest MIM device takes two plates, one just under takes one" -body {
+    # 5625 um2 at 1.5 fF/um2 is 8.4375 pF
+    list [::lawvce::size::cmim_plates 8.43e-12] [::lawvce::size::cmim_plates 8.45e-12] [::lawvce::size::cmim_plates 10e-12] [::lawvce::size::cmim_plates 17e-12]
+} -result {1 2 2 3}
+
+test size-capacitor-split "a 10 pF capacitor is two 5 pF plates on the grid" -body {
+    set row [::lawvce::size::capacitor CX {a b} 10e-12 "rule"]
+    list [dict get $row parameters] [dict get $row value] [string match "*2 plates*" [dict get $row rule]]
+} -result {{w=5.7735e-05 l=5.7735e-05 m=2} {10 pF} 1}
+
+test size-on-grid "lengths round to the nearest 5 nm" -body {
+    list [::lawvce::size::on_grid 5.3242e-6] [::lawvce::size::on_grid 5.3224e-6] [::lawvce::size::on_grid 165.2337e-6]
+} -result {5.325e-06 5.32e-06 0.000165235}
