@@ -281,12 +281,14 @@ cases T1 to T5.
        target of 1.8 mA at 27 degrees C draws over 2 mA at both hot corners.
      - high
      - The target is 2 mA over the largest slope idd(70)/idd(27) after the
-       trim, from the corners and the samples of ``make size-search``:
-       1.745 mA (views/trim.csv).
-     - The idd and idd_mismatch_hot rows of ``signoff run`` (1.995 and
-       1.992 mA). Open in part: the rule takes the slope from the fast_hot
-       samples only, and the 30 samples at slow_hot in
-       views/sizing_samples.csv reach 2.021 mA, which no row runs.
+       trim, from the corners and the samples at fast_hot and slow_hot of
+       ``make size-search``: 1.720 mA (views/trim.csv), set by a sample at
+       slow_hot.
+     - The idd and idd_mismatch_hot rows of ``signoff run`` at commit
+       b38f921 (1.966 and 1.960 mA). No row runs the supply current over
+       mismatch at slow_hot; the 30 samples there in
+       views/sizing_samples.csv reach 1.994 mA. tests/size.test holds a
+       steeper sample at either corner.
    * - T2
      - A bleed taken from the trimmed reference moves the replica's area
        error into the current of RL1 and lowers VCE1 at slow_hot.
@@ -295,8 +297,9 @@ cases T1 to T5.
        from pb1, and the search holds VCE1 at slow_hot over the floor plus
        0.05 V, at least twice the spread of its 30 samples.
      - The own rows s21_mismatch_slow_hot and nf_mismatch_slow_hot of
-       ``signoff run`` (16.08 dB and 3.45 dB, met). The kept sizing is
-       1 mV short of the VCE1 constraint (doc/lna.rst, Sizing).
+       ``signoff run`` at commit b38f921 (16.05 dB and 3.40 dB, met). The
+       kept sizing is 41 mV short of the VCE1 constraint (LNA proof block,
+       Sizing).
    * - T3
      - A range fitted to the 30 seeds that judge it leaves dice outside it,
        and a binary search fails on a code that is not monotonic.
@@ -304,9 +307,10 @@ cases T1 to T5.
      - The range covers every corner with the replica at 0.6 and 1.4 of its
        area. ``make trim-sweep`` steps every code at typical, slow_hot and
        fast_hot, and ``make trim-spread`` runs 300 samples on other seeds.
-     - ``make trim-sweep`` in ``make test`` (least step 0.969 LSB);
-       ``make trim-spread``: codes 15 to 71 of 127, none at an end, one
-       sample voided at its 0.75 V operating point.
+     - ``make trim-sweep`` in ``make test`` (least step 0.968 LSB at
+       commit b38f921);
+       ``make trim-spread`` at the same commit: codes 14 to 71 of 127,
+       none at an end, none voided, greatest supply current 1.959 mA.
    * - T4
      - The full sizing search does not fit in CI.
      - medium

@@ -48,7 +48,7 @@ is biased through RG1 and AC-coupled to b1 through CG1, so the bleed adds its
 own transconductance to that of Q1 at no extra current. RF1 and CF1 feed
 back from c1 to b1.
 
-C12 couples c1 to Q2 (15 emitters as Nx = 10 and Nx = 5), whose load RL2
+C12 couples c1 to Q2 (14 emitters as Nx = 10 and Nx = 4), whose load RL2
 sets S22 and whose feedback RF2 and CF2 set the stage gain. COUT couples c2
 to rfout.
 
@@ -58,7 +58,7 @@ Bias and trim
 An rppd resistor (RREF) sets the current of a CMOS beta multiplier (MN1, MN2
 with K = 8, MP1, MP2), with a start-up leg (MS1 to MS3). Its current follows
 absolute temperature, so gm stays nearly constant over temperature. The
-mirror from pg into the replica's collector rc1 holds MR0 (62 base units,
+mirror from pg into the replica's collector rc1 holds MR0 (63 base units,
 always on) and seven legs MT0 to MT6 of 1 to 64 units. Each leg has a PMOS
 switch (MW0 to MW6) whose gate is driven by an inverter from its trim bit. A
 unit leg is 2 um by 4 um, a twentieth of the W/L of MP1, so the gate area on
@@ -72,7 +72,7 @@ collector drives the inverting NMOS MI1 into the diode MD1, whose voltage
 steers the PMOS pass device MP1P in triode from vdd to pb1. RB1 (5 kohm)
 feeds b1 from pb1 and RR1 (17 times RB1) feeds the replica's base from the
 same node, so both carry the same IB RB drop. Q2 is fed from pb1 through
-RB2 = RB1 x 17 / 15. CD1 decouples pb1 and CC1 sets the dominant pole of
+RB2 = RB1 x 17 / 14. CD1 decouples pb1 and CC1 sets the dominant pole of
 the replica loop.
 
 The bleed is derived from the replica side. QB, one npn13G2 emitter fed from
@@ -97,19 +97,21 @@ trimmed current is above the target or more than 2 % under it is void.
    * - bits
      - 7
    * - target at 27 degrees C and 0.9 V
-     - 1.745 mA
+     - 1.720 mA
    * - base units, unit current
-     - 62, 0.403 uA
+     - 63, 0.406 uA
    * - RREF
-     - 11.9 kohm
+     - 11.8 kohm
    * - step at typical, slow_hot, fast_hot
-     - 13.8, 13.1, 18.7 uA of supply current (``make trim-sweep``)
+     - 13.5, 12.9, 18.3 uA of supply current (``make trim-sweep``)
    * - least step between neighbouring codes
-     - 0.978, 0.969, 0.985 LSB at typical, slow_hot, fast_hot (``make trim-sweep``)
+     - 0.977, 0.968, 0.984 LSB at typical, slow_hot, fast_hot (``make trim-sweep``)
 
 The target is 2 mA over the largest slope idd(70)/idd(27) after the trim
-that ``make size-search`` found at the corners and over 30 samples at
-fast_hot on seeds 101 to 130, rounded down to 5 uA. The range runs of the
+that ``make size-search`` found at the corners and over 30 samples at each
+of fast_hot and slow_hot on seeds 101 to 130, rounded down to 5 uA. The
+largest slope, 1.1625, is that of a sample at slow_hot
+(views/sizing_samples.csv), against 1.1426 at fast_hot. The range runs of the
 search simulate every corner with the replica at 0.6 and at 1.4 of its area
 (four sigma of the kit's area factor), and the base units and RREF are set
 so that the lowest code any corner needs is at least 0 with a step of at
@@ -129,16 +131,16 @@ sizes that the search chose are below.
      - value
      - step of the search
    * - RF1
-     - 1050 ohm
+     - 1025 ohm
      - 25 ohm
    * - RL1
-     - 725 ohm
+     - 750 ohm
      - 25 ohm
    * - MBL width (MBD 2.14 um)
-     - 33 um
+     - 31 um
      - 1 um
    * - Q2 emitters
-     - 15
+     - 14
      - 1
    * - RL2
      - 115 ohm
@@ -147,7 +149,10 @@ sizes that the search chose are below.
 RF2 is 8780 ohm, CIN and COUT 10 pF, C12 5 pF, CF1 and CF2 3 pF, CG1, CD1
 and CC1 2 pF. The rppd lengths follow the kit's value at b = 0,
 R = 70e-6 / w + 260 l / (w + 6 nm), and the cap_cmim sides follow
-1.5 fF/um2.
+1.5 fF/um2. Lengths and sides are put on the 5 nm layout grid, so the
+netlist holds what the layout draws. CIN and COUT are two plates of 5 pF
+each, because one plate of 10 pF exceeds the kit's largest MIM device
+(MIM.g, 5625 um2).
 
 Sizing
 ------
@@ -160,34 +165,43 @@ the split of the current between the stages. It keeps the attempt with the
 largest least margin over the s21, s11, nf and s22 rows among those that
 hold these constraints:
 
-* VCE1 at slow_hot at least the bias point's VCE (0.5375 V) plus 0.05 V,
+* VCE1 at slow_hot at least the bias point's VCE (0.5375 V) plus 0.06 V,
   which is at least twice the spread of VCE1 over 30 samples at slow_hot
-  (23.6 mV in views/sizing_samples.csv);
-* nf and s22 met at every corner, because the specification's pending list
-  holds no schematic item of theirs;
-* S21 at slow_hot at least 0.45 dB and NF at slow_hot at least 0.18 dB
+  (26.0 mV in views/sizing_samples.csv);
+* s21, nf and s22 met at every corner with 0.05 dB to spare, because the
+  specification's pending list holds no schematic item of theirs, and a
+  winner of an earlier search that met S21 to the last digit (16.000 dB at
+  fast_hot, commit 57fa790) read 15.99997 dB in ``signoff run``;
+* S21 at slow_hot at least 0.5 dB and NF at slow_hot at least 0.18 dB
   inside their limits, so that the own mismatch rows at slow_hot hold over
-  their 30 samples;
+  their 30 samples (the worst samples of ``signoff run`` lay 0.47 and
+  0.46 dB of S21 and 0.13 and 0.12 dB of NF off the nominal on the winners
+  of commits 9e339aa and 57fa790);
 * mu at least 1 and the supply current at 0.9 V and 70 degrees C within the
   idd row.
 
-``make size-search`` made 157 attempts (views/sizing_attempts.csv). No
-attempt holds every constraint. The one kept is 1 mV short of the VCE1
-constraint (0.5865 V against 0.5875 V), which the own mismatch rows at
-slow_hot then judge, and its least margin is -1.82 dB, from s11 at fast_hot.
+``make size-search`` made 156 attempts at commit b38f921
+(views/sizing_attempts.csv). No attempt holds every constraint. The one
+kept meets every row constraint and is 41 mV short of the VCE1 constraint
+(0.5562 V against 0.5975 V), so VCE1 at slow_hot is 19 mV over the floor
+and the samples at slow_hot reach down to 0.494 V. The own mismatch rows
+at slow_hot judge what that costs. Its least margin is -1.00 dB, from s11
+at slow_hot. The S21 and NF constraints are what hold VCE1 down: each of
+the 38 attempts with more headroom in views/sizing_attempts.csv misses one
+of them, and the search keeps the least summed shortfall.
 ``make size``, which ``make`` runs in CI, simulates the committed winner and
 its ten neighbours one step away again and fails when a neighbour would be
 kept over it.
 
 Q1 is built at the density that the trim sets, not at the chosen 0.792
-mA/um2. IC1 is 0.854 mA at typical (0.80 mA/um2), and 0.956 mA at slow_hot,
+mA/um2. IC1 is 0.868 mA at typical (0.81 mA/um2), and 0.970 mA at slow_hot,
 where the current has risen with temperature.
 
 Operating point
 ---------------
 
-Made by ``make lna-report`` (build/lawvce/lna_operating_point.csv), at the
-VDD of each corner after the trim at test.
+Made by ``make lna-report`` (build/lawvce/lna_operating_point.csv) at commit
+b38f921, at the VDD of each corner after the trim at test.
 
 .. list-table::
    :header-rows: 1
@@ -204,49 +218,49 @@ VDD of each corner after the trim at test.
      - VBE1 (V)
    * - typical
      - 62
-     - 0.854
-     - 0.756
-     - 0.560
-     - 1.737
-     - 0.687
-     - 0.813
+     - 0.868
+     - 0.718
+     - 0.554
+     - 1.714
+     - 0.665
+     - 0.818
      - 0.771
    * - slow_hot
      - 87
-     - 0.956
-     - 0.846
-     - 0.619
-     - 1.940
-     - 0.587
-     - 0.750
-     - 0.738
+     - 0.970
+     - 0.802
+     - 0.608
+     - 1.912
+     - 0.556
+     - 0.755
+     - 0.739
    * - fast_cold
      - 41
-     - 0.803
-     - 0.711
-     - 0.517
-     - 1.636
-     - 0.758
-     - 0.870
+     - 0.818
+     - 0.676
+     - 0.513
+     - 1.618
+     - 0.739
+     - 0.874
      - 0.791
    * - slow_cold
      - 87
-     - 0.761
-     - 0.674
-     - 0.487
-     - 1.546
-     - 0.638
-     - 0.771
+     - 0.773
+     - 0.639
+     - 0.479
+     - 1.524
+     - 0.615
+     - 0.775
      - 0.803
    * - fast_hot
      - 41
-     - 0.944
-     - 0.836
-     - 0.626
-     - 1.924
-     - 0.646
-     - 0.767
-     - 0.720
+     - 0.962
+     - 0.795
+     - 0.621
+     - 1.902
+     - 0.624
+     - 0.771
+     - 0.721
 
 The stage currents follow temperature and not the process corner, which is
 what the trim is for.
@@ -254,8 +268,8 @@ what the trim is for.
 Rows at the corners
 -------------------
 
-From ``signoff run signoff/lna.toml`` on the schematic (spec/table.md), with
-the trim applied in every bench.
+From ``signoff run signoff/lna.toml`` on the schematic (spec/table.md) at
+commit b38f921, with the trim applied in every bench.
 
 .. list-table::
    :header-rows: 1
@@ -267,27 +281,27 @@ the trim applied in every bench.
      - limit
      - result
    * - s21
-     - 16.03 dB
+     - 16.08 dB
      - fast_hot
      - >= 16 dB
      - met
    * - nf
-     - 3.32 dB
+     - 3.28 dB
      - slow_hot
      - <= 3.5 dB
      - met
    * - s11
-     - -8.18 dB
-     - fast_hot
+     - -9.00 dB
+     - slow_hot
      - <= -10 dB
      - missed at every corner
    * - s22
-     - -8.42 dB
+     - -8.38 dB
      - slow_hot
      - <= -8 dB
      - met
    * - idd (0.9 V)
-     - 1.995 mA
+     - 1.966 mA
      - slow_hot
      - <= 2 mA
      - met
@@ -297,17 +311,17 @@ the trim applied in every bench.
      - >= 1
      - met
    * - startup
-     - 1.43 mA
+     - 1.39 mA
      - slow_cold
      - >= 0.5 mA
      - met
    * - settle
-     - 0.94 us
+     - 0.98 us
      - slow_cold
      - <= 2 us
      - met
    * - gain_at_075 (stretch)
-     - 38.8 dB
+     - 39.2 dB
      - slow_cold
      - <= 1 dB
      - missed
@@ -318,8 +332,8 @@ stretch row gain_at_075 misses at every corner.
 Mismatch
 --------
 
-``signoff run signoff/lna.toml`` runs 30 fixed seeds with the trim applied
-in every sample.
+``signoff run signoff/lna.toml`` at commit b38f921 runs 30 fixed seeds with
+the trim applied in every sample.
 
 .. list-table::
    :header-rows: 1
@@ -332,50 +346,47 @@ in every sample.
      - result
    * - s21_mismatch
      - typical
-     - 16.38 dB
+     - 16.42 dB
      - >= 16 dB
      - met
    * - idd_mismatch
      - typical
-     - 1.745 mA
+     - 1.719 mA
      - <= 2 mA
      - met
    * - idd_mismatch_hot
      - fast_hot
-     - 1.992 mA
+     - 1.960 mA
      - <= 2 mA
      - met
    * - s21_mismatch_slow
      - slow_cold
-     - 16.38 dB
+     - 16.32 dB
      - >= 16 dB
      - met
    * - s21_mismatch_slow_hot
      - slow_hot
-     - 16.08 dB
+     - 16.05 dB
      - >= 16 dB
      - met
    * - nf_mismatch_slow_hot
      - slow_hot
-     - 3.45 dB
+     - 3.40 dB
      - <= 3.5 dB
      - met
 
 ``make trim-spread`` runs 300 samples at fast_hot and 0.9 V on seeds other
 than those of the rows (``--seed 1000``), outside CI, and
-``lawvce trim-spread`` summarises them in build/lawvce/trim_spread.csv. The
-codes run from 15 to 71 of 127, so no sample pins at an end of the range,
-and the greatest supply current is 1.987 mA. One sample was voided by
-ngspice, whose operating point at 0.75 V (the gain_at_075 part of the
-supply bench) did not converge. Its trimmed current at 0.9 V and 70 degrees
-C had been printed as 1.958 mA before that.
+``lawvce trim-spread`` summarises them in build/lawvce/trim_spread.csv. At
+commit b38f921 the codes ran from 14 to 71 of 127, so no sample pinned at an
+end of the range, no sample was voided, and the greatest supply current was
+1.959 mA.
 
-The target rule takes the slope from the fast_hot samples only. The 30
-samples at slow_hot that the search also runs (views/sizing_samples.csv)
-reach 2.021 mA at 0.9 V and 70 degrees C, with a slope of up to 1.163
-against 1.143 at fast_hot, and 4 of them exceed 2 mA. No row of the
-specification runs the supply current at slow_hot with mismatch, so
-``signoff run`` does not see it.
+The 30 samples at slow_hot that the search also runs
+(views/sizing_samples.csv) reach 1.994 mA at 0.9 V and 70 degrees C. Their
+steepest slope, 1.1625, sets the target. No row of the specification runs
+the supply current at slow_hot with mismatch, so ``signoff run`` does not
+see these samples.
 
 Crossings
 ---------
@@ -386,15 +397,16 @@ against transistors outside CI through
 ``signoff sim signoff/crossings.toml BENCH --schematic``.
 signoff/crossings.toml includes signoff/lna.toml and adds each crossing as a
 corner of its own (passives_slow_0, _27, _70 and passives_fast_0, _27, _70,
-at 0.855 V). In its last run s21 missed at the three passives_fast corners
-(15.19 dB at passives_fast_70), s11 at all six (-8.23 dB at
-passives_slow_70) and nf at passives_fast_70 (3.55 dB), while idd, s22,
-stability, startup and settle held. These misses stand in signoff/pending.
+at 0.855 V). In its run at commit b38f921, s21 missed at the three
+passives_fast corners (15.07 dB at passives_fast_70), s11 at all six
+(-9.00 dB at passives_fast_27) and nf at passives_fast_70 (3.53 dB), while
+idd, s22, stability, startup and settle held. These misses stand in
+signoff/pending.
 
 Noise contributions
 -------------------
 
-Made by ``make lna-report`` (build/lawvce/lna_noise_shares.csv): the share of
+Made by ``make lna-report`` at commit b38f921 (build/lawvce/lna_noise_shares.csv): the share of
 each group in the output noise power integrated over the band, with a
 noiseless 50 ohm source and load.
 
@@ -406,23 +418,23 @@ noiseless 50 ohm source and load.
      - typical (%)
      - slow_hot (%)
    * - Q1
-     - 58.2
-     - 60.8
+     - 59.0
+     - 61.6
    * - bleed (MBL, RG1, QB, MBD, RBB)
-     - 18.5
-     - 17.9
+     - 17.3
+     - 16.8
    * - RF1
-     - 15.4
-     - 13.7
+     - 15.9
+     - 14.2
    * - stage 2 (Q2, RL2, RF2, RB2)
-     - 5.3
+     - 5.2
      - 5.1
    * - RL1
-     - 3.6
-     - 3.3
+     - 3.4
+     - 3.2
    * - RB1
      - 1.2
-     - 1.0
+     - 1.1
    * - trim and bias
      - under 0.05
      - under 0.05
@@ -432,9 +444,10 @@ ngspice integrates each device on its own, so the shares add to about 102 %.
 Input admittance
 ----------------
 
-Made by ``make lna-report`` (build/lawvce/lna_input_admittance.csv): the
-admittance into b1 at 3.6 GHz split by element, against the total from an
-``sp`` run without CIN. The split misses the total by 0.12 %.
+Made by ``make lna-report`` at commit b38f921
+(build/lawvce/lna_input_admittance.csv): the admittance into b1 at 3.6 GHz
+split by element, against the total from an ``sp`` run without CIN. The
+split misses the total by 0.12 %.
 
 .. list-table::
    :header-rows: 1
@@ -444,23 +457,23 @@ admittance into b1 at 3.6 GHz split by element, against the total from an
      - typical (mS)
      - slow_hot (mS)
    * - Q1
-     - 3.23 + j4.82
-     - 3.92 + j4.94
+     - 3.48 + j5.05
+     - 4.23 + j5.16
    * - bleed through CG1
-     - 1.69 + j2.70
-     - 1.63 + j2.29
+     - 1.65 + j2.58
+     - 1.58 + j2.18
    * - RF1 and CF1
-     - 4.84 - j4.09
-     - 3.84 - j3.98
+     - 5.24 - j4.51
+     - 4.13 - j4.37
    * - RB1
      - 0.20
      - 0.19
    * - total
-     - 9.95 + j3.43
-     - 9.57 + j3.26
+     - 10.57 + j3.12
+     - 10.13 + j2.98
    * - stage-1 gain, b1 to c1
-     - 5.91 at 132.5 degrees
-     - 5.71 at 125.9 degrees
+     - 6.34 at 132.4 degrees
+     - 6.11 at 125.8 degrees
 
 The input conductance is about 10 mS, under the 20 mS that a match to
 50 ohm needs, and the feedback path supplies half of it. The phase of the
@@ -473,14 +486,14 @@ Bench checks
 ``make check-lna`` compares the sp bench's S21 at 2.7 GHz with a small-signal
 model that lawvce solves by nodal analysis from the operating point, within
 2.5 dB, and the nf bench's NF with a second ``.noise`` run whose 50 ohm
-source is noisy and held at 290 K by ``dtemp``, within 0.1 dB. In the last
-``make test`` the model was 1.51 dB over the bench and both noise methods
-agreed to 0.0000 dB.
+source is noisy and held at 290 K by ``dtemp``, within 0.1 dB. In
+``make test`` at commit b38f921 the model was 1.52 dB over the bench and
+both noise methods agreed to 0.0000 dB.
 
 Rows out of reach
 -----------------
 
-S11 misses -10 dB at every corner (-8.18 dB at fast_hot). In the 157
+S11 misses -10 dB at every corner (-9.00 dB at slow_hot). In the 156
 attempts of ``make size-search`` S11 improves with a lower RF1, which costs
 the S21 and NF margins at slow_hot that the own mismatch rows need, and the
 VCE1 constraint keeps RL1 and the bleed from raising the loop gain. The
@@ -490,9 +503,11 @@ needs. The row stays on signoff/pending with its figure.
 Known weaknesses
 ----------------
 
-* The replica's collector sits at the gate voltage of MI1, 0.366 V at
-  typical against a VBE of 0.771 V (an operating point of the sp bench on
-  build/netlist/lna.spice), so the replica is in saturation while Q1 is not. The trim takes out the resulting offset of
+* The replica's collector sits at the gate voltage of MI1, 0.367 V at
+  typical against a VBE of 0.771 V (an operating point of the sp bench of
+  ``signoff run`` at commit b38f921, after the trim), so the replica is in
+  saturation while Q1 is not. The trim takes out the resulting offset of
   the current, but the replica does not copy Q1's base current exactly.
-* The target rule does not take the slow_hot samples into account, see
-  Mismatch.
+* VCE1 at slow_hot is 19 mV over the floor at the nominal and under it in
+  some samples (0.494 V least, views/sizing_samples.csv), so the S21 and NF
+  rows at slow_hot over mismatch hold by 0.05 and 0.10 dB.
