@@ -21,4 +21,9 @@ end
 let nf_band = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
 let nf_max_db = vecmax(nf_band)
 print nf_max_db
+
+* band figure for the datasheet and lawvce model
+set wr_singlescale
+set wr_vecnames
+wrdata nf_band.dat nf_band
 .endc

@@ -21,6 +21,11 @@ let s22_max_db = vecmax(s22_band)
 let s21_2g7_db = s21_band[9]
 print s21_min_db s11_max_db s22_max_db s21_2g7_db
 
+* band figures for the datasheet and lawvce model
+set wr_singlescale
+set wr_vecnames
+wrdata sp_band.dat s21_band s11_band s22_band
+
 * edwards-sinsky mu from 0.1 to 20 ghz
 * no dec sweep from 0.1 ghz lands on 20 ghz, so the sweep is linear in 10 mhz
 * steps, which at 0.1 ghz is still finer than 20 points a decade
