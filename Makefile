@@ -9,7 +9,7 @@ TCLSH := tclsh
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic model model-schematic unit test clean
 
 all: netlist layout sweep choose plots size benches schematic
 
@@ -106,6 +106,15 @@ trim-sweep: build/netlist/lna.spice build/lawvce/sizing.csv
 trim-spread: build/netlist/lna.spice $(BENCHES)
 	-signoff sim signoff/lna.toml supply --schematic --corner fast_hot --samples 300 --seed 1000 --at vdd=0.9 -j 8 --out build/signoff/trim_spread
 	$(LAWVCE) trim-spread $(TARGET)
+
+# The model is fitted to build/extracted/lna.spice and fails with "no extracted
+# netlist" until signoff/lna.toml gives lna a layout, so it is not in all yet.
+model: build/lawvce/sizing.csv
+	$(LAWVCE) model $(TARGET)
+
+# the same fit on the schematic netlist, into build/va/schematic
+model-schematic: build/netlist/lna.spice build/lawvce/sizing.csv
+	$(LAWVCE) model-schematic $(TARGET)
 
 unit:
 	$(TCLSH) tests/all.tcl

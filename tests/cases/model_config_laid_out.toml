@@ -1,0 +1,6 @@
+name = "lna"
+
+[[cell]]
+name = "lna"
+layout = "build/gds/lna.gds"
+schematic = "build/netlist/lna.spice"

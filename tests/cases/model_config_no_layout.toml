@@ -1,0 +1,6 @@
+name = "lna"
+
+[[cell]]
+name = "lna"
+layout = ""
+schematic = "build/netlist/lna.spice"
