@@ -9,7 +9,7 @@ TCLSH := tclsh
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic model model-schematic unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic model model-schematic datasheet unit test clean
 
 all: netlist layout sweep choose plots size benches schematic
 
@@ -116,11 +116,16 @@ model: build/lawvce/sizing.csv
 model-schematic: build/netlist/lna.spice build/lawvce/sizing.csv
 	$(LAWVCE) model-schematic $(TARGET)
 
+# doc/datasheet.md and its pictures from the last signoff run
+datasheet:
+	$(LAWVCE) datasheet $(TARGET)
+
 unit:
 	$(TCLSH) tests/all.tcl
 
 test: unit check-noise check-extracted check-lna lna-report trim-sweep
 	signoff run signoff/lna.toml
+	$(LAWVCE) datasheet $(TARGET)
 
 clean:
 	rm -rf build

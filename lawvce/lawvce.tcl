@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots model model-schematic}
-    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|model|model-schematic TARGET"
+    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots model model-schematic datasheet}
+    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|model|model-schematic|datasheet TARGET"
 }
 
-foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches plan model} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches plan model datasheet} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -38,6 +38,7 @@ proc ::lawvce::main {arguments} {
             plots       { ::lawvce::plots::run $target $build }
             model       { ::lawvce::model::run $target $build extracted }
             model-schematic { ::lawvce::model::run $target $build schematic }
+            datasheet   { ::lawvce::datasheet::run $target $build }
         }
     } message]} {
         puts stderr "lawvce $command: $message"
