@@ -9,9 +9,9 @@ TCLSH := tclsh
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic model model-schematic datasheet unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic model model-schematic datasheet cace-views cace-install cace unit test clean
 
-all: netlist layout sweep choose plots size benches schematic
+all: netlist layout sweep choose plots size benches schematic cace-views
 
 netlist: build/netlist/npn_cell.spice
 
@@ -120,12 +120,32 @@ model-schematic: build/netlist/lna.spice build/lawvce/sizing.csv
 datasheet:
 	$(LAWVCE) datasheet $(TARGET)
 
+# the CACE datasheet and its templates under build/cace, which cace/ holds committed
+CACE_VIEWS := build/cace/lna.yaml
+
+cace-views: $(CACE_VIEWS)
+
+$(CACE_VIEWS): build/lawvce/sizing.csv lawvce/cace.tcl lawvce/benches.tcl $(wildcard benches/templates/*.sp) signoff/lna.toml signoff/lna.limits.toml views/lna.sym
+	$(LAWVCE) cace $(TARGET)
+
+# CACE at the version of cace/requirements.txt, in a venv of its own
+cace-install: build/cace-venv/bin/cace
+
+build/cace-venv/bin/cace: cace/requirements.txt
+	python3 -m venv build/cace-venv
+	build/cace-venv/bin/pip install -r cace/requirements.txt
+
+# CACE on the schematic, held to the schematic values of the last signoff run
+cace: build/cace-venv/bin/cace build/netlist/lna.spice
+	$(LAWVCE) cace-check $(TARGET)
+
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit check-noise check-extracted check-lna lna-report trim-sweep
+test: unit check-noise check-extracted check-lna lna-report trim-sweep build/cace-venv/bin/cace
 	signoff run signoff/lna.toml
 	$(LAWVCE) datasheet $(TARGET)
+	$(LAWVCE) cace-check $(TARGET)
 
 clean:
 	rm -rf build

@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots model model-schematic datasheet}
-    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|model|model-schematic|datasheet TARGET"
+    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots model model-schematic datasheet cace cace-check}
+    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|model|model-schematic|datasheet|cace|cace-check TARGET"
 }
 
-foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches plan model datasheet} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches plan model datasheet cace} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -39,6 +39,8 @@ proc ::lawvce::main {arguments} {
             model       { ::lawvce::model::run $target $build extracted }
             model-schematic { ::lawvce::model::run $target $build schematic }
             datasheet   { ::lawvce::datasheet::run $target $build }
+            cace        { ::lawvce::cace::write $target $build }
+            cace-check  { ::lawvce::cace::check $target $build }
         }
     } message]} {
         puts stderr "lawvce $command: $message"
