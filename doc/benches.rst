@@ -52,7 +52,10 @@ are not built yet, and this page describes them as planned.
 
 The band is 1.8 to 3.6 GHz. Each short form must take under a minute a corner
 on the extracted netlist on one core. Every bench also prints the trim code
-(trim_code) and the supply current after the trim (trim_ma).
+(trim_code) and the supply current after the trim (trim_ma). The sp and nf
+benches write their band figures with ``wrdata`` to sp_band.dat (S21, S11 and
+S22 in dB) and nf_band.dat (NF in dB) in the run folder, for the datasheet and
+``lawvce model``.
 
 Generated benches
 -----------------

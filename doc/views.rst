@@ -1,0 +1,229 @@
+Views of the block
+==================
+
+The block is handed to the level above as a symbol (views/lna.sym), a
+two-port Verilog-A model (views/lna.va), a datasheet (doc/datasheet.md) and a
+CACE datasheet (cace/lna.yaml). Every view is generated from the output of
+lawvce and of signoff, so a second target file rebuilds them all. The LEF
+view waits for the layout plan of the block and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - view
+     - command
+     - reads
+   * - views/lna.va
+     - ``make model`` (``lawvce model``)
+     - build/extracted/lna.spice, views/trim.csv, benches/templates/sp.sp and nf.sp
+   * - doc/datasheet.md
+     - ``make datasheet`` (``lawvce datasheet``), run by ``make test`` after ``signoff run``
+     - build/signoff/lna/spec/table.md, values.csv, the band files of the sp and nf runs, report.json
+   * - cace/lna.yaml, cace/templates/
+     - ``make cace-views`` (``lawvce cace``), run by ``make``
+     - signoff/lna.limits.toml, signoff/lna.toml, views/lna.sym, views/trim.csv, benches/templates/
+
+Verilog-A model
+---------------
+
+The model is a noiseless two-port behind an input-referred noise voltage in
+series with rfin and a noise current into the core's input. The core holds
+the four admittances Y11, Y12, Y21 and Y22 over one shared denominator, as
+internal nodes of ``ddt`` only, because OpenVAF takes no Laplace filter. The
+noise current is Ycor times the noise voltage, plus an uncorrelated part. The
+model has the ports rfin, rfout, vdd and vss, and all its voltages are taken
+against vss. It stands for the block at the trim code found at test, draws no
+supply current, and holds for small signals (ac, sp and noise analyses)
+inside the band alone, where it was fitted.
+
+The fit runs at the typical corner with the trim at test. One sp run gives S
+at 37 points over the band, from which Y follows. Five noise runs behind
+source terminations of 5, 50 and 250 ohm and of 50 + j50 and 10 + j100 ohm
+at the centre of the band give, at each point, the densities Sv and Si of the
+noise voltage and current and their correlation C = conj(en) in, by least
+squares. Each admittance and Ycor = C / Sv is fitted as a ratio of
+polynomials in s / (2 pi f0), where f0 is the centre of the band, by
+Sanathanan-Koerner iteration with every element weighed by its largest
+magnitude. The fit takes the fewest poles (up to 4) and the lowest numerator,
+one order at most above the denominator, that hold every element within
+0.1 % of its largest magnitude. A fit with a pole in the right half-plane is
+refused. Sv and the uncorrelated part of Si are fitted as c0 + c1 (f / f0)^2
+with both terms at least zero, and each term drives its own white source
+(``white_noise``).
+
+lawvce model writes build/va/lna.va, compiles it with ``openvaf`` to
+build/va/lna.osdi, and runs the sp and nf benches from their templates on the
+block and on the compiled model at the typical corner. S21, S11 and NF of the
+model must lie within 0.5 dB of the block at 1.8, 2.7 and 3.6 GHz (the
+frequencies of the target file), and build/va/model_check.csv holds the
+comparison. A model that does not compile, and a missing netlist, fail.
+
+``make model`` fits the extracted netlist and fails with "no extracted
+netlist" while signoff/lna.toml gives lna no layout, so it is not part of
+``make`` yet. ``make model-schematic`` runs the same fit on
+build/netlist/lna.spice into build/va/schematic/, and views/lna.va is that
+fit until the block is extracted. Its first line names the command and the
+netlist it came from.
+
+.. list-table:: model against the schematic, ``make model-schematic`` at commit 18b7362
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - figure
+     - frequency
+     - block (dB)
+     - model (dB)
+     - difference (dB)
+   * - S21
+     - 1.8 GHz
+     - 19.0426
+     - 19.0438
+     - +0.0012
+   * - S21
+     - 2.7 GHz
+     - 18.0059
+     - 18.0060
+     - +0.0001
+   * - S21
+     - 3.6 GHz
+     - 16.8666
+     - 16.8660
+     - -0.0005
+   * - S11
+     - 1.8 GHz
+     - -9.3053
+     - -9.3055
+     - -0.0002
+   * - S11
+     - 2.7 GHz
+     - -9.3826
+     - -9.3822
+     - +0.0004
+   * - S11
+     - 3.6 GHz
+     - -9.3663
+     - -9.3669
+     - -0.0006
+   * - NF
+     - 1.8 GHz
+     - 2.8315
+     - 2.8294
+     - -0.0021
+   * - NF
+     - 2.7 GHz
+     - 2.8510
+     - 2.8518
+     - +0.0008
+   * - NF
+     - 3.6 GHz
+     - 2.8829
+     - 2.8817
+     - -0.0012
+
+The admittances of the schematic take three poles, with numerators of order
+four, and Ycor takes two. The largest fit error is 0.021 % of Y22 and 0.1 %
+of Sv.
+
+tests/model.test fits a 6 dB tee attenuator whose shunt arm alone is noisy,
+with 0.5 pF at its centre (tests/cases/model_attenuator.spice). Its model
+reproduces S21 (-6.07 to -6.27 dB), S11 and NF (3.75 dB) of the attenuator to
+0.01 dB, and its noise behind the 10 + j100 ohm termination to 1 %, which
+holds the sign of the correlation. The bound is tested 0.001 dB on either side
+of 0.5 dB, and a model that OpenVAF refuses, a missing extracted netlist and a
+garbled band file fail.
+
+Datasheet
+---------
+
+lawvce datasheet writes doc/datasheet.md from the spec tables that the last
+``signoff run signoff/lna.toml`` left in build/signoff/lna/spec. The page
+gives the pins (views/lna.sym), the corners, the trim at test
+(views/trim.csv), every row with its least and greatest value and the corner
+or sample where each occurs, S21 and NF over the band at every corner as
+pictures in build/datasheet/, and the area. The rows are read from
+values.csv, and each must agree with the least and greatest that table.md
+prints, to its five significant digits. A row of the specification that
+table.md lacks, a value that values.csv lacks, and a garbled or missing
+values.csv fail. The pictures come from sp_band.dat and nf_band.dat, which
+the sp and nf benches write in each run folder.
+
+The page names the command and the commit of its run. The writer fails when a
+file that report.json lists as an input of the run has changed since, so the
+commit named is the tree that was run. The committed copy is the page of the
+last run before the commit that holds it, and it is not under ``rebuilt``.
+
+CACE datasheet
+--------------
+
+cace/lna.yaml is a CACE datasheet (format 5.2) of the pins, the corners and
+every row of the specification, with the limits of signoff/lna.limits.toml
+and signoff/lna.toml. Rows of one bench at the same corners share a CACE
+parameter, a fixed supply (``at = {vdd = 0.9}``) makes a parameter of its
+own, and each mismatch row is a parameter of 30 seeds at its corner. Stretch
+rows have ``fail: false``. A single condition, ``corner``, selects a section
+of cace/templates/corners.sp that loads the libraries of the kit and sets the
+temperature and the supply of that corner, because CACE would otherwise run
+every combination of its conditions. cace/ and build/cace/ must be equal,
+which signoff/lna.toml checks under ``rebuilt``.
+
+Each template is an xschem sheet of one code block that includes the bench
+from cace/templates/BENCH_body.sp, because xschem reads the quotes of the
+trim search as its own. The body is the bench that signoff runs, generated
+from benches/templates/, with the trim at test. It keeps every figure that a
+row reads, in the base unit of the row's unit (A for mA, s for us), since
+CACE scales a result into its row's unit, and writes them to the data file
+that CACE reads. The data file is named relative to the run folder, because
+ngspice lowers the case of every path in the deck.
+
+CACE 2.13.0 (cace/requirements.txt) is installed from PyPI into
+build/cace-venv by ``.ci/run`` and by ``make cace-install``. ``make test``
+runs it on the schematic after ``signoff run``, through ``lawvce
+cace-check``, which then holds every figure of CACE to the schematic value
+that signoff printed for the same row, corner and sample, within 0.2 % or
+0.002 in the row's unit. CACE draws the same mismatch samples as signoff,
+because both load the ``_mismatch`` libraries with ``.option seed`` set to the
+sample's number, and plain ngspice keeps the mismatch across ``reset`` and
+``alterparam``. CACE exits 2 when a row misses its limit, which is left to
+signoff, and any other failure of CACE fails the check.
+
+.. list-table:: CACE parameters
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - parameter
+     - rows
+     - runs
+   * - sp
+     - s21, s11, s22, stability
+     - CACE, five corners
+   * - nf
+     - nf
+     - CACE, five corners
+   * - supply
+     - gain_at_075
+     - CACE, five corners
+   * - supply_vdd_0p9
+     - idd
+     - CACE, five corners at 0.9 V
+   * - step
+     - startup, settle
+     - CACE, five corners
+   * - s21_mismatch, idd_mismatch, idd_mismatch_hot, s21_mismatch_slow,
+       s21_mismatch_slow_hot, nf_mismatch_slow_hot
+     - one row each
+     - CACE, 30 seeds at the row's corner
+   * - p1db
+     - ip1db
+     - neither, the bench is not built yet
+   * - area
+     - area
+     - signoff's LVS, once the layout exists
+
+CACE runs on the schematic only, which it captures itself from
+build/xschem/lna.sch. On a layout it would extract the netlist with a Magic
+run of its own, and signoff finds other extractions more than 5 % away from
+its own, so every row on the extracted block is judged by signoff's plain
+decks. ``make cace`` on commit a74d092 ran the 11 parameters in 2 min 56 s on
+two cores (``LAWVCE_JOBS=2``), and all 225 figures agreed with the
+``signoff run`` of commit d14f73c.

@@ -7,7 +7,7 @@ lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulatio
 | command | what it does |
 |---|---|
 | `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches and its schematic |
-| `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), the trim code sweep (`trim-sweep`), then `signoff run signoff/lna.toml` |
+| `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), the trim code sweep (`trim-sweep`), then `signoff run signoff/lna.toml`, the datasheet from that run and the CACE run held to it |
 
 Single steps have targets of their own.
 
@@ -28,13 +28,23 @@ Single steps have targets of their own.
 | `trim-sweep` | `lawvce trim-sweep` | the supply current at every trim code at typical, slow_hot and fast_hot (build/lawvce/trim_sweep.csv); fails on a step back of a whole LSB |
 | `trim-spread` | `signoff sim` and `lawvce trim-spread` | 300 mismatch samples at fast_hot on other seeds, outside CI: the greatest current and the codes at an end of the range (build/lawvce/trim_spread.csv) |
 | `crossings` | `signoff sim signoff/crossings.toml BENCH --schematic` | the benches at the crossing corners of passives against transistors, outside CI |
+| `model` | `lawvce model` | the Verilog-A model fitted to build/extracted/lna.spice, compiled by openvaf into build/va/, and its S21, S11 and NF against the block; not in `make` until lna has a layout, and fails with "no extracted netlist" before |
+| `model-schematic` | `lawvce model-schematic` | the same fit on build/netlist/lna.spice, into build/va/schematic/ |
+| `datasheet` | `lawvce datasheet` | doc/datasheet.md and build/datasheet/*.png from the last `signoff run` |
+| `cace-views` | `lawvce cace` | build/cace/lna.yaml and build/cace/templates/, which cace/ holds committed |
+| `cace-install` | | CACE at the version of cace/requirements.txt in build/cace-venv |
+| `cace` | `lawvce cace-check` | CACE on the schematic, every figure held to the schematic value of the last `signoff run` |
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
 
-The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and doc/lna.rst, the bench rules in doc/benches.rst and the review of the plan in doc/design_review.rst.
+The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and doc/lna.rst, the bench rules in doc/benches.rst, the model, datasheet and CACE views in doc/views.rst and the review of the plan in doc/design_review.rst. doc/datasheet.md is generated.
+
+## CACE and plain decks
+
+CACE runs on the schematic every row that has a bench: s21, s11, s22, stability, nf, idd, gain_at_075, startup and settle at the five corners, and the six mismatch rows at 30 seeds each. Its figures must agree with those of signoff on the schematic, so CACE is a second reading of the same benches and not the sign-off. Every row on the extracted block is judged by signoff on its plain ngspice decks in benches/, because CACE would extract the layout with its own Magic run, and other extractions differ from signoff's by more than 5 %. The area comes from signoff's LVS once the layout exists, and ip1db has no bench yet, so CACE runs neither.
 
 ## Tools
 
-The project needs Tcl 8.6 with tcllib, make, gnuplot, ngspice, xschem, KLayout with the kit's SG13_dev PCells, the sign-off command `signoff` and Python 3. `signoff` judges the cells in DRC, LVS and extraction and holds the block to the specification in signoff/lna.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Every row of the specification that is not met or not built yet stands in signoff/pending, and CI prints that list. Test cases that fail and stay in the suite, and failing items of the project's own checks, are listed in tests/misses.
+The project needs Tcl 8.6 with tcllib, make, gnuplot, ngspice, xschem, KLayout with the kit's SG13_dev PCells, OpenVAF (`openvaf`), the sign-off command `signoff`, Python 3 and CACE. `signoff` judges the cells in DRC, LVS and extraction and holds the block to the specification in signoff/lna.limits.toml. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. Every row of the specification that is not met or not built yet stands in signoff/pending, and CI prints that list. Test cases that fail and stay in the suite, and failing items of the project's own checks, are listed in tests/misses.
 
-ngspice, xschem, KLayout, `signoff` and Python 3 come with the machine and are not installed by CI. `.ci/run` stops at once, naming the tool, when one of them is not on PATH. It then installs the Debian packages tcl8.6, tcllib, make and gnuplot-nox and runs `make` and `make test`. gnuplot comes as gnuplot-nox, because plots are only written to files. When HOME is unset, `.ci/run` sets it to a new temporary folder, and it makes the .xschem folder in HOME, without which xschem writes no netlist.
+ngspice, xschem, KLayout, OpenVAF, `signoff` and Python 3 come with the machine and are not installed by CI. `.ci/run` stops at once, naming the tool, when one of them is not on PATH. It then installs the Debian packages tcl8.6, tcllib, make and gnuplot-nox, installs CACE from PyPI at the version pinned in cace/requirements.txt into a venv in build/cace-venv, and runs `make` and `make test`. gnuplot comes as gnuplot-nox, because plots are only written to files. When HOME is unset, `.ci/run` sets it to a new temporary folder, and it makes the .xschem folder in HOME, without which xschem writes no netlist.
