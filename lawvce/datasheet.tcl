@@ -280,13 +280,14 @@ proc ::lawvce::datasheet::stale_inputs {report root} {
     return $stale
 }
 
-# the commit of the tree and whether it holds uncommitted changes
+# the commit of the tree and whether it holds uncommitted changes, other
+# than to the page that this writer wrote before
 proc ::lawvce::datasheet::commit {root} {
     if {[catch {exec git -C $root rev-parse --short HEAD 2>@1} head]} {
         error "the commit of the run cannot be read: $head"
     }
-    set changes [exec git -C $root status --porcelain --untracked-files=no]
-    list [string trim $head] [expr {[string trim $changes] ne ""}]
+    set changes [lsearch -all -inline -not -glob [split [exec git -C $root status --porcelain --untracked-files=no] \n] {* doc/datasheet.md}]
+    list [string trim $head] [expr {[string trim [join $changes]] ne ""}]
 }
 
 # band data of one bench at every corner, one column a corner

@@ -127,18 +127,14 @@ proc ::lawvce::model::noise_body {dut band} {
     variable points
     variable terminations
     variable tiny_inductance
-    variable pi
     lassign $band low high
-    set omega [expr {2.0 * $pi * [centre $band]}]
     set text "[dict get $dut instance]vsup vdd 0 dc {vdd}\n"
     append text "vsource source 0 dc 0 ac 1\nrterm source term 50 noisy=0\n"
     append text "lterm term rfin $tiny_inductance\nrload rfout 0 50 noisy=0\n"
     append text ".control\n[dict get $dut control]set wr_singlescale\nset wr_vecnames\n"
     set index 0
     foreach termination $terminations {
-        lassign $termination resistance reactance
-        set inductance [expr {$reactance == 0 ? $tiny_inductance : $reactance / $omega}]
-        append text "alter rterm = $resistance\nalter lterm = [format %.10g $inductance]\n"
+        append text "alter rterm = [lindex $termination 0]\nalter lterm = [format %.10g [inductance $termination $band]]\n"
         # noise leaves the integrated plot current, and the spectra are in the one before
         append text "noise v(rfout) vsource lin $points $low $high\nsetplot previous\n"
         append text "let density_$index = inoise_spectrum^2\nwrdata fit_noise_$index.dat density_$index\n"
