@@ -66,7 +66,7 @@ build/netlist/lna.spice into build/va/schematic/, and views/lna.va is that
 fit until the block is extracted. Its first line names the command and the
 netlist it came from.
 
-.. list-table:: model against the schematic, ``make model-schematic`` at commit 18b7362
+.. list-table:: model against the schematic, ``make model-schematic`` at commit 3bffc49
    :header-rows: 1
    :widths: 16 16 22 22 24
 
@@ -224,6 +224,6 @@ CACE runs on the schematic only, which it captures itself from
 build/xschem/lna.sch. On a layout it would extract the netlist with a Magic
 run of its own, and signoff finds other extractions more than 5 % away from
 its own, so every row on the extracted block is judged by signoff's plain
-decks. ``make cace`` on commit a74d092 ran the 11 parameters in 2 min 56 s on
-two cores (``LAWVCE_JOBS=2``), and all 225 figures agreed with the
-``signoff run`` of commit d14f73c.
+decks. ``make cace`` on commit 3bffc49 ran the 11 parameters in 3 min 57 s on
+two cores that other work shared (``LAWVCE_JOBS=2``), and all 225 figures
+agreed with the ``signoff run`` of the same commit.
