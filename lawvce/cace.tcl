@@ -205,22 +205,13 @@ proc ::lawvce::cace::yaml {specification groups corners pins trim target} {
         "description: [quote "low-noise amplifier for [format %g [expr {$low / 1e9}]] to [format %g [expr {$high / 1e9}]] GHz at [dict get $target vdd] V, trimmed at test to [format %.3f [dict get $trim target_ma]] mA"]" \
         "PDK: [dict get $target kit]" "cace_format: $format" "" "paths:" "  root: .." "  schematic: build/xschem" \
         "  netlist: build/cace/netlist" "  templates: cace/templates" "  runs: build/cace/runs" "" "pins:"]
-    foreach pin $pins {
-        lassign $pin name direction
-        set base $name
-        regexp {^(\w+)\[\d+\]$} $name -> base
-        switch -- $base {
-            rfin { set kind signal; set words "RF input, 50 ohm, AC-coupled" }
-            rfout { set kind signal; set words "RF output, 50 ohm, AC-coupled" }
-            vdd { set kind power; set words "supply" }
-            vss { set kind ground; set words "ground and substrate" }
-            trim { set kind digital; set words "trim code bit, held static" }
-            default { error "pin $name has no description" }
-        }
-        lappend lines "  $name:" "    description: [quote $words]" "    type: $kind" \
-            "    direction: [dict get {in input out output inout inout} $direction]"
-        if {$base eq "vdd"} {
-            lappend lines "    Vmin: [tcl::mathfunc::min {*}$voltages]" "    Vmax: [tcl::mathfunc::max {*}$voltages]"
+    foreach pin [::lawvce::datasheet::pins $pins $corners $target] {
+        dict with pin {
+            lappend lines "  $name:" "    description: [quote $function]" "    type: $type" \
+                "    direction: [dict get {in input out output inout inout} $direction]"
+            if {$type eq "power"} {
+                lappend lines "    Vmin: [tcl::mathfunc::min {*}$voltages]" "    Vmax: [tcl::mathfunc::max {*}$voltages]"
+            }
         }
     }
     lappend lines "" "default_conditions:" "  corner:" "    display: corner" \

@@ -8,13 +8,13 @@ namespace eval ::lawvce::datasheet {
     variable netlists {extracted schematic}
     # table.md prints five significant digits
     variable rounding 1e-4
-    # pin, direction in the symbol, kind and function
+    # pin, direction in the symbol, kind, type in CACE and function
     variable pin_table {
-        rfin  {in    input  {RF input, 50 ohm, AC-coupled}}
-        rfout {out   output {RF output, 50 ohm, AC-coupled}}
-        vdd   {inout supply {supply, %s V (%s to %s V over the corners)}}
-        vss   {inout supply {ground and substrate}}
-        trim  {in    input  {trim code bit %s, CMOS levels, held static; a set bit raises the supply current}}
+        rfin  {in    input  signal  {RF input, 50 ohm, AC-coupled}}
+        rfout {out   output signal  {RF output, 50 ohm, AC-coupled}}
+        vdd   {inout supply power   {supply, %s V (%s to %s V over the corners)}}
+        vss   {inout supply ground  {ground and substrate}}
+        trim  {in    input  digital {trim code bit %s, CMOS levels, held static; a set bit raises the supply current}}
     }
 }
 
@@ -209,10 +209,11 @@ proc ::lawvce::datasheet::symbol_pins {path} {
     return $pins
 }
 
-proc ::lawvce::datasheet::pin_lines {drawn_pins corners target} {
+# kind, CACE type and function of every pin of the symbol, in the order drawn
+proc ::lawvce::datasheet::pins {drawn_pins corners target} {
     variable pin_table
     set voltages [lmap {name corner} $corners {dict get $corner vdd}]
-    set lines [list "| pin | direction | function |" "|---|---|---|"]
+    set pins {}
     foreach pin $drawn_pins {
         lassign $pin name direction
         set base $name
@@ -221,7 +222,7 @@ proc ::lawvce::datasheet::pin_lines {drawn_pins corners target} {
         if {![dict exists $pin_table $base]} {
             error "pin $name has no description"
         }
-        lassign [dict get $pin_table $base] drawn kind function
+        lassign [dict get $pin_table $base] drawn kind type function
         if {$direction ne $drawn} {
             error "pin $name is drawn as $direction, not $drawn"
         }
@@ -230,7 +231,15 @@ proc ::lawvce::datasheet::pin_lines {drawn_pins corners target} {
                 [tcl::mathfunc::min {*}$voltages] [tcl::mathfunc::max {*}$voltages]] }
             trim { set function [format $function $bit] }
         }
-        lappend lines "| $name | $kind | $function |"
+        lappend pins [dict create name $name direction $direction kind $kind type $type function $function]
+    }
+    return $pins
+}
+
+proc ::lawvce::datasheet::pin_lines {drawn_pins corners target} {
+    set lines [list "| pin | direction | function |" "|---|---|---|"]
+    foreach pin [pins $drawn_pins $corners $target] {
+        lappend lines "| [dict get $pin name] | [dict get $pin kind] | [dict get $pin function] |"
     }
     return $lines
 }
