@@ -20,7 +20,7 @@ build/netlist/npn_cell.spice: $(TARGET) lawvce/schematic.tcl lawvce/target.tcl
 
 layout: build/gds/npn_cell.gds
 
-build/layout/npn_cell.json: $(TARGET) lawvce/plan.tcl lawvce/target.tcl
+build/layout/npn_cell.json: $(TARGET) lawvce/plan.tcl lawvce/geometry.tcl lawvce/pcells.tcl lawvce/target.tcl
 	$(LAWVCE) plan $(TARGET)
 
 build/gds/%.gds: build/layout/%.json layout/place.py

@@ -1,6 +1,12 @@
 import json
+import sys
 
 import pya
+
+
+def fail(message):
+    print(f"pcell_probe.py: {message}", file=sys.stderr)
+    sys.exit(1)
 
 
 def probe(cases_path, out_path):
@@ -11,13 +17,13 @@ def probe(cases_path, out_path):
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     if pya.Library.library_by_name("SG13_dev") is None:
-        raise SystemExit("pcell_probe.py: library SG13_dev not found")
+        fail("library SG13_dev not found")
 
     results = []
     for number, case in enumerate(cases):
         cell = layout.create_cell(case["pcell"], "SG13_dev", case["parameters"])
         if cell is None:
-            raise SystemExit(f"pcell_probe.py: no PCell {case['pcell']} in SG13_dev")
+            fail(f"no PCell {case['pcell']} in SG13_dev")
 
         # the instance is placed in a cell of its own, so that its shapes
         # come out in the frame of that cell

@@ -17,24 +17,25 @@ test schematic-npn-cell "the cell schematic holds one npn13G2 with Nx and four p
 test plan-npn-cell "the cell plan names the PCell, Nx and every pin label" -body {
     lassign [run_lawvce [list plan $::default_target]] code output folder
     set plan [::json::json2dict [::lawvce::read_file [file join $folder build layout npn_cell.json]]]
-    set device [lindex [dict get $plan instances] 0]
+    set cell [lindex [dict get $plan cells] 0]
+    set device [lindex [dict get $cell instances] 0]
     set texts {}
-    foreach label [dict get $plan labels] {
+    foreach label [dict get $cell labels] {
         lappend texts [dict get $label layer]:[dict get $label text]
     }
-    list $code [dict get $plan cell] [dict get $device library] [dict get $device pcell] \
+    list $code [dict get $plan top] [dict get $cell name] [dict get $device library] [dict get $device pcell] \
         [dict get $device parameters Nx] [lsort $texts]
-} -result {0 npn_cell SG13_dev npn13G2 4 {Metal1:b Metal1:c Metal1:sub Metal2:e}}
+} -result {0 npn_cell npn_cell SG13_dev npn13G2 4 {Metal1:b Metal1:c Metal1:sub Metal2:e}}
 
 test plan-emitters-follow-target "a cell of six emitters moves the pins with it" -body {
     set target [::lawvce::target::read $::default_target]
     dict set target cell_emitters 6
-    set plan [::json::json2dict [::lawvce::plan::npn_cell $target]]
+    set cell [lindex [dict get [::json::json2dict [::lawvce::plan::npn_cell $target]] cells] 0]
     set boxes {}
-    foreach label [dict get $plan labels] {
+    foreach label [dict get $cell labels] {
         dict set boxes [dict get $label text] [dict get $label box]
     }
-    list [dict get [lindex [dict get $plan instances] 0] parameters Nx] [llength [dict get $plan rects]] \
+    list [dict get [lindex [dict get $cell instances] 0] parameters Nx] [llength [dict get $cell rects]] \
         [lindex [dict get $boxes b] 0] [lindex [dict get $boxes e] 2]
 } -result {6 0 4.2750 10.1750}
 
