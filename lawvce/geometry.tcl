@@ -26,17 +26,18 @@ namespace eval ::lawvce::geometry {
     }
 
     # where the conditional rules apply: M1.e and Mn.e beside lines wider than
-    # 0.30 and 0.39 um, M1.f and Mn.f beside lines wider than 10 um; the array
-    # spaces in arrays of more than 4 (Cont) or 3 (vias) rows and columns
+    # 0.30 and 0.39 um over a run of more than 1 um, M1.f and Mn.f beside
+    # lines wider than 10 um over more than 10 um; the array spaces in arrays
+    # of more than 4 (Cont) or 3 (vias) rows and columns
     variable conditions {
-        M1.e 0.30  Mn.e 0.39  M1.f 10.0  Mn.f 10.0
+        M1.e {0.30 1.0}  Mn.e {0.39 1.0}  M1.f {10.0 10.0}  Mn.f {10.0 10.0}
         Cnt.b1 4   V1.b1 3    Vn.b1 3
     }
 
     variable metals {Metal1 Metal2 Metal3 Metal4 Metal5 TopMetal1}
     variable cuts {Via1 Via2 Via3 Via4 TopVia1}
 
-    namespace export rule conductor cut space_beside wire via_stack poly_contact label transform check_spacing
+    namespace export rule conductor cut space_beside space_between wire via_stack poly_contact label transform check_spacing
 }
 
 proc ::lawvce::geometry::rule {name} {
@@ -90,7 +91,7 @@ proc ::lawvce::geometry::conductor {layer} {
     switch -- $layer {
         GatPoly {
             return [dict create width [rule_nm Gat.a] space [rule_nm Gat.b] \
-                        wide_width {} wide_space {} huge_width {} huge_space {} \
+                        wide_width {} wide_space {} wide_run {} huge_width {} huge_space {} huge_run {} \
                         area [expr {round([rule Gat.e] * 1e6)}] widest {}]
         }
         Metal1 {
@@ -101,7 +102,7 @@ proc ::lawvce::geometry::conductor {layer} {
         }
         TopMetal1 {
             return [dict create width [rule_nm TM1.a] space [rule_nm TM1.b] \
-                        wide_width {} wide_space {} huge_width {} huge_space {} \
+                        wide_width {} wide_space {} wide_run {} huge_width {} huge_space {} huge_run {} \
                         area 0 widest [rule_nm Slt.c]]
         }
         default {
@@ -109,9 +110,11 @@ proc ::lawvce::geometry::conductor {layer} {
         }
     }
     variable conditions
+    lassign [dict get $conditions $prefix.e] wide_width wide_run
+    lassign [dict get $conditions $prefix.f] huge_width huge_run
     return [dict create width [rule_nm $prefix.a] space [rule_nm $prefix.b] \
-                wide_width [nm [dict get $conditions $prefix.e]] wide_space [rule_nm $prefix.e] \
-                huge_width [nm [dict get $conditions $prefix.f]] huge_space [rule_nm $prefix.f] \
+                wide_width [nm $wide_width] wide_space [rule_nm $prefix.e] wide_run [nm $wide_run] \
+                huge_width [nm $huge_width] huge_space [rule_nm $prefix.f] huge_run [nm $huge_run] \
                 area [expr {round([rule $prefix.d] * 1e6)}] widest [rule_nm Slt.c]]
 }
 
@@ -168,6 +171,30 @@ proc ::lawvce::geometry::space_beside {layer width} {
     }
     if {[dict get $rules wide_width] ne "" && $width > [dict get $rules wide_width]} {
         return [dict get $rules wide_space]
+    }
+    return [dict get $rules space]
+}
+
+# least space between two boxes in nm, from the wider of them and the run
+# along which they face each other
+proc ::lawvce::geometry::space_between {layer box other} {
+    set rules [conductor $layer]
+    lassign $box x1 y1 x2 y2
+    lassign $other u1 v1 u2 v2
+    set width [expr {max(min($x2 - $x1, $y2 - $y1), min($u2 - $u1, $v2 - $v1))}]
+    set dx [expr {max($u1 - $x2, $x1 - $u2)}]
+    set dy [expr {max($v1 - $y2, $y1 - $v2)}]
+    set run 0
+    if {$dx > 0 && $dy <= 0} {
+        set run [expr {min($y2, $v2) - max($y1, $v1)}]
+    } elseif {$dy > 0 && $dx <= 0} {
+        set run [expr {min($x2, $u2) - max($x1, $u1)}]
+    }
+    foreach size {huge wide} {
+        set limit [dict get $rules ${size}_width]
+        if {$limit ne "" && $width > $limit && $run > [dict get $rules ${size}_run]} {
+            return [dict get $rules ${size}_space]
+        }
     }
     return [dict get $rules space]
 }
@@ -423,36 +450,47 @@ proc ::lawvce::geometry::distance {box other} {
 }
 
 # Fails on two rectangles of one conductor that neither touch nor keep the
-# space of the layer. The wide-line spaces are taken for any run, which is
-# stricter than the deck. Shapes that touch merge and are not judged here.
-proc ::lawvce::geometry::check_spacing {rects} {
+# space of the layer, and on two of different nets that touch. A rectangle
+# may carry its net as a sixth element. The wide-line spaces are taken from
+# the two rectangles alone, so a wide shape merged from narrow ones is not
+# seen, and the notches of a merged shape are not judged here. The first
+# fixed rectangles are not judged against each other.
+proc ::lawvce::geometry::check_spacing {rects {fixed 0}} {
     set by_layer {}
+    set index 0
     foreach item $rects {
         set layer [lindex $item 0]
-        if {[catch {conductor $layer}]} {
-            continue
+        if {![catch {conductor $layer}]} {
+            lassign [box_nm $item] x1 y1 x2 y2
+            dict lappend by_layer $layer [list $x1 $y1 $x2 $y2 [lindex $item 5] [expr {$index < $fixed}] $item]
         }
-        dict lappend by_layer $layer $item
+        incr index
     }
     dict for {layer items} $by_layer {
-        set boxes [lmap item $items {box_nm $item}]
-        set count [llength $boxes]
+        set widest [space_beside $layer 1000000000]
+        set items [lsort -integer -index 0 $items]
+        set count [llength $items]
         for {set i 0} {$i < $count} {incr i} {
-            set box [lindex $boxes $i]
-            lassign $box x1 y1 x2 y2
-            set need [space_beside $layer [expr {min($x2 - $x1, $y2 - $y1)}]]
+            lassign [lindex $items $i] x1 y1 x2 y2 net fixed_one rect
             for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-                set other [lindex $boxes $j]
-                lassign $other u1 v1 u2 v2
-                set gap [distance $box $other]
-                if {$gap == 0} {
+                lassign [lindex $items $j] u1 v1 u2 v2 other fixed_other other_rect
+                if {$u1 - $x2 >= $widest} {
+                    break
+                }
+                if {$fixed_one && $fixed_other} {
                     continue
                 }
-                set space [expr {max($need, [space_beside $layer [expr {min($u2 - $u1, $v2 - $v1)}]])}]
+                set gap [distance [list $x1 $y1 $x2 $y2] [list $u1 $v1 $u2 $v2]]
+                if {$gap == 0} {
+                    if {$net ne "" && $other ne "" && $net ne $other} {
+                        error "$layer: ([join [lrange $rect 1 4] " "]) of net $net touches ([join [lrange $other_rect 1 4] " "]) of net $other"
+                    }
+                    continue
+                }
+                set space [space_between $layer [list $x1 $y1 $x2 $y2] [list $u1 $v1 $u2 $v2]]
                 if {$gap < $space} {
                     error [format "%s: (%s) and (%s) are %.3f um apart, under %.3f um" $layer \
-                        [join [lrange [lindex $items $i] 1 end] " "] [join [lrange [lindex $items $j] 1 end] " "] \
-                        [um $gap] [um $space]]
+                        [join [lrange $rect 1 4] " "] [join [lrange $other_rect 1 4] " "] [um $gap] [um $space]]
                 }
             }
         }

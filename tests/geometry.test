@@ -24,10 +24,15 @@ test geometry-rules-kit "every transcribed rule equals the kit's value where the
             lappend differences $name
         }
     }
-    set conditions {M1.e M1_e_w Mn.e Mn_e_w M1.f M1_f_w Mn.f Mn_f_w Cnt.b1 Cnt_b1_nr V1.b1 V1_b1_nr Vn.b1 Vn_b1_nr}
-    foreach {name key} $conditions {
-        if {abs([dict get $kit $key] - [dict get $::lawvce::geometry::conditions $name]) > 1e-9} {
-            lappend differences $name
+    set conditions {
+        M1.e {M1_e_w M1_e_cr} Mn.e {Mn_e_w Mn_e_cr} M1.f {M1_f_w M1_f_cr} Mn.f {Mn_f_w Mn_f_cr}
+        Cnt.b1 Cnt_b1_nr V1.b1 V1_b1_nr Vn.b1 Vn_b1_nr
+    }
+    foreach {name keys} $conditions {
+        foreach key $keys value [dict get $::lawvce::geometry::conditions $name] {
+            if {abs([dict get $kit $key] - $value) > 1e-9} {
+                lappend differences $name
+            }
         }
     }
     list [dict get $kit grid] $differences $absent
@@ -182,11 +187,18 @@ test geometry-spacing-limit "0.21 um between Metal2 lines passes and 0.205 um fa
     list [check_spacing [list $a $pass]] [catch {check_spacing [list $a $fail]} one] [catch {check_spacing [list $fail $a]} two] $one
 } -result {{} 1 1 {Metal2: (0 0 0.2 2) and (0.405 0 0.605 2) are 0.205 um apart, under 0.210 um}}
 
-test geometry-spacing-wide "beside a line wider than 0.39 um the space is 0.24 um" -body {
+test geometry-spacing-wide "beside a line wider than 0.39 um over more than 1 um of run the space is 0.24 um" -body {
     set a {Metal3 0 0 0.4 2}
     list [catch {check_spacing [list $a {Metal3 0.635 0 0.835 2}]}] [catch {check_spacing [list {Metal3 0.635 0 0.835 2} $a]}] \
-        [check_spacing [list $a {Metal3 0.64 0 0.84 2}]]
-} -result {1 1 {}}
+        [check_spacing [list $a {Metal3 0.64 0 0.84 2}]] \
+        [check_spacing [list $a {Metal3 0.61 0 0.81 1}]] [catch {check_spacing [list $a {Metal3 0.61 0 0.81 1.005}]}]
+} -result {1 1 {} {} 1}
+
+test geometry-space-between "the wide space needs both the width and the run" -body {
+    list [space_between Metal2 {0 0 390 5000} {600 0 800 5000}] [space_between Metal2 {0 0 395 5000} {600 0 800 5000}] \
+        [space_between Metal2 {0 0 395 5000} {600 4000 800 5000}] [space_between Metal2 {0 0 395 5000} {600 5100 800 6000}] \
+        [space_between Metal1 {0 0 20000 20000} {20500 0 21000 10005}] [space_between Metal1 {0 0 20000 20000} {20500 0 21000 10000}]
+} -result {210 240 210 210 600 220}
 
 test geometry-spacing-touch "shapes that touch merge and pass; other layers do not count" -body {
     check_spacing {{Metal2 0 0 0.2 1} {Metal2 0.2 0 0.4 1} {Metal3 0 1.1 0.2 2} {Metal2 0 1.05 0.2 2} {Via1 0 0 0.2 1}}
@@ -196,6 +208,16 @@ test geometry-spacing-corner "corners are measured straight across" -body {
     # 0.15 um by 0.15 um apart diagonally is 0.212 um
     list [check_spacing {{Metal2 0 0 0.2 0.2} {Metal2 0.35 0.35 0.55 0.55}}] \
         [catch {check_spacing {{Metal2 0 0 0.2 0.2} {Metal2 0.345 0.345 0.545 0.545}}}]
+} -result {{} 1}
+
+test geometry-spacing-short "two nets that touch fail, one net that touches passes" -body {
+    list [check_spacing {{Metal3 0 0 1 0.2 a} {Metal3 1 0 2 0.2 a}}] \
+        [catch {check_spacing {{Metal3 0 0 1 0.2 a} {Metal3 0.5 0 2 0.2 b}}} message] $message
+} -result {{} 1 {Metal3: (0 0 1 0.2) of net a touches (0.5 0 2 0.2) of net b}}
+
+test geometry-spacing-fixed "the fixed shapes are not judged against each other, only against the rest" -body {
+    set fixed {{Metal1 0 0 0.2 1 a} {Metal1 0.3 0 0.5 1 b}}
+    list [check_spacing $fixed 2] [catch {check_spacing [concat $fixed {{Metal1 0.6 0 0.8 1 c}}] 2}]
 } -result {{} 1}
 
 # transforms
