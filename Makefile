@@ -6,10 +6,11 @@ TARGET ?= targets/lna_1g8_3g6.tcl
 LAWVCE := tclsh bin/lawvce
 KLAYOUT := klayout -zz
 TCLSH := tclsh
+PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc unit test clean
 
 all: netlist layout sweep choose plots size benches schematic
 
@@ -25,6 +26,13 @@ build/layout/npn_cell.json: $(TARGET) lawvce/plan.tcl lawvce/geometry.tcl lawvce
 
 build/gds/%.gds: build/layout/%.json layout/place.py
 	$(KLAYOUT) -r layout/place.py -rd plan=$< -rd gds=$@
+
+# a row of kit devices wired by the channel router, in the kit's DRC deck; outside CI
+router-drc: build/gds/router_demo.gds
+	cd build && $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --path=gds/router_demo.gds --run_dir=drc/router_demo --mp=1 --no_density
+
+build/layout/router_demo.json: tests/router_demo.tcl lawvce/route.tcl lawvce/plan.tcl lawvce/geometry.tcl lawvce/pcells.tcl
+	$(TCLSH) tests/router_demo.tcl $@
 
 sweep: build/lawvce/noise_parameters.csv
 

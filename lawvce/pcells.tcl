@@ -336,3 +336,66 @@ proc ::lawvce::pcell::of {kind parameters} {
     }
     $kind {*}$arguments
 }
+
+# GatPoly joining every finger of a MOS beyond the end of its fingers on one
+# side (top or bottom of the PCell frame), with a poly contact whose Metal1
+# and Via1 pads keep the Metal2 space to the drain and source pads. The
+# contact sits over the middle of the fingers, or over the strip of D or S
+# (over) nearest to it, which leaves that strip's column free for the gate
+# when the strip itself is wired the other way. Its Metal1 pad is where the
+# gate is wired.
+proc ::lawvce::pcell::gate_contact {kind parameters side {over ""}} {
+    if {$kind ni {sg13_lv_nmos sg13_lv_pmos}} {
+        error "$kind has no gate"
+    }
+    if {$side ni {top bottom}} {
+        error "gate contact side '$side' is neither top nor bottom"
+    }
+    if {$over ni {"" D S}} {
+        error "gate contact over '$over' is neither D nor S"
+    }
+    set geometry [of $kind $parameters]
+    set fingers [lmap rect [dict get $geometry terminals G] {::lawvce::geometry::box_nm $rect}]
+    set strips [lmap rect [concat [dict get $geometry terminals D] [dict get $geometry terminals S]] {
+        ::lawvce::geometry::box_nm $rect
+    }]
+    set left [tcl::mathfunc::min {*}[lmap box $fingers {lindex $box 0}]]
+    set right [tcl::mathfunc::max {*}[lmap box $fingers {lindex $box 2}]]
+    set centre_x [::lawvce::geometry::grid_down [expr {($left + $right) / 2}]]
+    if {$over ne ""} {
+        set nearest {}
+        foreach rect [dict get $geometry terminals $over] {
+            lassign [::lawvce::geometry::box_nm $rect] x1 y1 x2 y2
+            set x [::lawvce::geometry::grid_down [expr {($x1 + $x2) / 2}]]
+            if {$nearest eq "" || abs($x - $centre_x) < abs($nearest - $centre_x)} {
+                set nearest $x
+            }
+        }
+        set centre_x $nearest
+    }
+    set space [expr {max([::lawvce::geometry::rule_nm M1.b], [::lawvce::geometry::rule_nm Mn.b])}]
+    set contact [::lawvce::geometry::poly_contact 0 0]
+    set pad [expr {2 * [lindex [::lawvce::geometry::box_nm [lindex $contact 1]] 2]}]
+
+    # sign +1 grows upwards from the finger ends, -1 downwards
+    if {$side eq "top"} {
+        set sign 1
+        set finger_end [tcl::mathfunc::max {*}[lmap box $fingers {lindex $box 3}]]
+        set strip_end [tcl::mathfunc::max {*}[lmap box $strips {lindex $box 3}]]
+        set near [expr {max($finger_end, $strip_end + $space)}]
+    } else {
+        set sign -1
+        set finger_end [tcl::mathfunc::min {*}[lmap box $fingers {lindex $box 1}]]
+        set strip_end [tcl::mathfunc::min {*}[lmap box $strips {lindex $box 1}]]
+        set near [expr {min($finger_end, $strip_end - $space)}]
+    }
+    set far [expr {$near + $sign * $pad}]
+    set centre_y [expr {($near + $far) / 2}]
+
+    set left [expr {min($left, $centre_x - $pad / 2)}]
+    set right [expr {max($right, $centre_x + $pad / 2)}]
+    set rects [list [::lawvce::geometry::rect GatPoly $left $finger_end $right $far]]
+    set contact [::lawvce::geometry::poly_contact [::lawvce::geometry::um $centre_x] [::lawvce::geometry::um $centre_y]]
+    lappend rects {*}$contact
+    dict create rects $rects metal [lsearch -inline -index 0 $contact Metal1]
+}
