@@ -37,6 +37,10 @@ proc ::lawvce::pcell::shape {layer x1 y1 x2 y2} {
     ::lawvce::geometry::rect $layer [nm $x1] [nm $y1] [nm $x2] [nm $y2]
 }
 
+proc ::lawvce::pcell::outline {x1 y1 x2 y2} {
+    lrange [shape outline $x1 $y1 $x2 $y2] 1 end
+}
+
 proc ::lawvce::pcell::bounds {rects} {
     set boxes [lmap rect $rects {lrange $rect 1 end}]
     set x1 [tcl::mathfunc::min {*}[lmap box $boxes {lindex $box 0}]]
@@ -91,8 +95,7 @@ proc ::lawvce::pcell::npn13G2 {Nx} {
         E $emitter]
 
     # the pSD ring is the outermost shape
-    set outline [lrange [shape pSD -3.35 [expr {-2.88 - $we / 2}] \
-                             [expr {$stretchX + 3.35}] [expr {3.33 + $we / 2}]] 1 end]
+    set outline [outline -3.35 [expr {-2.88 - $we / 2}] [expr {$stretchX + 3.35}] [expr {3.33 + $we / 2}]]
     dict create outline $outline terminals $terminals
 }
 
@@ -124,8 +127,7 @@ proc ::lawvce::pcell::rppd {w l {b 0}} {
 
     # SalBlock is the widest shape and pSD the longest
     set reach [expr {$li_salblock + $psdover + $poly_cont_len}]
-    set outline [lrange [shape pSD [expr {0 - $salover}] [expr {0 - $reach}] \
-                             [expr {$w + $salover}] [expr {$l + $reach}]] 1 end]
+    set outline [outline [expr {0 - $salover}] [expr {0 - $reach}] [expr {$w + $salover}] [expr {$l + $reach}]]
     dict create outline $outline terminals [dict create PLUS [list $plus] MINUS [list $minus]]
 }
 
@@ -296,8 +298,10 @@ proc ::lawvce::pcell::tap {type w l} {
 
     set endcap 0.05
     set metal [shape Metal1 $left [expr {$bottom - $endcap}] $right [expr {$top + $endcap}]]
+
+    # pSD of the ptap1, NWell and nBuLay of the ntap1
     set over [expr {$type eq "ptap1" ? 0.03 : 0.24}]
-    set outline [lrange [shape Activ [expr {-$over}] [expr {-$over}] [expr {$w + $over}] [expr {$l + $over}]] 1 end]
+    set outline [outline [expr {-$over}] [expr {-$over}] [expr {$w + $over}] [expr {$l + $over}]]
     dict create outline $outline terminals [dict create TIE [list $metal]]
 }
 
