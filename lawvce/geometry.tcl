@@ -11,8 +11,8 @@ namespace eval ::lawvce::geometry {
     variable pin_purpose 2
     variable text_purpose 25
 
-    # SG13G2 Layout Rules, Rev. 0.4, sections 5.8, 5.14, 5.16, 5.17, 5.19 to 5.22
-    # and 7.3, in um and um2
+    # SG13G2 Layout Rules, Rev. 0.4, sections 5.8, 5.14, 5.16, 5.17, 5.19 to 5.22,
+    # 6.11 and 7.3, in um and um2
     variable rules {
         Gat.a 0.13  Gat.b 0.18  Gat.c 0.18  Gat.d 0.07  Gat.e 0.09
         Cnt.a 0.16  Cnt.b 0.18  Cnt.b1 0.20 Cnt.c 0.07  Cnt.d 0.07  Cnt.e 0.14  Cnt.f 0.11
@@ -22,6 +22,7 @@ namespace eval ::lawvce::geometry {
         Vn.a 0.19   Vn.b 0.22   Vn.b1 0.29  Vn.c 0.005  Vn.c1 0.05
         TV1.a 0.42  TV1.b 0.42  TV1.c 0.10  TV1.d 0.42
         TM1.a 1.64  TM1.b 1.64
+        MIM.b 0.60  MIM.c 0.60  MIM.d 0.36  MIM.e 0.60
         Slt.c 30.0
     }
 

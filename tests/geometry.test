@@ -18,6 +18,10 @@ test geometry-rules-kit "every transcribed rule equals the kit's value where the
     set absent {}
     dict for {name value} $::lawvce::geometry::rules {
         set key [string map {. _} $name]
+        # the kit's table spells the MIM rules Mim_b and so on
+        if {![dict exists $kit $key]} {
+            set key [string totitle $key 0 end-2]
+        }
         if {![dict exists $kit $key]} {
             lappend absent $name
         } elseif {abs([dict get $kit $key] - $value) > 1e-9} {
