@@ -19,10 +19,19 @@ netlist: build/netlist/npn_cell.spice
 build/netlist/npn_cell.spice: $(TARGET) lawvce/schematic.tcl lawvce/target.tcl
 	$(LAWVCE) schematic $(TARGET)
 
-layout: build/gds/npn_cell.gds
+layout: build/gds/npn_cell.gds build/gds/lna.gds build/layout/lna.png
 
-build/layout/npn_cell.json: $(TARGET) lawvce/plan.tcl lawvce/geometry.tcl lawvce/pcells.tcl lawvce/target.tcl
+PLAN_SOURCES := lawvce/plan.tcl lawvce/geometry.tcl lawvce/pcells.tcl lawvce/target.tcl
+
+# lawvce plan writes the lna plan as well once the sizing exists
+build/layout/npn_cell.json: $(TARGET) $(PLAN_SOURCES)
 	$(LAWVCE) plan $(TARGET)
+
+build/layout/lna.json: $(TARGET) build/lawvce/sizing.csv lawvce/plan_rf.tcl $(PLAN_SOURCES)
+	$(LAWVCE) plan $(TARGET)
+
+build/layout/lna.png: build/gds/lna.gds layout/picture.py
+	$(KLAYOUT) -r layout/picture.py -rd gds=$< -rd png=$@
 
 build/gds/%.gds: build/layout/%.json layout/place.py
 	$(KLAYOUT) -r layout/place.py -rd plan=$< -rd gds=$@

@@ -4,7 +4,7 @@ namespace eval ::lawvce {
     variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots TARGET"
 }
 
-foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route plan_rf} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -25,7 +25,7 @@ proc ::lawvce::main {arguments} {
             size        { ::lawvce::size::run $target $build }
             size-search { ::lawvce::size::search $target $build }
             benches     { ::lawvce::benches::run $target $build }
-            plan        { ::lawvce::plan::write $target $build }
+            plan        { ::lawvce::plan::write $target $build; ::lawvce::plan_rf::write $build }
             sweep       { ::lawvce::sweep::run $target $build }
             choose      { ::lawvce::choose::run $target $build }
             check-noise { ::lawvce::checks::run $target $build }
