@@ -450,12 +450,56 @@ proc ::lawvce::geometry::distance {box other} {
     return [expr {hypot($dx, $dy)}]
 }
 
+# for rectangles sorted by left edge, the index of the first rectangle of
+# the merged shape each belongs to, joining those of one net that touch
+proc ::lawvce::geometry::joined_shapes {items} {
+    set count [llength $items]
+    set parent {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend parent $i
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [lindex $items $i] x1 y1 x2 y2 net
+        if {$net eq ""} {
+            continue
+        }
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $items $j] u1 v1 u2 v2 other
+            if {$u1 > $x2} {
+                break
+            }
+            if {$other ne $net || $v1 > $y2 || $v2 < $y1} {
+                continue
+            }
+            set a $i
+            while {[lindex $parent $a] != $a} {
+                set a [lindex $parent $a]
+            }
+            set b $j
+            while {[lindex $parent $b] != $b} {
+                set b [lindex $parent $b]
+            }
+            lset parent [expr {max($a, $b)}] [expr {min($a, $b)}]
+        }
+    }
+    set roots {}
+    for {set i 0} {$i < $count} {incr i} {
+        set a $i
+        while {[lindex $parent $a] != $a} {
+            set a [lindex $parent $a]
+        }
+        lappend roots $a
+    }
+    return $roots
+}
+
 # Fails on two rectangles of one conductor that neither touch nor keep the
 # space of the layer, and on two of different nets that touch. A rectangle
 # may carry its net as a sixth element. The wide-line spaces are taken from
 # the two rectangles alone, so a wide shape merged from narrow ones is not
-# seen, and the notches of a merged shape are not judged here. The first
-# fixed rectangles are not judged against each other.
+# seen, and the notches of a merged shape are not judged here: two
+# rectangles of one net that other rectangles of that net join are one
+# shape. The first fixed rectangles are not judged against each other.
 proc ::lawvce::geometry::check_spacing {rects {fixed 0}} {
     set by_layer {}
     set index 0
@@ -471,6 +515,7 @@ proc ::lawvce::geometry::check_spacing {rects {fixed 0}} {
         set widest [space_beside $layer 1000000000]
         set items [lsort -integer -index 0 $items]
         set count [llength $items]
+        set shape [joined_shapes $items]
         for {set i 0} {$i < $count} {incr i} {
             lassign [lindex $items $i] x1 y1 x2 y2 net fixed_one rect
             for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
@@ -478,7 +523,7 @@ proc ::lawvce::geometry::check_spacing {rects {fixed 0}} {
                 if {$u1 - $x2 >= $widest} {
                     break
                 }
-                if {$fixed_one && $fixed_other} {
+                if {($fixed_one && $fixed_other) || ($net ne "" && [lindex $shape $i] == [lindex $shape $j])} {
                     continue
                 }
                 set gap [distance [list $x1 $y1 $x2 $y2] [list $u1 $v1 $u2 $v2]]

@@ -219,6 +219,14 @@ test geometry-spacing-short "two nets that touch fail, one net that touches pass
         [catch {check_spacing {{Metal3 0 0 1 0.2 a} {Metal3 0.5 0 2 0.2 b}}} message] $message
 } -result {{} 1 {Metal3: (0 0 1 0.2) of net a touches (0.5 0 2 0.2) of net b}}
 
+test geometry-spacing-joined "two pads of one net that a wire joins are one shape; without the wire, or on two nets, they fail" -body {
+    set pads {{TopMetal1 0 0 1.64 1.64 a} {TopMetal1 0 2.1 4 3.74 a}}
+    set wire {TopMetal1 0 0.5 1.64 3.0 a}
+    set other {{TopMetal1 0 0 1.64 1.64 a} {TopMetal1 0 2.1 4 3.74 b} {TopMetal1 0 0.5 1.64 1.9 a}}
+    list [check_spacing [concat $pads [list $wire]]] [catch {check_spacing $pads}] [catch {check_spacing [lreverse $pads]}] \
+        [catch {check_spacing $other} message] $message
+} -result {{} 1 1 1 {TopMetal1: (0 0 1.64 1.64) and (0 2.1 4 3.74) are 0.460 um apart, under 1.640 um}}
+
 test geometry-spacing-fixed "the fixed shapes are not judged against each other, only against the rest" -body {
     set fixed {{Metal1 0 0 0.2 1 a} {Metal1 0.3 0 0.5 1 b}}
     list [check_spacing $fixed 2] [catch {check_spacing [concat $fixed {{Metal1 0.6 0 0.8 1 c}}] 2}]
