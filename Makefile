@@ -21,13 +21,9 @@ build/netlist/npn_cell.spice: $(TARGET) lawvce/schematic.tcl lawvce/target.tcl
 
 layout: build/gds/npn_cell.gds build/gds/lna.gds build/layout/lna.png
 
-PLAN_SOURCES := lawvce/plan.tcl lawvce/geometry.tcl lawvce/pcells.tcl lawvce/target.tcl
+PLAN_SOURCES := lawvce/plan.tcl lawvce/plan_rf.tcl lawvce/geometry.tcl lawvce/pcells.tcl lawvce/target.tcl
 
-# lawvce plan writes the lna plan as well once the sizing exists
-build/layout/npn_cell.json: $(TARGET) $(PLAN_SOURCES)
-	$(LAWVCE) plan $(TARGET)
-
-build/layout/lna.json: $(TARGET) build/lawvce/sizing.csv lawvce/plan_rf.tcl $(PLAN_SOURCES)
+build/layout/npn_cell.json build/layout/lna.json &: $(TARGET) build/lawvce/sizing.csv $(PLAN_SOURCES)
 	$(LAWVCE) plan $(TARGET)
 
 build/layout/lna.png: build/gds/lna.gds layout/picture.py

@@ -105,6 +105,11 @@ proc ::lawvce::plan_rf::pad {rects layer} {
     lrange [lsearch -inline -index 0 $rects $layer] 1 4
 }
 
+# a riser as wide as the pad it leaves, up to 2 um, on a 10 nm step
+proc ::lawvce::plan_rf::riser_width {width} {
+    ::lawvce::geometry::um [expr {10 * int(min($width, 2.0) * 100 + 1e-6)}]
+}
+
 # a cmim's MIM box, which its Metal5 plate encloses by MIM.c
 proc ::lawvce::plan_rf::mim {instance} {
     set margin [rule MIM.c]
@@ -112,12 +117,10 @@ proc ::lawvce::plan_rf::mim {instance} {
     list [expr {$x1 + $margin}] [expr {$y1 + $margin}] [expr {$x2 - $margin}] [expr {$y2 - $margin}]
 }
 
-# A stage: its npn13G2 instances stand upright in a column, bases to the
-# left on a bar that climbs to Metal5 and meets the plate of the cap before
-# it, emitters on a strap to the vss ring below, and collectors joined on
-# their own strips. Above the column the base resistor hangs from the base
-# bar, and the load, the feedback resistor and an optional bleed device
-# stand on a short collector bar that ends in a stack to TopMetal1.
+# A stage: npn13G2 instances upright in a column, bases to the left and
+# collectors to the right; above them the base resistor on the base bar, and
+# the feedback resistor, the load and an optional bleed device on a short
+# collector bar.
 proc ::lawvce::plan_rf::stage {groups names nets left bottom ground} {
     variable clearance
     variable thin
@@ -146,20 +149,27 @@ proc ::lawvce::plan_rf::stage {groups names nets left bottom ground} {
     lassign [lindex $collectors 0] layer cx1 cy1 cx2
     lassign [lindex $emitters 0] layer ex1 ey1 ex2
 
-    # base bar from Metal1 to Metal5, joined to the plate on the left
+    # Base bar on Metal1, climbing to Metal5 at its outer edge and joined
+    # there to the plate on the left. The climb keeps 1.2 um from the emitter
+    # strap, because at the least space its sidewalls on Metal2 to Metal4 put
+    # some 5 fF more on the base.
     set bar_left [expr {$bx1 - 1.3}]
-    box $b Metal1 $bar_left $by1 $bx2 $by2
-    stack $b Metal1 Metal5 $bar_left $by1 $bx1 $by2
-    box $b Metal5 [expr {$left - 0.5}] $by1 $bx1 $by2
-    dict set result base [list Metal5 [expr {$left - 0.5}] $by1 $bx1 $by2]
+    set climb_left [expr {$bx1 - 1.64}]
+    set climb_right [expr {$bx1 - 0.74}]
+    box $b Metal1 $climb_left $by1 $bx2 $by2
+    stack $b Metal1 Metal5 $climb_left $by1 $climb_right $by2
+    box $b Metal5 [expr {$left - 0.5}] $by1 $climb_right $by2
 
-    # emitter strap down to the ring
+    # emitter strap down to the ring, narrower than the strips on Metal3 and Metal4
     set ey2 [lindex $emitters end 4]
-    foreach layer {Metal2 Metal3 Metal4} {
-        box vss $layer $ex1 $ground $ex2 $ey2
+    set middle [snap [expr {($ex1 + $ex2) / 2}]]
+    box vss Metal2 $ex1 $ground $ex2 $ey2
+    foreach layer {Metal3 Metal4} {
+        box vss $layer [expr {$middle - 0.5}] $ground [expr {$middle + 0.5}] $ey2
     }
     foreach rect $emitters {
-        stack vss Metal2 Metal4 {*}[lrange $rect 1 4]
+        lassign $rect layer x1 y1 x2 y2
+        stack vss Metal2 Metal4 [expr {$middle - 0.5}] $y1 [expr {$middle + 0.5}] $y2
     }
 
     # collectors joined along their strips
@@ -168,48 +178,60 @@ proc ::lawvce::plan_rf::stage {groups names nets left bottom ground} {
     }
 
     # base resistor on the bar, its far end rising to pb1
-    set resistor [lindex [members $groups $base_resistor] 0]
-    set resistor [put $resistor $bar_left $upper 0 0 [dict create PLUS $b MINUS pb1]]
-    lassign [pin $resistor PLUS] layer hx1 hy1 hx2 hy2
+    set hanging [put [lindex [members $groups $base_resistor] 0] $bar_left $upper 0 0 [dict create PLUS $b MINUS pb1]]
+    lassign [pin $hanging PLUS] layer hx1 hy1 hx2 hy2
     box $b Metal1 $hx1 [expr {$by2 - 0.3}] $hx2 $hy2
-    lassign [pin $resistor MINUS] layer hx1 hy1 hx2 hy2
+    lassign [pin $hanging MINUS] layer hx1 hy1 hx2 hy2
     stack pb1 Metal1 Metal2 $hx1 $hy1 $hx2 $hy2
     dict lappend result risers [list pb1 [snap [expr {($hx1 + $hx2) / 2}]] $hy2 $thin]
-    set top [lindex [outline $resistor] 3]
+    set top [lindex [outline $hanging] 3]
 
-    # load and feedback resistors on the collector bar
+    # feedback and load resistors standing on the collector bar
     set x [expr {$cx2 + 0.5}]
-    set load [put [lindex [members $groups $load] 0] $x $upper 0 0 [dict create PLUS $c MINUS vdd]]
-    set x [expr {[lindex [outline $load] 2] + $clearance}]
     set feedback [put [lindex [members $groups $feedback] 0] $x $upper 0 0 [dict create PLUS $c MINUS $f]]
     set x [expr {[lindex [outline $feedback] 2] + $clearance}]
+    set load [put [lindex [members $groups $load] 0] $x $upper 0 0 [dict create PLUS $c MINUS vdd]]
+    set x [expr {[lindex [outline $load] 2] + $clearance}]
     lassign [pin $load PLUS] layer lx1 bar_low lx2 bar_high
+    set ends [list [lindex [pin $load PLUS] 3]]
     foreach resistor [list $load $feedback] {
-        stack $c Metal1 Metal2 {*}[lrange [pin $resistor PLUS] 1 4]
         set top [expr {max($top, [lindex [outline $resistor] 3])}]
     }
     box $c Metal1 $cx1 [lindex $collectors end 4] $cx2 $bar_high
-    stack $c Metal1 Metal2 $cx1 $bar_low $cx2 $bar_high
+
+    # far ends on pads that hold several cuts
     lassign [pin $load MINUS] layer hx1 hy1 hx2 hy2
-    stack vdd Metal1 Metal2 $hx1 $hy1 $hx2 $hy2
-    dict lappend result risers [list vdd [snap [expr {($hx1 + $hx2) / 2}]] $hy2 $thin]
-    set far [stack $f Metal1 TopMetal1 {*}[lrange [pin $feedback MINUS] 1 4]]
+    box vdd Metal1 $hx1 $hy1 $hx2 [expr {$hy1 + 1.0}]
+    stack vdd Metal1 Metal2 $hx1 $hy1 $hx2 [expr {$hy1 + 1.0}]
+    set riser [riser_width [expr {$hx2 - $hx1}]]
+    dict lappend result risers [list vdd [snap [expr {($hx1 + $hx2) / 2}]] [expr {$hy1 + 0.5}] $riser]
+    lassign [pin $feedback MINUS] layer hx1 hy1 hx2 hy2
+    set middle [expr {($hx1 + $hx2) / 2}]
+    set half [expr {max($hx2 - $hx1, 1.0) / 2}]
+    box $f Metal1 [expr {$middle - $half}] $hy1 [expr {$middle + $half}] [expr {$hy1 + 2.0}]
+    set far [stack $f Metal1 TopMetal1 [expr {$middle - $half}] $hy1 [expr {$middle + $half}] [expr {$hy1 + 2.0}]]
     dict set result feedback [pad $far TopMetal1]
     set stack_pads $far
 
-    # bleed device with its well tie, drains down to the collector bar
+    # bleed device with its well tie, lifted clear of the Metal1 bar; drains
+    # down to the bar and sources up to vdd on Metal2
     if {$bleed ne ""} {
         set device [lindex [members $groups $bleed] 0]
-        set device [put $device $x $upper 0 0 [dict create D $c G gbl S vdd]]
+        set probe [::lawvce::plan::pcell_instance [dict get $device name] [dict get $device kind] [dict get $device parameters] 0 0]
+        set lift [expr {[lindex [pin $probe S] 2] - [lindex [outline $probe] 1]}]
+        set device [put $device $x [expr {$bar_high + [rule M1.b] - $lift}] 0 0 [dict create D $c G gbl S vdd]]
         set frame [lmap key {x y rotation mirror} {dict get $device $key}]
         foreach rect [pins $device D] {
             lassign $rect layer sx1 sy1 sx2 sy2
-            stack $c Metal1 Metal2 $sx1 $sy1 $sx2 [expr {$sy1 + 0.29}]
+            set cuts [stack $c Metal1 Metal2 $sx1 $sy1 $sx2 [expr {$sy1 + 2.0}]]
+            lassign [pad $cuts Metal2] px1 py1 px2 py2
+            box $c Metal2 $px1 $bar_low $px2 $py2
+            lappend ends $px2
         }
         foreach rect [pins $device S] {
             lassign $rect layer sx1 sy1 sx2 sy2
-            stack vdd Metal1 Metal2 $sx1 [expr {$sy2 - 0.29}] $sx2 $sy2
-            dict lappend result risers [list vdd [snap [expr {($sx1 + $sx2) / 2}]] [expr {$sy2 - 0.145}] 0.2]
+            stack vdd Metal1 Metal2 $sx1 [expr {$sy2 - 2.0}] $sx2 $sy2
+            dict lappend result risers [list vdd [snap [expr {($sx1 + $sx2) / 2}]] [expr {$sy2 - 0.1}] 0.2]
         }
         set contact [::lawvce::pcell::gate_contact [dict get $device kind] [dict get $device parameters] top D]
         foreach rect [dict get $contact rects] {
@@ -223,23 +245,27 @@ proc ::lawvce::plan_rf::stage {groups names nets left bottom ground} {
         set top [expr {max($top, $wy2)}]
 
         set tie [::lawvce::plan::pcell_instance ${bleed}_TIE ntap1 {w 1.0 l 4.0} 0 0]
-        set origin_y [dict get $device y]
-        set tie [put $tie [expr {$wx2 + 0.5}] [expr {$origin_y - 0.24}] 0 0 [dict create TIE vdd]]
+        set tie [put $tie [expr {$wx2 + 0.5}] [expr {[dict get $device y] - 0.24}] 0 0 [dict create TIE vdd]]
         lassign [outline $tie] tx1 ty1 tx2 ty2
         box vdd NWell $wx1 $wy1 $tx2 [expr {max($wy2, $ty2)}]
         lassign [pin $tie TIE] layer sx1 sy1 sx2 sy2
-        stack vdd Metal1 Metal2 $sx1 [expr {$sy2 - 0.29}] $sx2 $sy2
-        dict lappend result risers [list vdd [snap [expr {($sx1 + $sx2) / 2}]] [expr {$sy2 - 0.145}] 0.2]
+        stack vdd Metal1 Metal2 $sx1 [expr {$sy2 - 2.0}] $sx2 $sy2
+        dict lappend result risers [list vdd [snap [expr {($sx1 + $sx2) / 2}]] [expr {$sy2 - 0.3}] 0.6]
         set x [expr {$tx2 + $clearance}]
     }
 
-    # collector bar to a stack up to TopMetal1
-    box $c Metal2 $cx1 $bar_low [expr {$x + 0.62}] $bar_high
-    set rise [stack $c Metal2 TopMetal1 $x [expr {$bar_low - 0.16}] [expr {$x + 0.62}] [expr {$bar_low + 0.46}]]
+    # collector bar on Metal1 and Metal2 to the stack up to TopMetal1, which
+    # stands beside the spine over the transistor column
+    set bar_end [tcl::mathfunc::max {*}$ends]
+    box $c Metal1 $cx1 $bar_low $bar_end $bar_high
+    box $c Metal2 $cx1 $bar_low $bar_end $bar_high
+    stack $c Metal1 Metal2 [expr {$cx2 + 0.3}] $bar_low $bar_end $bar_high
+    set rise_left [expr {max([lindex [pin $hanging PLUS] 3] + 0.5, $cx2 - 2.0)}]
+    set rise [stack $c Metal1 TopMetal1 $rise_left $upper $cx2 [expr {$upper + $cx2 - $rise_left}]]
     dict set result collector [pad $rise TopMetal1]
     lappend stack_pads {*}$rise
 
-    set right [lindex [outline [lindex $column 0]] 2]
+    set right [expr {max([lindex [outline [lindex $column 0]] 2], $x - $clearance)}]
     foreach rect $stack_pads {
         lassign $rect layer x1 y1 x2 y2
         set top [expr {max($top, $y2)}]
@@ -247,7 +273,7 @@ proc ::lawvce::plan_rf::stage {groups names nets left bottom ground} {
             set right [expr {max($right, $x2 + [rule Mn.f])}]
         }
     }
-    dict set result right [snap [expr {max($right + $clearance, [lindex [pad $rise TopMetal1] 2])}]]
+    dict set result right [snap [expr {$right + $clearance}]]
     dict set result top [snap $top]
     return $result
 }
@@ -347,20 +373,20 @@ proc ::lawvce::plan_rf::cell {groups} {
     plate_side c1 [dict get $first collector] $coupling
     set second [stage $groups {{Q2A Q2B} RB2 RL2 RF2 {}} {b2 c2 f2} [lindex [outline $coupling] 2] $origin $ground]
 
-    # channel between the rows: pb1 track, vdd strap, gbl and b2 on Metal5
+    # channel between the rows: vdd strap, pb1 track, gbl and b2 on Metal5
     # and the TopMetal1 feeds of the feedback caps
     set row_top [expr {max([lindex [outline $coupling] 3], [dict get $first top], [dict get $second top])}]
-    set pb1_y [snap [expr {$row_top + 0.5 + $thin / 2}]]
-    set strap_low [snap [expr {$pb1_y + $thin / 2 + 0.3}]]
+    set strap_low [snap [expr {$row_top + 1.0}]]
     set strap_high [expr {$strap_low + $strap}]
-    set metal5_y [snap [expr {($strap_low + $strap_high) / 2}]]
+    set pb1_y [snap [expr {$strap_high + 0.3 + $thin / 2}]]
+    set metal5_y [snap [expr {$pb1_y + $thin / 2 + 0.85}]]
     set jog [snap [expr {[lindex [pin $coupling PLUS] 4] + [rule TM1.b] + [rule TM1.a] / 2}]]
     set inset 1e9
     foreach device {CF1 CG1 CF2} {
         set probe [lindex [members $groups $device] 0]
         set inset [expr {min($inset, [lindex [pin $probe PLUS] 2] - [lindex [outline $probe] 1])}]
     }
-    set row [snap [expr {max($strap_high + 0.5, $metal5_y + 0.25 + [rule Mn.f], \
+    set row [snap [expr {max($pb1_y + $thin / 2 + 0.5, $metal5_y + 0.25 + [rule Mn.f], \
                              $jog + [rule TM1.a] / 2 + [rule TM1.b] - $inset)}]]
 
     # feedback cap of stage 1 beside the input column, sharing its Metal5
@@ -413,7 +439,7 @@ proc ::lawvce::plan_rf::cell {groups} {
     wire b2 Metal5 $over $metal5_y $over [expr {[lindex [outline $coupling] 3] - 0.5}] 1.0
 
     # output column
-    set output_left [expr {max([dict get $second right], [lindex [outline $output_feedback] 2] + [rule Mn.f])}]
+    set output_left [expr {max([dict get $second right], [lindex [outline $output_feedback] 2] + 2.5)}]
     set outputs [cap_column $groups COUT [snap $output_left] $origin]
     plate_side c2 [dict get $second collector] [lindex $outputs 0]
 
@@ -613,11 +639,7 @@ proc ::lawvce::plan_rf::lna {groups} {
 }
 
 proc ::lawvce::plan_rf::write {build} {
-    set sizing [file join $build lawvce sizing.csv]
-    if {![file exists $sizing]} {
-        return
-    }
-    set groups [::lawvce::plan::groups_from $sizing]
+    set groups [::lawvce::plan::groups_from [file join $build lawvce sizing.csv]]
     set path [file join $build layout lna.json]
     ::lawvce::write_file $path "[lna $groups]\n"
     return $path
