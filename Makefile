@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc wiring unit test clean
 
 all: netlist layout sweep choose plots size benches schematic
 
@@ -119,6 +119,10 @@ trim-sweep: build/netlist/lna.spice build/lawvce/sizing.csv
 trim-spread: build/netlist/lna.spice $(BENCHES)
 	-signoff sim signoff/lna.toml supply --schematic --corner fast_hot --samples 300 --seed 1000 --at vdd=0.9 -j 8 --out build/signoff/trim_spread
 	$(LAWVCE) trim-spread $(TARGET)
+
+# wiring capacitance of the RF nets in the netlist that signoff run extracts
+wiring:
+	$(LAWVCE) wiring $(TARGET)
 
 unit:
 	$(TCLSH) tests/all.tcl

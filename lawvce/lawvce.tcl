@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots}
-    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots TARGET"
+    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots wiring}
+    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|wiring TARGET"
 }
 
-foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route plan_rf} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route plan_rf wiring} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -36,6 +36,7 @@ proc ::lawvce::main {arguments} {
             trim-sweep  { ::lawvce::trim::sweep $build {typical slow_hot fast_hot} }
             trim-spread { ::lawvce::trim::spread_report $build }
             plots       { ::lawvce::plots::run $target $build }
+            wiring      { ::lawvce::wiring::run [file join $build signoff lna netlists lna.spice] [file join $build layout wiring.csv] }
         }
     } message]} {
         puts stderr "lawvce $command: $message"
