@@ -149,16 +149,20 @@ proc ::lawvce::plan_rf::stage {groups names nets left bottom ground} {
     lassign [lindex $collectors 0] layer cx1 cy1 cx2
     lassign [lindex $emitters 0] layer ex1 ey1 ex2
 
-    # Base bar on Metal1, climbing to Metal5 at its outer edge and joined
-    # there to the plate on the left. The climb keeps 1.2 um from the emitter
-    # strap, because at the least space its sidewalls on Metal2 to Metal4 put
-    # some 5 fF more on the base.
+    # Base bar on Metal1, climbing to Metal5 at its outer edge every 8 um and
+    # joined there to the plate on the left. The climbs keep 1.2 um from the
+    # emitter strap, because at the least space their sidewalls on Metal2 to
+    # Metal4 put some 5 fF more on the base.
     set bar_left [expr {$bx1 - 1.3}]
     set climb_left [expr {$bx1 - 1.64}]
     set climb_right [expr {$bx1 - 0.74}]
     box $b Metal1 $climb_left $by1 $bx2 $by2
-    stack $b Metal1 Metal5 $climb_left $by1 $climb_right $by2
-    box $b Metal5 [expr {$left - 0.5}] $by1 $climb_right $by2
+    set steps [expr {max(1, int(ceil(($by2 - $by1 - 2.0) / 8.0)))}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set low [snap [expr {$by1 + ($by2 - $by1 - 2.0) * $step / $steps}]]
+        stack $b Metal1 Metal5 $climb_left $low $climb_right [expr {$low + 2.0}]
+        box $b Metal5 [expr {$left - 0.5}] $low $climb_right [expr {$low + 2.0}]
+    }
 
     # emitter strap down to the ring, narrower than the strips on Metal3 and Metal4
     set ey2 [lindex $emitters end 4]
@@ -376,7 +380,7 @@ proc ::lawvce::plan_rf::cell {groups} {
     # channel between the rows: vdd strap, pb1 track, gbl and b2 on Metal5
     # and the TopMetal1 feeds of the feedback caps
     set row_top [expr {max([lindex [outline $coupling] 3], [dict get $first top], [dict get $second top])}]
-    set strap_low [snap [expr {$row_top + 1.0}]]
+    set strap_low [snap [expr {$row_top + 2.0}]]
     set strap_high [expr {$strap_low + $strap}]
     set pb1_y [snap [expr {$strap_high + 0.3 + $thin / 2}]]
     set metal5_y [snap [expr {$pb1_y + $thin / 2 + 0.85}]]
