@@ -74,7 +74,7 @@ proc ::lawvce::plan_rf::pin {instance terminal {index 0}} {
     lindex [dict get [::lawvce::plan::terminals $instance] terminals $terminal] $index
 }
 
-proc ::lawvce::plan_rf::pins {instance terminal} {
+proc ::lawvce::plan_rf::strips {instance terminal} {
     dict get [::lawvce::plan::terminals $instance] terminals $terminal
 }
 
@@ -225,14 +225,14 @@ proc ::lawvce::plan_rf::stage {groups names nets left bottom ground} {
         set lift [expr {[lindex [pin $probe S] 2] - [lindex [outline $probe] 1]}]
         set device [put $device $x [expr {$bar_high + [rule M1.b] - $lift}] 0 0 [dict create D $c G gbl S vdd]]
         set frame [lmap key {x y rotation mirror} {dict get $device $key}]
-        foreach rect [pins $device D] {
+        foreach rect [strips $device D] {
             lassign $rect layer sx1 sy1 sx2 sy2
             set cuts [stack $c Metal1 Metal2 $sx1 $sy1 $sx2 [expr {$sy1 + 2.0}]]
             lassign [pad $cuts Metal2] px1 py1 px2 py2
             box $c Metal2 $px1 $bar_low $px2 $py2
             lappend ends $px2
         }
-        foreach rect [pins $device S] {
+        foreach rect [strips $device S] {
             lassign $rect layer sx1 sy1 sx2 sy2
             stack vdd Metal1 Metal2 $sx1 [expr {$sy2 - 2.0}] $sx2 $sy2
             dict lappend result risers [list vdd [snap [expr {($sx1 + $sx2) / 2}]] [expr {$sy2 - 0.1}] 0.2]
@@ -510,6 +510,12 @@ proc ::lawvce::plan_rf::cell {groups} {
     set instances [lmap item $placed {lindex $item 0}]
     set rects [lmap item $shapes {lrange $item 0 4}]
     dict create cell [::lawvce::plan::cell lna_rf $instances $rects] size [list $width $height] pins $pins
+}
+
+# pins of lna_rf in its own frame, by net: {layer x1 y1 x2 y2}; vss_top is
+# the tap of the ring's upper side that lna joins to the bias
+proc ::lawvce::plan_rf::pins {groups} {
+    dict get [cell $groups] pins
 }
 
 # shorts and spaces of the drawn wiring against itself and the devices' metal

@@ -6,14 +6,17 @@ lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulatio
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches and its schematic |
+| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches, its schematic and its layout |
 | `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), the trim code sweep (`trim-sweep`), then `signoff run signoff/lna.toml` |
 
 Single steps have targets of their own.
 
 | target | subcommand | writes or checks |
 |---|---|---|
-| `netlist`, `layout` | `lawvce schematic`, `lawvce plan` | npn_cell schematic, netlist, layout plan and GDS |
+| `netlist` | `lawvce schematic` | npn_cell schematic and netlist |
+| `layout` | `lawvce plan` | layout plans and GDS of npn_cell and lna (build/layout/, build/gds/), and a picture of lna (build/layout/lna.png) |
+| `router-drc` | `tclsh tests/router_demo.tcl` | a row of kit devices wired by the channel router, in the kit's DRC deck, outside CI |
+| `wiring` | `lawvce wiring` | the wiring capacitance of the RF nets in the netlist that `signoff run` extracts (build/layout/wiring.csv) |
 | `sweep` | `lawvce sweep` | build/lawvce/noise_parameters.csv |
 | `choose` | `lawvce choose` | current_density.csv, vce_floor.csv, emitter_count.csv, bias_point.csv |
 | `plots` | `lawvce plots` | build/lawvce/plots/*.png |
@@ -31,7 +34,7 @@ Single steps have targets of their own.
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
 
-The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and doc/lna.rst, the bench rules in doc/benches.rst and the review of the plan in doc/design_review.rst.
+The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and doc/lna.rst, the bench rules in doc/benches.rst, the layout in doc/layout.rst and the review of the plan in doc/design_review.rst.
 
 ## Tools
 
