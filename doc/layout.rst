@@ -1,15 +1,345 @@
 Layout
 ======
 
-Every layout is drawn from a plan that ``lawvce plan`` writes to
-build/layout/ as JSON. layout/place.py reads the plan in KLayout
-(``klayout -zz -r layout/place.py -rd plan=PLAN -rd gds=GDS``), places the
-kit's SG13_dev PCells and the plan's own cells, draws the rectangles and
-labels and writes the GDS. Every size is set in the plan generator. The
-SG13G2 rules that it draws by are held in lawvce/geometry.tcl, taken from the
-SG13G2 Layout Rules (Rev. 0.4, sections 2, 5.8, 5.14, 5.16, 5.17, 5.19 to
-5.22 and 7.3), and a unit test compares them with the rule values that the
-kit's DRC deck reads.
+Every layout is drawn from a plan that ``lawvce plan`` writes to build/layout/
+as JSON. layout/place.py reads the plan in KLayout (``klayout -zz -r
+layout/place.py -rd plan=PLAN -rd gds=GDS``), places the kit's SG13_dev PCells
+and the plan's own cells, draws the rectangles and labels and writes the GDS.
+Every size is set in the plan generator. The SG13G2 rules that it draws by are
+held in lawvce/geometry.tcl, taken from the SG13G2 Layout Rules (Rev. 0.4,
+sections 2, 5.8, 5.14, 5.16, 5.17, 5.19 to 5.22, 6.11 and 7.3), and a unit
+test compares them with the rule values that the kit's DRC deck reads.
+
+The LNA
+-------
+
+The top cell lna holds lna_rf at its origin and lna_bias above it. ``make
+layout`` builds build/gds/lna.gds from build/layout/lna.json and writes a
+picture of it to build/layout/lna.png (layout/picture.py, which shows the
+metals and the MIM). Only lna carries port labels, each on metal at the
+cell's edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - port
+     - layer
+     - where
+   * - rfin
+     - TopMetal1
+     - left edge, at the middle of CIN's lower plate
+   * - rfout
+     - Metal5
+     - right edge, at the middle of COUT's lower plate
+   * - vss
+     - Metal3
+     - lower left corner, on the vss strap of lna_rf's ring
+   * - vdd
+     - from lna_bias
+     - left edge of the bias cell
+   * - trim[0] to trim[6]
+     - from lna_bias
+     - top edge of the bias cell
+
+Until lawvce/plan_bias.tcl draws lna_bias, lna holds an empty stand-in of
+50 um height and lna_rf's width. It has pb1, gb, vdd and vss pins on its
+lower edge above those of lna_rf, vdd and vss straps along it, and the trim
+pins on its upper edge, so lna is clean in DRC and fails LVS.
+
+lna_rf
+------
+
+The signal path runs along the lower row from left to right. CIN's two
+plates stand in a column at the left edge, rfin on TopMetal1 at the lower
+one. Stage 1, C12, stage 2 and COUT's two plates follow. The plates of one
+column abut, so their Metal5 plates merge, and a 10 um TopMetal1 wire joins
+their top plates. A second row above a routing channel holds CF1, CG1, RG1,
+the feeds from the bias and CF2.
+
+In each stage the npn13G2 instances stand upright in one column (mirrored and
+turned by 90 degrees), bases to the left and collectors to the right. The base
+strips lie on a Metal1 bar that climbs to Metal5 at its outer edge every 8 um
+and there merges with the Metal5 plate on its left, which is CIN for stage 1
+and C12 for stage 2, so Q1's base wire is the 3.1 um from its base strip to
+the plate. The climbs keep 1.2 um from the emitter strap, because at the least
+space their sidewalls on Metal2 to Metal4 added about 5 fF to each base. The
+emitter strips go straight down to the vss strap on a Metal2 strap, with
+Metal3 and Metal4 over its middle 1 um. The collector strips are joined end to
+end. Above the column the base resistor hangs from the base bar, and the
+feedback resistor, the load and, in stage 1, MBL with its ntap1 stand on a
+collector bar on Metal1 and Metal2. A stack of 16 cuts on each level from
+Metal1 to Metal5 rises beside the collector strip to TopMetal1, which runs
+into the top plate of the next cap (C12 for stage 1, COUT for stage 2), so c1
+is the two collector strips, the short bar and that stack.
+
+CF1 stands beside CIN's upper plate and shares its Metal5 (b1). CG1's top
+plate reaches b1 through a TopVia1 on a Metal5 tab of CF1, and its bottom
+plate (gbl) joins RG1 on Metal5 and runs along the channel on Metal5 to
+MBL's gate. CF2's Metal5 joins that of C12 across the channel. The feedback
+resistors' far ends climb to TopMetal1 and run into the top plates of CF1
+and CF2. The channel holds the vdd strap on Metal3 and Metal4 and the pb1
+track on Metal3, fed from the bias on Metal4 and Metal2 between CG1 and CF2,
+where gb reaches RG1.
+
+A ring of ptap1 under Metal1 surrounds the cell. Its lower side is the vss
+strap on Metal1 to Metal4, and its upper side is the substrate-tap guard
+between lna_rf and lna_bias. Every wire is drawn by hand with the primitives
+of lawvce/geometry.tcl, because the channel router would join nets on
+Metal4 across the devices and cannot reach a cap plate. Before the plan is
+written, the wiring is checked against itself and the devices' metal for
+shorts and spaces. lawvce/plan_rf.tcl fails when a sizing row of the cell
+is missing or carries other nets than the floorplan draws, so a cap whose
+plates are given in the other order is not drawn silently.
+
+.. list-table:: pins of lna_rf in its own frame (um), joined in lna
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - net
+     - layer
+     - box
+   * - rfin
+     - TopMetal1
+     - 0, 29.965, 5, 34.965
+   * - rfout
+     - Metal5
+     - 258.785, 29.97, 263.785, 34.97
+   * - vss
+     - Metal3
+     - 0, 0, 2, 2
+   * - vss_top
+     - Metal3
+     - 3, 121.87, 7, 123.87
+   * - vdd
+     - Metal4
+     - 150.83, 122.87, 152.83, 123.87
+   * - pb1
+     - Metal2
+     - 150.03, 122.87, 150.33, 123.87
+   * - gb
+     - Metal2
+     - 148.93, 122.87, 149.23, 123.87
+
+Cap plates
+----------
+
+The Metal5 plate of a cap_cmim carries its capacitance to the substrate,
+7.1 aF/um2 and 27.5 aF/um of edge in Magic's tables, and the edge of the
+TopMetal1 plate adds about 32 aF/um. The first net of a sizing row is the top
+plate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 25 30
+
+   * - cap
+     - top plate
+     - Metal5 plate
+     - Metal5 plate size
+     - Metal5 to substrate
+   * - CIN, 2 plates
+     - rfin
+     - b1
+     - 58.935 um square each
+     - 62.5 fF
+   * - CF1
+     - f1
+     - b1
+     - 45.92 um square
+     - 20.1 fF
+   * - CG1
+     - b1
+     - gbl
+     - 37.715 um square
+     - 14.3 fF
+   * - C12
+     - c1
+     - b2
+     - 58.935 um square
+     - 31.3 fF
+   * - CF2
+     - f2
+     - b2
+     - 45.92 um square
+     - 20.1 fF
+   * - COUT, 2 plates
+     - c2
+     - rfout
+     - 58.935 um square each
+     - 62.5 fF
+
+Each cap joins two nodes that are one node at RF: at 3.6 GHz the smallest, CG1
+at 2 pF, is 22 ohm, against 50 ohm at the ports and hundreds of ohm at the
+bases and collectors. Moving a Metal5 plate to the other net therefore changes
+little. The schematic with these plate capacitances added (ideal capacitors to
+vss in a scratch copy of build/netlist/lna.spice, sp bench at typical) gave
+15.78 dB of least S21 and -7.70 dB of largest S11 with the plates as drawn,
+15.81 dB and -7.74 dB with every plate on the other net, and 16.87 dB and
+-9.31 dB without plate capacitance. C12 and CF2 put 51 fF on b2, which the 5
+pF of C12 couples to c1, so their Metal5 plates load stage 1 as much as c1's
+own wiring does.
+
+RF net capacitance
+------------------
+
+``make wiring`` (``lawvce wiring``) sums the wiring capacitance of rfin, b1,
+c1, b2, c2 and rfout in the netlist that ``signoff run`` extracts
+(build/signoff/lna/netlists/lna.spice), to vss and to the other nets, and
+writes build/layout/wiring.csv. While lna fails LVS that netlist carries no
+schematic net names, so the figures below are from an extraction of lna_rf
+alone: a scratch configuration of kind analog with lna_rf, its six pins
+labelled, and a netlist of the RF rows, run with ``signoff run ... --only
+drawn`` (DRC, LVS and extraction passed) at commit 59e8320.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 34
+
+   * - net
+     - to vss (fF)
+     - to other nets (fF)
+     - in all (fF)
+     - largest coupling (fF)
+   * - rfin
+     - 11.41
+     - 12.37
+     - 23.78
+     - b1 8.88
+   * - b1
+     - 92.87
+     - 23.75
+     - 116.62
+     - rfin 8.88
+   * - c1
+     - 17.16
+     - 10.86
+     - 28.02
+     - vdd 5.15
+   * - b2
+     - 60.55
+     - 16.24
+     - 76.79
+     - vdd 4.36
+   * - c2
+     - 23.68
+     - 10.79
+     - 34.47
+     - rfout 8.02
+   * - rfout
+     - 62.85
+     - 9.08
+     - 71.92
+     - c2 8.02
+
+Most of b1, b2 and rfout to vss is the Metal5 plates of the table above. The
+couplings between the two nets of one cap (rfin to b1, c2 to rfout) lie in
+parallel with it.
+
+Rows after extraction
+---------------------
+
+``signoff run signoff/lna.toml`` judges every row on the extracted lna. At
+commit 898b52a it passed drc and pex and failed lvs, because the stand-in of
+lna_bias holds no device, and every bench of the extracted lna stopped at its
+trim search, so no row got a figure. Until lna_bias is drawn, the figures
+below stand in for those rows. The schematic columns are ``signoff sim
+signoff/lna.toml BENCH --schematic`` for sp, nf, supply and step. The
+extracted columns are the same benches on a scratch copy of
+build/netlist/lna.spice whose RF rows are replaced by the lna_rf netlist
+extracted at commit 59e8320 (see above), with the bias from the schematic.
+Both were run at commit 59e8320, with the sizing of commit b38f921.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 20 14 22
+
+   * - row
+     - schematic, typical
+     - schematic, worst
+     - lna_rf extracted, typical
+     - lna_rf extracted, worst
+   * - s21, least S21 (dB, at least 16)
+     - 16.87
+     - 16.08 (fast_hot)
+     - 13.71
+     - 13.06 (slow_hot)
+   * - nf, largest NF (dB, at most 3.5)
+     - 2.88
+     - 3.28 (slow_hot)
+     - 3.88
+     - 4.34 (slow_hot)
+   * - s11, largest S11 (dB, at most -10)
+     - -9.31
+     - -9.00 (slow_hot)
+     - -6.20
+     - -5.81 (slow_hot)
+   * - s22, largest S22 (dB, at most -8)
+     - -8.93
+     - -8.38 (slow_hot)
+     - -8.51
+     - -8.00 (slow_hot)
+   * - idd, supply current at 0.9 V (mA, at most 2)
+     - 1.714
+     - 1.966 (slow_hot)
+     - 1.707
+     - 1.955 (slow_hot)
+   * - stability, least mu (at least 1)
+     - 1.33
+     - 1.27 (fast_cold)
+     - 1.33
+     - 1.27 (fast_cold)
+   * - startup (mA, at least 0.5)
+     - 1.60
+     - 1.39 (slow_cold)
+     - 1.58
+     - 1.37 (slow_cold)
+   * - settle (us, at most 2)
+     - 0.64
+     - 0.98 (slow_cold)
+     - 0.69
+     - 1.00 (slow_cold)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - mismatch row, 30 samples
+     - schematic, worst sample
+     - lna_rf extracted, worst sample
+   * - s21_mismatch, at typical
+     - 16.42
+     - 13.40
+   * - idd_mismatch, at typical
+     - 1.719
+     - 1.720
+   * - idd_mismatch_hot, at fast_hot
+     - 1.960
+     - 1.951
+   * - s21_mismatch_slow, at slow_cold
+     - 16.32
+     - 13.06
+   * - s21_mismatch_slow_hot, at slow_hot
+     - 16.05
+     - 12.88
+   * - nf_mismatch_slow_hot, at slow_hot
+     - 3.40
+     - 4.44
+
+The extracted figures miss s21, nf, s11 and their mismatch rows. At typical,
+least S21 falls from 16.87 dB to 13.71 dB. The cap plates alone take it to
+15.78 dB (see Cap plates). The extracted wiring capacitance with the wire
+resistance shorted gives 14.55 dB, and the wire resistance with the
+capacitance left out gives 15.92 dB.
+
+Part of the resistance is an artefact of the extraction. Magic draws no
+resistance in the wires to an npn13G2, and the netlist joins each
+transistor's terminal to the terminal of another device on its net: the
+bases to RB1 and RB2 and c2 to RF2, each behind the single 17 ohm poly
+contact of a 0.5 um rppd, and c1 to a drain of MBL. With the transistors
+joined instead to the junction of the metal around them (a scratch edit of
+the same netlist), least S21 at typical is 14.27 dB and NF at slow_hot
+3.51 dB, against 13.71 dB and 4.34 dB.
 
 Plan format
 -----------
