@@ -240,7 +240,7 @@ Rows after extraction
 ---------------------
 
 ``signoff run signoff/lna.toml`` judges every row on the extracted lna. At
-commit 898b52a it passed drc and pex and failed lvs, because the stand-in of
+commit f8a8329 it passed drc and pex and failed lvs, because the stand-in of
 lna_bias holds no device, and every bench of the extracted lna stopped at its
 trim search, so no row got a figure. Until lna_bias is drawn, the figures
 below stand in for those rows. The schematic columns are ``signoff sim

@@ -15,7 +15,7 @@ test schematic-npn-cell "the cell schematic holds one npn13G2 with Nx and four p
 } -result {0 1 4 1 1}
 
 test plan-npn-cell "the cell plan names the PCell, Nx and every pin label" -body {
-    lassign [run_lawvce [list plan $::default_target]] code output folder
+    lassign [run_lawvce [list plan $::default_target] [list build/lawvce/sizing.csv [file join $::root views sizing.csv]]] code output folder
     set plan [::json::json2dict [::lawvce::read_file [file join $folder build layout npn_cell.json]]]
     set cell [lindex [dict get $plan cells] 0]
     set device [lindex [dict get $cell instances] 0]
