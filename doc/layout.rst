@@ -36,16 +36,25 @@ cell's edge.
      - Metal3
      - lower left corner, on the vss strap of lna_rf's ring
    * - vdd
-     - from lna_bias
-     - left edge of the bias cell
+     - Metal5
+     - left edge, at the end of lna_bias's upper strap
    * - trim[0] to trim[6]
-     - from lna_bias
-     - top edge of the bias cell
+     - Metal2
+     - top edge, on lna_bias's pins
+
+lna_bias stands 4 um above lna_rf, at the left edge. In that gap the channel
+router joins pb1 and gb between the Metal2 pins of the two cells on one
+Metal3 track each, a stack takes vss from a tap of lna_rf's ring up to the
+lower vss strap of lna_bias on Metal5, and vdd runs on a 2 um Metal4 wire
+from lna_rf's vdd pin along the gap, up past the right edge of lna_bias and
+into its upper vdd strap.
 
 Until lawvce/plan_bias.tcl draws lna_bias, lna holds an empty stand-in of
-50 um height and lna_rf's width. It has pb1, gb, vdd and vss pins on its
-lower edge above those of lna_rf, vdd and vss straps along it, and the trim
-pins on its upper edge, so lna is clean in DRC and fails LVS.
+the size and pins that the bias cell reports (180.37 by 129.21 um; pb1 and
+gb on Metal2 at its lower edge, vss and vdd on 3 um Metal5 straps along its
+lower and upper edges, trim[0] to trim[6] on Metal2 at its upper edge), so
+lna is clean in DRC and fails LVS. Its bounding box is then 263.785 by
+257.08 um (67814 um2), of which lna_rf takes 263.785 by 123.87 um.
 
 lna_rf
 ------

@@ -477,7 +477,7 @@ proc ::lawvce::plan_rf::cell {groups} {
     box vdd Metal4 $strap_left $strap_low $strap_right $strap_high
 
     # links up to the cell's top edge
-    wire pb1 Metal2 $pb1_x $height $pb1_x $pb1_y $thin
+    box pb1 Metal2 [expr {$pb1_x - $thin / 2}] [expr {$pb1_y - $thin / 2}] [expr {$pb1_x + $thin / 2}] $height
     stack pb1 Metal2 Metal3 [expr {$pb1_x - $thin / 2}] [expr {$pb1_y - $thin / 2}] [expr {$pb1_x + $thin / 2}] [expr {$pb1_y + $thin / 2}]
     box vdd Metal4 [expr {$vdd_x - $strap / 2}] $strap_low [expr {$vdd_x + $strap / 2}] $height
     box gb Metal2 [expr {$gb_x - $thin / 2}] $gb_low [expr {$gb_x + $thin / 2}] $height
@@ -566,36 +566,31 @@ proc ::lawvce::plan_rf::uncovered {shapes others} {
     return $kept
 }
 
-# Until lawvce/plan_bias.tcl draws lna_bias, an empty cell of the bias's
-# size holds its pins: pb1, gb, vdd and vss on the bottom edge above those
-# of lna_rf, vdd and vss straps along it to its left edge, and trim[0] to
-# trim[6] on its top edge.
-proc ::lawvce::plan_rf::bias_stand_in {rf_pins width} {
-    variable strap
-    set height 50.0
-    set rects {}
-    set pins {}
-    foreach net {pb1 gb vdd vss} {
-        set from [expr {$net eq "vss" ? "vss_top" : $net}]
-        lassign [dict get $rf_pins $from] layer x1 y1 x2 y2
-        dict set pins $net [list $layer $x1 0 $x2 1.0]
-    }
-    lappend rects [list Metal4 0 2.0 $width [expr {2.0 + $strap}]] \
-        [list Metal3 0 [expr {4.0 + $strap}] $width [expr {4.0 + 2 * $strap}]]
-    set ports [dict create \
-        vdd [list Metal4 0 2.0 $strap [expr {2.0 + $strap}]]]
+# Until lawvce/plan_bias.tcl draws lna_bias, an empty cell of the size and
+# pins that the bias cell reports stands in for it: pb1 and gb on Metal2 at
+# its lower edge, vss and vdd on Metal5 straps along its lower and upper
+# edges, and trim[0] to trim[6] on Metal2 at its upper edge.
+proc ::lawvce::plan_rf::bias_stand_in {} {
+    set width 180.37
+    set height 129.21
+    set pins [dict create \
+        pb1 {Metal2 14.3 0 14.7 1.0} gb {Metal2 16.3 0 16.7 1.0} \
+        vss [list Metal5 0 0 $width 3.0] vdd [list Metal5 0 [expr {$height - 3.0}] $width $height]]
     for {set bit 0} {$bit < 7} {incr bit} {
-        set x [expr {10.0 + 4.0 * $bit}]
-        dict set ports trim\[$bit\] [list Metal2 $x [expr {$height - 1.0}] [expr {$x + 0.3}] $height]
+        set x [expr {48.67 + 2.0 * $bit}]
+        dict set pins trim\[$bit\] [list Metal2 $x [expr {$height - 1.0}] [expr {$x + 0.4}] $height]
     }
-    foreach item [concat [dict values $pins] [dict values $ports]] {
-        lappend rects $item
+    set rects [dict values $pins]
+    dict create cell [::lawvce::plan::cell lna_bias {} $rects] size [list $width $height] pins $pins
+}
+
+proc ::lawvce::plan_rf::bias {groups} {
+    if {![namespace exists ::lawvce::plan_bias]} {
+        return [bias_stand_in]
     }
-    lassign [dict get $pins vdd] layer x1 y1 x2 y2
-    lappend rects [list Metal4 $x1 0 $x2 [expr {2.0 + $strap}]]
-    lassign [dict get $pins vss] layer x1 y1 x2 y2
-    lappend rects [list Metal3 $x1 0 $x2 [expr {4.0 + 2 * $strap}]]
-    dict create cell [::lawvce::plan::cell lna_bias {} $rects] size [list $width $height] pins $pins ports $ports
+    set layout [::lawvce::plan_bias::layout $groups]
+    dict create cell [dict get $layout cell] size [list [dict get $layout width] [dict get $layout height]] \
+        pins [dict get $layout pins]
 }
 
 # a rectangle of a cell placed at (x, y)
@@ -604,48 +599,76 @@ proc ::lawvce::plan_rf::moved {rect x y} {
     list $layer [snap [expr {$x1 + $x}]] [snap [expr {$y1 + $y}]] [snap [expr {$x2 + $x}]] [snap [expr {$y2 + $y}]]
 }
 
-# the top cell: lna_rf at the origin, lna_bias above it behind the ring's
-# top side, the nets they share joined straight across the gap, and every
-# port labelled at the cell's edge
+# The top cell: lna_rf at the origin, lna_bias above it beyond the ring's
+# upper side, which is the substrate-tap guard between them. In the gap the
+# channel router joins pb1 and gb, a stack takes vss from the ring up to the
+# bias's lower strap, and vdd runs on Metal4 past the bias's right edge up to
+# its upper strap.
 proc ::lawvce::plan_rf::lna {groups} {
     variable shapes
+    variable strap
     set rf [cell $groups]
     lassign [dict get $rf size] width height
     set rf_pins [dict get $rf pins]
-    if {[namespace exists ::lawvce::plan_bias]} {
-        set bias [::lawvce::plan_bias::cell $groups $rf_pins $width]
-    } else {
-        set bias [bias_stand_in $rf_pins $width]
-    }
-    set gap 3.0
+    set bias [bias $groups]
+    lassign [dict get $bias size] bias_width bias_height
+    set gap 4.0
     set bias_y [snap [expr {$height + $gap}]]
+    set bias_pins [dict map {net rect} [dict get $bias pins] {moved $rect 0 $bias_y}]
 
-    set shapes {}
-    foreach net {pb1 gb vdd vss} {
-        set from [expr {$net eq "vss" ? "vss_top" : $net}]
-        lassign [dict get $rf_pins $from] layer x1 y1 x2 y2
-        lassign [moved [dict get $bias pins $net] 0 $bias_y] bias_layer u1 v1 u2 v2
-        if {$bias_layer ne $layer || $u1 > $x1 || $u2 < $x2} {
-            error "lna: the $net pin of lna_bias ($bias_layer $u1 to $u2 um) does not lie over that of lna_rf ($layer $x1 to $x2 um)"
-        }
-        box $net $layer $x1 $y1 $x2 $v2
+    set terminals {}
+    foreach net {pb1 gb} {
+        lappend terminals [dict create net $net channel gap rect [dict get $rf_pins $net]] \
+            [dict create net $net channel gap rect [dict get $bias_pins $net]]
     }
-    ::lawvce::geometry::check_spacing $shapes
+    set channel [dict create name gap bottom $height top [snap [expr {$height + 2.0}]] left 0 right $width]
+    set routed [dict get [::lawvce::route::route [dict create channels [list $channel] terminals $terminals]] rects]
+    set shapes {}
+
+    # vss from the ring's tap up to the lower strap of the bias
+    lassign [dict get $rf_pins vss_top] layer x1 y1 x2 y2
+    lassign [dict get $bias_pins vss] layer u1 v1 u2 v2
+    if {$u1 > $x1 || $u2 < $x2} {
+        error "lna: the vss strap of lna_bias ($u1 to $u2 um) does not reach over the ring's tap ($x1 to $x2 um)"
+    }
+    set low [snap [expr {$bias_y - 1.5}]]
+    box vss Metal3 $x1 $y1 $x2 [expr {$low + 1.0}]
+    stack vss Metal3 Metal5 $x1 $low $x2 [expr {$low + 1.0}]
+    box vss Metal5 $x1 $low $x2 [expr {$v1 + 1.0}]
+
+    # vdd on Metal4 along the gap, up past the bias and into its upper strap
+    lassign [dict get $rf_pins vdd] layer x1 y1 x2 y2
+    lassign [dict get $bias_pins vdd] layer u1 v1 u2 v2
+    set run [snap [expr {$height + 3.0}]]
+    set side [snap [expr {$u2 + 2.0 + $strap / 2}]]
+    set top [snap [expr {($v1 + $v2) / 2}]]
+    set middle [snap [expr {($x1 + $x2) / 2}]]
+    if {$side + $strap / 2 > $width} {
+        error "lna: the vdd run past lna_bias at $side um leaves lna_rf's width of $width um"
+    }
+    wire vdd Metal4 $middle $y1 $middle $run $strap
+    wire vdd Metal4 $middle $run $side $run $strap
+    wire vdd Metal4 $side $run $side $top $strap
+    box vdd Metal5 [expr {$u2 - 1.0}] $v1 [expr {$side + $strap / 2}] $v2
+    stack vdd Metal4 Metal5 [expr {$side - $strap / 2}] $v1 [expr {$side + $strap / 2}] $v2
+    ::lawvce::geometry::check_spacing [concat $routed $shapes]
 
     set labels {}
     foreach net {rfin rfout vss} {
-        lassign [dict get $rf_pins $net] layer x1 y1 x2 y2
-        lappend labels [::lawvce::geometry::label $layer $net $x1 $y1 $x2 $y2]
+        lappend labels [::lawvce::geometry::label {*}[linsert [dict get $rf_pins $net] 1 $net]]
     }
-    dict for {net rect} [dict get $bias ports] {
-        lassign [moved $rect 0 $bias_y] layer x1 y1 x2 y2
-        lappend labels [::lawvce::geometry::label $layer $net $x1 $y1 $x2 $y2]
+    lassign [dict get $bias_pins vdd] layer u1 v1 u2 v2
+    lappend labels [::lawvce::geometry::label $layer vdd $u1 $v1 [expr {$u1 + $strap}] $v2]
+    dict for {net rect} $bias_pins {
+        if {[string match trim* $net]} {
+            lappend labels [::lawvce::geometry::label {*}[linsert $rect 1 $net]]
+        }
     }
     set instances [list [::lawvce::plan::cell_instance RF lna_rf 0 0] \
                        [::lawvce::plan::cell_instance BIAS lna_bias 0 $bias_y]]
-    set rects [lmap item $shapes {lrange $item 0 4}]
-    set top [::lawvce::plan::cell lna $instances $rects $labels]
-    ::lawvce::plan::json lna [list $top [dict get $rf cell] [dict get $bias cell]]
+    set rects [concat $routed [lmap item $shapes {lrange $item 0 4}]]
+    set top_cell [::lawvce::plan::cell lna $instances $rects $labels]
+    ::lawvce::plan::json lna [list $top_cell [dict get $rf cell] [dict get $bias cell]]
 }
 
 proc ::lawvce::plan_rf::write {build} {
