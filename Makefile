@@ -6,10 +6,11 @@ TARGET ?= targets/lna_1g8_3g6.tcl
 LAWVCE := tclsh bin/lawvce
 KLAYOUT := klayout -zz
 TCLSH := tclsh
+PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic model model-schematic datasheet cace-views cace-install cace unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc wiring model model-schematic datasheet cace-views cace-install cace unit test clean
 
 all: netlist layout sweep choose plots size benches schematic cace-views
 
@@ -18,13 +19,25 @@ netlist: build/netlist/npn_cell.spice
 build/netlist/npn_cell.spice: $(TARGET) lawvce/schematic.tcl lawvce/target.tcl
 	$(LAWVCE) schematic $(TARGET)
 
-layout: build/gds/npn_cell.gds
+layout: build/gds/npn_cell.gds build/gds/lna.gds build/layout/lna.png
 
-build/layout/npn_cell.json: $(TARGET) lawvce/plan.tcl lawvce/target.tcl
+PLAN_SOURCES := lawvce/plan.tcl lawvce/plan_rf.tcl lawvce/geometry.tcl lawvce/pcells.tcl lawvce/target.tcl
+
+build/layout/npn_cell.json build/layout/lna.json &: $(TARGET) build/lawvce/sizing.csv $(PLAN_SOURCES)
 	$(LAWVCE) plan $(TARGET)
+
+build/layout/lna.png: build/gds/lna.gds layout/picture.py
+	$(KLAYOUT) -r layout/picture.py -rd gds=$< -rd png=$@
 
 build/gds/%.gds: build/layout/%.json layout/place.py
 	$(KLAYOUT) -r layout/place.py -rd plan=$< -rd gds=$@
+
+# a row of kit devices wired by the channel router, in the kit's DRC deck; outside CI
+router-drc: build/gds/router_demo.gds
+	cd build && $(PYTHON_EXE) $(KLAYOUT_PATH)/tech/drc/run_drc.py --path=gds/router_demo.gds --run_dir=drc/router_demo --mp=1 --no_density
+
+build/layout/router_demo.json: tests/router_demo.tcl lawvce/route.tcl lawvce/plan.tcl lawvce/geometry.tcl lawvce/pcells.tcl
+	$(TCLSH) tests/router_demo.tcl $@
 
 sweep: build/lawvce/noise_parameters.csv
 
@@ -106,6 +119,10 @@ trim-sweep: build/netlist/lna.spice build/lawvce/sizing.csv
 trim-spread: build/netlist/lna.spice $(BENCHES)
 	-signoff sim signoff/lna.toml supply --schematic --corner fast_hot --samples 300 --seed 1000 --at vdd=0.9 -j 8 --out build/signoff/trim_spread
 	$(LAWVCE) trim-spread $(TARGET)
+
+# wiring capacitance of the RF nets in the netlist that signoff run extracts
+wiring:
+	$(LAWVCE) wiring $(TARGET)
 
 # The model is fitted to build/extracted/lna.spice and fails with "no extracted
 # netlist" until signoff/lna.toml gives lna a layout, so it is not in all yet.

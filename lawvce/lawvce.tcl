@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots model model-schematic datasheet cace cace-check}
-    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|model|model-schematic|datasheet|cace|cace-check TARGET"
+    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots wiring model model-schematic datasheet cace cace-check}
+    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|wiring|model|model-schematic|datasheet|cace|cace-check TARGET"
 }
 
-foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches plan model datasheet cace} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route plan_rf wiring model datasheet cace} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -25,7 +25,7 @@ proc ::lawvce::main {arguments} {
             size        { ::lawvce::size::run $target $build }
             size-search { ::lawvce::size::search $target $build }
             benches     { ::lawvce::benches::run $target $build }
-            plan        { ::lawvce::plan::write $target $build }
+            plan        { ::lawvce::plan::write $target $build; ::lawvce::plan_rf::write $build }
             sweep       { ::lawvce::sweep::run $target $build }
             choose      { ::lawvce::choose::run $target $build }
             check-noise { ::lawvce::checks::run $target $build }
@@ -36,6 +36,7 @@ proc ::lawvce::main {arguments} {
             trim-sweep  { ::lawvce::trim::sweep $build {typical slow_hot fast_hot} }
             trim-spread { ::lawvce::trim::spread_report $build }
             plots       { ::lawvce::plots::run $target $build }
+            wiring      { ::lawvce::wiring::run [file join $build signoff lna netlists lna.spice] [file join $build layout wiring.csv] }
             model       { ::lawvce::model::run $target $build extracted }
             model-schematic { ::lawvce::model::run $target $build schematic }
             datasheet   { ::lawvce::datasheet::run $target $build }

@@ -1,0 +1,487 @@
+Layout
+======
+
+Every layout is drawn from a plan that ``lawvce plan`` writes to build/layout/
+as JSON. layout/place.py reads the plan in KLayout (``klayout -zz -r
+layout/place.py -rd plan=PLAN -rd gds=GDS``), places the kit's SG13_dev PCells
+and the plan's own cells, draws the rectangles and labels and writes the GDS.
+Every size is set in the plan generator. The SG13G2 rules that it draws by are
+held in lawvce/geometry.tcl, taken from the SG13G2 Layout Rules (Rev. 0.4,
+sections 2, 5.8, 5.14, 5.16, 5.17, 5.19 to 5.22, 6.11 and 7.3), and a unit
+test compares them with the rule values that the kit's DRC deck reads.
+
+The LNA
+-------
+
+The top cell lna holds lna_rf at its origin and lna_bias above it. ``make
+layout`` builds build/gds/lna.gds from build/layout/lna.json and writes a
+picture of it to build/layout/lna.png (layout/picture.py, which shows the
+metals and the MIM). Only lna carries port labels, each on metal at the
+cell's edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - port
+     - layer
+     - where
+   * - rfin
+     - TopMetal1
+     - left edge, at the middle of CIN's lower plate
+   * - rfout
+     - Metal5
+     - right edge, at the middle of COUT's lower plate
+   * - vss
+     - Metal3
+     - lower left corner, on the vss strap of lna_rf's ring
+   * - vdd
+     - Metal5
+     - left edge, at the end of lna_bias's upper strap
+   * - trim[0] to trim[6]
+     - Metal2
+     - top edge, on lna_bias's pins
+
+lna_bias stands 4 um above lna_rf, at the left edge. In that gap the channel
+router joins pb1 and gb between the Metal2 pins of the two cells on one
+Metal3 track each, a stack takes vss from a tap of lna_rf's ring up to the
+lower vss strap of lna_bias on Metal5, and vdd runs on a 2 um Metal4 wire
+from lna_rf's vdd pin along the gap, up past the right edge of lna_bias and
+into its upper vdd strap.
+
+Until lawvce/plan_bias.tcl draws lna_bias, lna holds an empty stand-in of
+the size and pins that the bias cell reports (180.37 by 129.21 um; pb1 and
+gb on Metal2 at its lower edge, vss and vdd on 3 um Metal5 straps along its
+lower and upper edges, trim[0] to trim[6] on Metal2 at its upper edge), so
+lna is clean in DRC and fails LVS. Its bounding box is then 263.785 by
+257.08 um (67814 um2), of which lna_rf takes 263.785 by 123.87 um.
+
+lna_rf
+------
+
+The signal path runs along the lower row from left to right. CIN's two
+plates stand in a column at the left edge, rfin on TopMetal1 at the lower
+one. Stage 1, C12, stage 2 and COUT's two plates follow. The plates of one
+column abut, so their Metal5 plates merge, and a 10 um TopMetal1 wire joins
+their top plates. A second row above a routing channel holds CF1, CG1, RG1,
+the feeds from the bias and CF2.
+
+In each stage the npn13G2 instances stand upright in one column (mirrored and
+turned by 90 degrees), bases to the left and collectors to the right. The base
+strips lie on a Metal1 bar that climbs to Metal5 at its outer edge every 8 um
+and there merges with the Metal5 plate on its left, which is CIN for stage 1
+and C12 for stage 2, so Q1's base wire is the 3.1 um from its base strip to
+the plate. The climbs keep 1.2 um from the emitter strap, because at the least
+space their sidewalls on Metal2 to Metal4 added about 5 fF to each base. The
+emitter strips go straight down to the vss strap on a Metal2 strap, with
+Metal3 and Metal4 over its middle 1 um. The collector strips are joined end to
+end. Above the column the base resistor hangs from the base bar, and the
+feedback resistor, the load and, in stage 1, MBL with its ntap1 stand on a
+collector bar on Metal1 and Metal2. A stack of 16 cuts on each level from
+Metal1 to Metal5 rises beside the collector strip to TopMetal1, which runs
+into the top plate of the next cap (C12 for stage 1, COUT for stage 2), so c1
+is the two collector strips, the short bar and that stack.
+
+CF1 stands beside CIN's upper plate and shares its Metal5 (b1). CG1's top
+plate reaches b1 through a TopVia1 on a Metal5 tab of CF1, and its bottom
+plate (gbl) joins RG1 on Metal5 and runs along the channel on Metal5 to
+MBL's gate. CF2's Metal5 joins that of C12 across the channel. The feedback
+resistors' far ends climb to TopMetal1 and run into the top plates of CF1
+and CF2. The channel holds the vdd strap on Metal3 and Metal4 and the pb1
+track on Metal3, fed from the bias on Metal4 and Metal2 between CG1 and CF2,
+where gb reaches RG1.
+
+A ring of ptap1 under Metal1 surrounds the cell. Its lower side is the vss
+strap on Metal1 to Metal4, and its upper side is the substrate-tap guard
+between lna_rf and lna_bias. Every wire is drawn by hand with the primitives
+of lawvce/geometry.tcl, because the channel router would join nets on
+Metal4 across the devices and cannot reach a cap plate. Before the plan is
+written, the wiring is checked against itself and the devices' metal for
+shorts and spaces. lawvce/plan_rf.tcl fails when a sizing row of the cell
+is missing or carries other nets than the floorplan draws, so a cap whose
+plates are given in the other order is not drawn silently.
+
+.. list-table:: pins of lna_rf in its own frame (um), joined in lna
+   :header-rows: 1
+   :widths: 15 20 65
+
+   * - net
+     - layer
+     - box
+   * - rfin
+     - TopMetal1
+     - 0, 29.965, 5, 34.965
+   * - rfout
+     - Metal5
+     - 258.785, 29.97, 263.785, 34.97
+   * - vss
+     - Metal3
+     - 0, 0, 2, 2
+   * - vss_top
+     - Metal3
+     - 3, 121.87, 7, 123.87
+   * - vdd
+     - Metal4
+     - 150.83, 122.87, 152.83, 123.87
+   * - pb1
+     - Metal2
+     - 150.03, 122.87, 150.33, 123.87
+   * - gb
+     - Metal2
+     - 148.93, 122.87, 149.23, 123.87
+
+Cap plates
+----------
+
+The Metal5 plate of a cap_cmim carries its capacitance to the substrate,
+7.1 aF/um2 and 27.5 aF/um of edge in Magic's tables, and the edge of the
+TopMetal1 plate adds about 32 aF/um. The first net of a sizing row is the top
+plate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 25 30
+
+   * - cap
+     - top plate
+     - Metal5 plate
+     - Metal5 plate size
+     - Metal5 to substrate
+   * - CIN, 2 plates
+     - rfin
+     - b1
+     - 58.935 um square each
+     - 62.5 fF
+   * - CF1
+     - f1
+     - b1
+     - 45.92 um square
+     - 20.1 fF
+   * - CG1
+     - b1
+     - gbl
+     - 37.715 um square
+     - 14.3 fF
+   * - C12
+     - c1
+     - b2
+     - 58.935 um square
+     - 31.3 fF
+   * - CF2
+     - f2
+     - b2
+     - 45.92 um square
+     - 20.1 fF
+   * - COUT, 2 plates
+     - c2
+     - rfout
+     - 58.935 um square each
+     - 62.5 fF
+
+Each cap joins two nodes that are one node at RF: at 3.6 GHz the smallest, CG1
+at 2 pF, is 22 ohm, against 50 ohm at the ports and hundreds of ohm at the
+bases and collectors. Moving a Metal5 plate to the other net therefore changes
+little. The schematic with these plate capacitances added (ideal capacitors to
+vss in a scratch copy of build/netlist/lna.spice, sp bench at typical) gave
+15.78 dB of least S21 and -7.70 dB of largest S11 with the plates as drawn,
+15.81 dB and -7.74 dB with every plate on the other net, and 16.87 dB and
+-9.31 dB without plate capacitance. C12 and CF2 put 51 fF on b2, which the 5
+pF of C12 couples to c1, so their Metal5 plates load stage 1 as much as c1's
+own wiring does.
+
+RF net capacitance
+------------------
+
+``make wiring`` (``lawvce wiring``) sums the wiring capacitance of rfin, b1,
+c1, b2, c2 and rfout in the netlist that ``signoff run`` extracts
+(build/signoff/lna/netlists/lna.spice), to vss and to the other nets, and
+writes build/layout/wiring.csv. While lna fails LVS that netlist carries no
+schematic net names, so the figures below are from an extraction of lna_rf
+alone: a scratch configuration of kind analog with lna_rf, its six pins
+labelled, and a netlist of the RF rows, run with ``signoff run ... --only
+drawn`` (DRC, LVS and extraction passed) at commit 59e8320.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 18 18 34
+
+   * - net
+     - to vss (fF)
+     - to other nets (fF)
+     - in all (fF)
+     - largest coupling (fF)
+   * - rfin
+     - 11.41
+     - 12.37
+     - 23.78
+     - b1 8.88
+   * - b1
+     - 92.87
+     - 23.75
+     - 116.62
+     - rfin 8.88
+   * - c1
+     - 17.16
+     - 10.86
+     - 28.02
+     - vdd 5.15
+   * - b2
+     - 60.55
+     - 16.24
+     - 76.79
+     - vdd 4.36
+   * - c2
+     - 23.68
+     - 10.79
+     - 34.47
+     - rfout 8.02
+   * - rfout
+     - 62.85
+     - 9.08
+     - 71.92
+     - c2 8.02
+
+Most of b1, b2 and rfout to vss is the Metal5 plates of the table above. The
+couplings between the two nets of one cap (rfin to b1, c2 to rfout) lie in
+parallel with it.
+
+Rows after extraction
+---------------------
+
+``signoff run signoff/lna.toml`` judges every row on the extracted lna. At
+commit f8a8329 it passed drc and pex and failed lvs, because the stand-in of
+lna_bias holds no device, and every bench of the extracted lna stopped at its
+trim search, so no row got a figure. Until lna_bias is drawn, the figures
+below stand in for those rows. The schematic columns are ``signoff sim
+signoff/lna.toml BENCH --schematic`` for sp, nf, supply and step. The
+extracted columns are the same benches on a scratch copy of
+build/netlist/lna.spice whose RF rows are replaced by the lna_rf netlist
+extracted at commit 59e8320 (see above), with the bias from the schematic.
+Both were run at commit 59e8320, with the sizing of commit b38f921.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 20 14 22
+
+   * - row
+     - schematic, typical
+     - schematic, worst
+     - lna_rf extracted, typical
+     - lna_rf extracted, worst
+   * - s21, least S21 (dB, at least 16)
+     - 16.87
+     - 16.08 (fast_hot)
+     - 13.71
+     - 13.06 (slow_hot)
+   * - nf, largest NF (dB, at most 3.5)
+     - 2.88
+     - 3.28 (slow_hot)
+     - 3.88
+     - 4.34 (slow_hot)
+   * - s11, largest S11 (dB, at most -10)
+     - -9.31
+     - -9.00 (slow_hot)
+     - -6.20
+     - -5.81 (slow_hot)
+   * - s22, largest S22 (dB, at most -8)
+     - -8.93
+     - -8.38 (slow_hot)
+     - -8.51
+     - -8.00 (slow_hot)
+   * - idd, supply current at 0.9 V (mA, at most 2)
+     - 1.714
+     - 1.966 (slow_hot)
+     - 1.707
+     - 1.955 (slow_hot)
+   * - stability, least mu (at least 1)
+     - 1.33
+     - 1.27 (fast_cold)
+     - 1.33
+     - 1.27 (fast_cold)
+   * - startup (mA, at least 0.5)
+     - 1.60
+     - 1.39 (slow_cold)
+     - 1.58
+     - 1.37 (slow_cold)
+   * - settle (us, at most 2)
+     - 0.64
+     - 0.98 (slow_cold)
+     - 0.69
+     - 1.00 (slow_cold)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - mismatch row, 30 samples
+     - schematic, worst sample
+     - lna_rf extracted, worst sample
+   * - s21_mismatch, at typical
+     - 16.42
+     - 13.40
+   * - idd_mismatch, at typical
+     - 1.719
+     - 1.720
+   * - idd_mismatch_hot, at fast_hot
+     - 1.960
+     - 1.951
+   * - s21_mismatch_slow, at slow_cold
+     - 16.32
+     - 13.06
+   * - s21_mismatch_slow_hot, at slow_hot
+     - 16.05
+     - 12.88
+   * - nf_mismatch_slow_hot, at slow_hot
+     - 3.40
+     - 4.44
+
+The extracted figures miss s21, nf, s11 and their mismatch rows. At typical,
+least S21 falls from 16.87 dB to 13.71 dB. The cap plates alone take it to
+15.78 dB (see Cap plates). The extracted wiring capacitance with the wire
+resistance shorted gives 14.55 dB, and the wire resistance with the
+capacitance left out gives 15.92 dB.
+
+Part of the resistance is an artefact of the extraction. Magic draws no
+resistance in the wires to an npn13G2, and the netlist joins each
+transistor's terminal to the terminal of another device on its net: the
+bases to RB1 and RB2 and c2 to RF2, each behind the single 17 ohm poly
+contact of a 0.5 um rppd, and c1 to a drain of MBL. With the transistors
+joined instead to the junction of the metal around them (a scratch edit of
+the same netlist), least S21 at typical is 14.27 dB and NF at slow_hot
+3.51 dB, against 13.71 dB and 4.34 dB.
+
+Plan format
+-----------
+
+A plan names its top cell and holds every cell, with the table of layers that
+place.py draws by.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - key
+     - holds
+   * - top
+     - the name of the top cell
+   * - layers
+     - GDS layer and datatype of each drawing layer by name (``"Metal2": [10, 0]``)
+   * - purposes
+     - datatypes of the pin shapes and texts of labels (2 and 25)
+   * - cells
+     - the cells, each with a name, instances, rects and labels
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - item
+     - keys
+   * - PCell instance
+     - name, library (SG13_dev), pcell, parameters, x, y, rotation, mirror
+   * - cell instance
+     - name, cell (a cell of the plan), x, y, rotation, mirror
+   * - rect
+     - layer, box (x1, y1, x2, y2 in um)
+   * - label
+     - layer, text, box; place.py draws the metal, the pin shape and the text
+       at the centre of the box
+
+An instance is mirrored at the x axis first, then rotated counterclockwise by
+a multiple of 90 degrees, then moved to (x, y). Lengths go to a PCell as
+strings in um (``"9.46u"``) and counts (Nx, ng, b) as integers. Lengths lie on
+the 5 nm grid, because the kit's PCells draw them as given. place.py fails,
+and writes no GDS, on an unknown key, cell, library, PCell, PCell parameter or
+layer, on a rotation that is no multiple of 90 degrees, on a cell that holds
+itself and on a cell that the top cell does not reach.
+
+lawvce/pcells.tcl gives the outline and the terminal rectangles of each PCell
+in its own frame, from its parameters. The procs repeat the arithmetic of the
+kit's PCell code, and tests/geometry.test places each PCell in KLayout at the
+smallest and largest sizes the LNA uses and compares every rectangle with the
+drawn shapes to 5 nm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - sizing kind
+     - PCell
+     - terminals
+   * - npn13G2
+     - npn13G2
+     - C and B on Metal1 strips, E on the Metal2 strip over the Metal1 of
+       each emitter
+   * - rppd
+     - rppd
+     - PLUS on the Metal1 head before the body, MINUS after it; straight
+       resistors (b = 0) only
+   * - cap_cmim
+     - cmim
+     - PLUS on TopMetal1, MINUS on Metal5
+   * - sg13_lv_nmos, sg13_lv_pmos
+     - nmos, pmos
+     - S on the even Metal1 strips counted from the origin, D on the odd
+       ones, G on the GatPoly of every finger
+   * - ptap1, ntap1
+     - ptap1, ntap1
+     - TIE on Metal1
+
+Each row of sizing.csv becomes one group of instances. A row with m = K is
+drawn as K instances (DEVICE_1 to DEVICE_K) and no instance carries m,
+because LVS must see every unit drawn. An npn13G2 row is one emitter group of
+at most 10 emitters.
+
+Channel router
+--------------
+
+lawvce/route.tcl wires a row of devices through channels above and below it.
+Each terminal is taken on a vertical Metal2 riser from its middle (or from an
+x it gives) to its net's track in its channel, through a via stack on a Metal1
+terminal. A channel holds exactly one horizontal Metal3 track a net, in the
+order of the nets' leftmost risers unless the caller gives the order. A net
+with tracks in several channels is joined on Metal4 at its leftmost riser. A
+port net is run to the channel's left or right end and labelled there on
+Metal3. ``::lawvce::route::device`` turns a placed PCell instance into
+terminals and obstacles, and gives a MOS gate a poly contact beyond its
+fingers, over a source or drain strip that leaves toward the other channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - track width
+     - pitch
+     - edge to first track
+     - height of one track
+   * - 0.20 um
+     - 0.50 um
+     - 0.355 um
+     - 0.71 um
+   * - 0.40 um
+     - 0.64 um
+     - 0.44 um
+     - 0.88 um
+
+The pitch is the taller of the track and its 0.29 um via pad, and the Metal3
+space beside it, which is 0.24 um past 0.39 um of width. Before it returns,
+the router checks its wires, pads and labels against each other and against
+the devices' metal, and fails on two nets that touch and on two shapes closer
+than the space of their layer. It fails on two nets given one track, on a net
+given two tracks, on a terminal that reaches into its channel, on a net of one
+terminal that is no port and on a track that runs past its channel.
+
+The router does not reach terminals above Metal2 (the plates of a cmim), bend
+a riser around a shape in its way, share a track between nets or move a join
+that collides, and the caller keeps the devices of a row apart. It does not
+judge the notches of merged shapes or the spaces between cuts of different
+stacks, which the kit's deck judges.
+
+``make router-drc`` builds a row of three rppd, an npn13G2, two nmos and a
+ptap1, routed through two channels with two joins and two ports, beside a cell
+of via stacks between every pair of metals placed twice (mirrored, and rotated
+by 90 degrees), and runs the kit's run_drc.py on it with ``--mp=1
+--no_density``, which runs the main and the maximal rule sets. At commit
+22b87fb it reported no violation. The three decks run as signoff runs them
+(main deck flat without FEOL, main deck deep without BEOL, maximal deck flat)
+reported no item either.
