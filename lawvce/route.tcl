@@ -87,7 +87,7 @@ proc ::lawvce::route::track_order {channel nets lefts} {
 
 # Terminals go up or down on Metal2 risers to one Metal3 track a net in
 # each channel, and a net with tracks in several channels is joined on
-# Metal4 at its leftmost riser. A riser rises from the middle of its
+# Metal4 at its leftmost riser, or at the x that joins gives for it. A riser rises from the middle of its
 # terminal unless the terminal gives its x. The result is checked for
 # shorts and spaces against itself and the given obstacles before it is
 # returned.
@@ -238,7 +238,14 @@ proc ::lawvce::route::route {spec} {
         dict lappend spans [list $name $net] $x
     }
 
-    # joins across channels
+    # joins across channels, at the leftmost riser unless given
+    set joins [expr {[dict exists $spec joins] ? [dict get $spec joins] : {}}]
+    dict for {net x} $joins {
+        set names [lmap name [dict keys $tracks] {expr {[dict exists $tracks $name $net] ? $name : [continue]}}]
+        if {[llength $names] < 2} {
+            error "join of net $net: the net has tracks in [llength $names] channel[expr {[llength $names] == 1 ? "" : "s"}], so there is nothing to join"
+        }
+    }
     set joined {}
     dict for {net number} $count {
         set names [lsort [lmap name [dict keys $tracks] {expr {[dict exists $tracks $name $net] ? $name : [continue]}}]]
@@ -252,6 +259,9 @@ proc ::lawvce::route::route {spec} {
             }
         }
         set x [tcl::mathfunc::min {*}$xs]
+        if {[dict exists $joins $net]} {
+            set x [nm [dict get $joins $net] "join of net $net"]
+        }
         set ys [lmap name $names {dict get $tracks $name $net}]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]

@@ -121,6 +121,17 @@ test route-join "a net in two channels is joined on Metal4 at its leftmost riser
     list [dict get $result joined] [dict get $result tracks] [lsearch -all -inline -index 0 [dict get $result rects] Metal4]
 } -result {{a b} {up {a 1.355 b 1.855} down {a -2.645 b -2.145}} {{Metal4 -0.1 -2.745 0.1 1.455} {Metal4 -0.145 -2.79 0.145 -2.5} {Metal4 -0.145 1.21 0.145 1.5} {Metal4 0.9 -2.245 1.1 1.955} {Metal4 0.855 -2.29 1.145 -2.0} {Metal4 0.855 1.71 1.145 2.0}}}
 
+test route-join-at "a join given an x is made there, and the tracks reach it" -body {
+    set channels [list [channel 1.0] [dict create name down bottom -3.0 left -5 right 15]]
+    set terminals [list [strip a 0] [strip a 2] [dict create net a channel down rect {Metal1 1.92 -1.0 2.08 0.0}]]
+    set result [::lawvce::route::route [dict create channels $channels terminals $terminals joins {a -4.5}]]
+    list [lsearch -inline -index 0 [dict get $result rects] Metal4] [lrange [lsearch -all -inline -index 0 [dict get $result rects] Metal3] end-1 end]
+} -result {{Metal4 -4.6 -2.745 -4.4 1.455} {{Metal3 -4.6 1.255 2.1 1.455} {Metal3 -4.6 -2.745 2.1 -2.545}}}
+
+test route-join-one-channel "a join position for a net with a track in one channel only fails" -body {
+    routed [list [strip a 0] [strip a 2]] [dict create joins {a 1.0}]
+} -returnCodes error -result {join of net a: the net has tracks in 1 channel, so there is nothing to join}
+
 # what the router checks
 
 test route-short "a riser across another net's Metal2 fails" -body {
