@@ -360,8 +360,16 @@ proc ::lawvce::pcell::gate_contact {kind parameters side {over ""}} {
     }
     set geometry [of $kind $parameters]
     set fingers [lmap rect [dict get $geometry terminals G] {::lawvce::geometry::box_nm $rect}]
+
+    # a strip shorter than a via pad is judged by the pad that wires it
     set strips [lmap rect [concat [dict get $geometry terminals D] [dict get $geometry terminals S]] {
-        ::lawvce::geometry::box_nm $rect
+        set box [::lawvce::geometry::box_nm $rect]
+        foreach pad [::lawvce::geometry::via_stack Metal1 Metal2 {*}[lrange $rect 1 4]] {
+            if {[lindex $pad 0] in {Metal1 Metal2}} {
+                set box [::lawvce::geometry::cover $box [::lawvce::geometry::box_nm $pad]]
+            }
+        }
+        set box
     }]
     set left [tcl::mathfunc::min {*}[lmap box $fingers {lindex $box 0}]]
     set right [tcl::mathfunc::max {*}[lmap box $fingers {lindex $box 2}]]

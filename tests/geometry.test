@@ -499,6 +499,15 @@ test geometry-pcell-mos-thin "a finger under 0.15 um fails" -body {
     ::lawvce::pcell::sg13_lv_pmos 0.28 0.13 2
 } -returnCodes error -result {pmos finger width 0.14 um is under the PCell's least 0.15 um}
 
+test geometry-gate-contact-short-strip "a gate contact keeps the Metal2 space to the via pad of a strip shorter than the pad" -body {
+    set parameters {w 0.15 l 10 ng 1}
+    set contact [::lawvce::pcell::gate_contact sg13_lv_pmos $parameters bottom D]
+    set strip [lindex [dict get [::lawvce::pcell::sg13_lv_pmos 0.15 10 1] terminals D] 0]
+    set pad [lsearch -inline -index 0 [::lawvce::geometry::via_stack Metal1 Metal2 {*}[lrange $strip 1 4]] Metal2]
+    list $strip $pad [dict get $contact metal] \
+        [format %.3f [expr {[lindex $pad 2] - [lindex [dict get $contact metal] 4]}]]
+} -result {{Metal1 10.51 0.02 10.67 0.28} {Metal2 10.445 0.005 10.735 0.295} {Metal1 10.44 -0.505 10.74 -0.205} 0.210}
+
 test geometry-pcell-of "parameters by name; a missing, an extra or a garbled one fails, as does an unknown kind" -body {
     list [dict get [::lawvce::pcell::of cap_cmim {w 10 l 10}] outline] \
         [catch {::lawvce::pcell::of rppd {w 1 l 2}} one] $one \
