@@ -53,6 +53,26 @@ proc ::lawvce::route::box_of {rect} {
     ::lawvce::geometry::box_nm $rect
 }
 
+# A via pad on a terminal shorter than the pad, such as the strip of a
+# narrow MOS, can leave the two under the least Metal1 area, so the pad is
+# lengthened along the terminal until they hold it.
+proc ::lawvce::route::fill_pad {stack terminal} {
+    set area [dict get [::lawvce::geometry::conductor Metal1] area]
+    set index [lsearch -index 0 $stack Metal1]
+    lassign [box_of [lindex $stack $index]] px1 py1 px2 py2
+    lassign [box_of $terminal] tx1 ty1 tx2 ty2
+    while 1 {
+        set overlap [expr {max(0, min($px2, $tx2) - max($px1, $tx1)) * max(0, min($py2, $ty2) - max($py1, $ty1))}]
+        set union [expr {($px2 - $px1) * ($py2 - $py1) + ($tx2 - $tx1) * ($ty2 - $ty1) - $overlap}]
+        if {$union >= $area} {
+            break
+        }
+        set py1 [expr {$py1 - $::lawvce::geometry::grid}]
+        set py2 [expr {$py2 + $::lawvce::geometry::grid}]
+    }
+    lreplace $stack $index $index [::lawvce::geometry::rect Metal1 $px1 $py1 $px2 $py2]
+}
+
 # track order of one channel: the given order, or by the leftmost riser
 proc ::lawvce::route::track_order {channel nets lefts} {
     set name [dict get $channel name]
@@ -222,7 +242,8 @@ proc ::lawvce::route::route {spec} {
         if {[lindex $rect 0] eq "Metal1"} {
             set left [expr {max($x1, $x - $riser / 2)}]
             set right [expr {min($x2, $x + $riser / 2)}]
-            foreach item [::lawvce::geometry::via_stack Metal1 $riser_layer [um $left] [um $y1] [um $right] [um $y2]] {
+            set stack [::lawvce::geometry::via_stack Metal1 $riser_layer [um $left] [um $y1] [um $right] [um $y2]]
+            foreach item [fill_pad $stack $rect] {
                 lappend rects [list {*}$item $net]
             }
         }

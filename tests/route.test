@@ -51,6 +51,12 @@ test route-one-net "one net of two terminals: two risers with Via1 and Via2 and 
     list [layer_count [dict get $result rects]] [lindex [lsearch -all -inline -index 0 [dict get $result rects] Metal3] end]
 } -result {{Metal1 2 Metal2 6 Metal3 3 Via1 4 Via2 2} {Metal3 -0.1 1.255 2.1 1.455}}
 
+test route-short-strip "the via pad on a strip of 0.3 um is lengthened to the least Metal1 area, one on a long strip is not" -body {
+    set short [dict create net a channel up rect {Metal1 -0.08 0.7 0.08 1.0}]
+    set result [routed [list $short [strip a 2]]]
+    lsearch -all -inline -index 0 [dict get $result rects] Metal1
+} -result {{Metal1 -0.145 0.69 0.145 1.01} {Metal1 1.855 0.0 2.145 1.0}}
+
 # channel edges
 
 test route-terminal-at-edge "a terminal whose top is the channel's bottom is taken up" -body {
