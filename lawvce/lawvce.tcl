@@ -4,7 +4,7 @@ namespace eval ::lawvce {
     variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots TARGET"
 }
 
-foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route plan_bias} {
     source [file join $::lawvce::home $part.tcl]
 }
 
