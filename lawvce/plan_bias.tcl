@@ -317,7 +317,8 @@ proc ::lawvce::plan_bias::cap_item {item} {
 # The units of MR0 and of every trim leg, one row-major array of positions.
 # Each leg's units are spread over the array at even steps, so that a leg
 # and its mirror image about the centre hold about the same positions.
-# Positions that no unit takes hold dummies, like the two ends of a row.
+# Dummies end every row. Positions inside a row that no unit takes stay
+# empty, because a dummy there would take its gate from the row's bar.
 proc ::lawvce::plan_bias::array_plan {groups bits} {
     variable array_rows
     set legs [list [dict get $groups MR0]]
@@ -371,7 +372,6 @@ proc ::lawvce::plan_bias::array_plan {groups bits} {
         set row [expr {$position / $columns}]
         set column [expr {$position % $columns + 1}]
         if {$position in $empty} {
-            lappend cells [list $row $column {} {}]
             continue
         }
         lassign [lindex $order $next] ideal size name net
