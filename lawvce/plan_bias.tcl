@@ -566,9 +566,10 @@ proc ::lawvce::plan_bias::array {plan left bottom heights} {
 }
 
 # The cell from the bottom edge up: pins of pb1 and gb and the vss strap,
-# the two long resistors, the caps and the npn13G2s, the reference, start-up
-# and replica loop, the unit array, the trim switches, the trim inverters,
-# and the trim pins under the vdd strap at the top edge. Channels lie between
+# the two long resistors with the reference and the npn13G2s above them,
+# the MOS of the reference, start-up and replica loop beside the caps, the
+# unit array, the trim switches, the trim inverters, and the trim pins under
+# the vdd strap at the top edge. Channels lie between
 # these bands, and nets in several channels are joined in a spine at the left.
 proc ::lawvce::plan_bias::layout {groups} {
     variable name
@@ -604,39 +605,39 @@ proc ::lawvce::plan_bias::layout {groups} {
 
     # bands as items, unplaced
     set resistors [list \
-        [group_item [dict get $groups RR1] 0 {PLUS c0 MINUS c1} {} {} 270] \
-        [group_item [dict get $groups RBB] 0 {PLUS c0 MINUS c1} {} {} 270]]
-
-    set passives {}
-    foreach device {CD1 CC1} {
-        lappend passives [group_item [dict get $groups $device] 0 {PLUS c2 MINUS c1} {PLUS top MINUS bottom}]
-    }
-    lappend passives [tap_item TP1 ptap1 $vss c1]
+        [group_item [dict get $groups RR1] 0 {PLUS c0 MINUS c0} {} {} 270] \
+        [group_item [dict get $groups RBB] 0 {PLUS c0 MINUS c0} {} {} 270]]
+    set reference [group_item [dict get $groups RREF] 0 {PLUS c1 MINUS c1} {} {} 270]
+    set replicas [list [tap_item TP1 ptap1 $vss c1]]
     foreach device {QR1 QB} {
-        lappend passives [group_item [dict get $groups $device] 0 {C c2 B c1 E c1} {} {B 0.3 E 0.7}]
+        lappend replicas [group_item [dict get $groups $device] 0 {C c1 B c0 E c1} {} {C 0.3 E 0.7}]
     }
 
-    set pmos [list [group_item [dict get $groups MS1] 0 {S c2 G c2 D c3} {G bottom}]]
+    set caps {}
+    foreach device {CD1 CC1} {
+        lappend caps [group_item [dict get $groups $device] 0 {PLUS c2 MINUS c1} {PLUS top MINUS bottom}]
+    }
+
+    set pmos [list [group_item [dict get $groups MS1] 0 {S c1 G c1 D c2} {G bottom}]]
     foreach device {MP1P MD1 MBD MP1 MP2} {
-        lappend pmos [group_item [dict get $groups $device] 0 {S c2 D c3 G c3}]
+        lappend pmos [group_item [dict get $groups $device] 0 {S c1 D c2 G c2}]
     }
     set height [finger_height $pmos]
-    set pmos [concat [list [tap_item TN1 ntap1 $vdd c2 $height]] $pmos [list [tap_item TN2 ntap1 $vdd c2 $height]]]
+    set pmos [concat [list [tap_item TN1 ntap1 $vdd c1 $height]] $pmos [list [tap_item TN2 ntap1 $vdd c1 $height]]]
 
     set mirror [dict get $groups MN2]
     set half [expr {[llength [dict get $mirror instances]] / 2}]
     set nmos {}
     for {set index 0} {$index < [llength [dict get $mirror instances]]} {incr index} {
         if {$index == $half} {
-            lappend nmos [group_item [dict get $groups MN1] 0 {S c2 D c3 G c3}]
+            lappend nmos [group_item [dict get $groups MN1] 0 {S c1 D c2 G c2}]
         }
-        lappend nmos [group_item $mirror $index {S c2 D c3 G c3}]
+        lappend nmos [group_item $mirror $index {S c1 D c2 G c2}]
     }
-    set others [lmap device {MS2 MK1 MS3 MI1} {group_item [dict get $groups $device] 0 {S c2 D c3 G c3}}]
+    set others [lmap device {MS2 MK1 MS3 MI1} {group_item [dict get $groups $device] 0 {S c1 D c2 G c2}}]
     set height [finger_height [concat $nmos $others]]
-    set nmos [concat [list [tap_item TP2 ptap1 $vss c2 $height]] $nmos [list [tap_item TP3 ptap1 $vss c2 $height]] \
-                  $others [list [tap_item TP4 ptap1 $vss c2 $height]]]
-    set reference [group_item [dict get $groups RREF] 0 {PLUS c2 MINUS c2} {} {} 270]
+    set nmos [concat [list [tap_item TP2 ptap1 $vss c1 $height]] $nmos [list [tap_item TP3 ptap1 $vss c1 $height]] \
+                  $others [list [tap_item TP4 ptap1 $vss c1 $height]]]
 
     set plan [array_plan $groups $bits]
     set top_array a[dict get $plan channels]
@@ -652,7 +653,7 @@ proc ::lawvce::plan_bias::layout {groups} {
 
     # nets of every channel, and their heights
     set pairs [array_pairs $plan]
-    foreach item [concat $resistors $passives $pmos $nmos [list $reference] $switches $inverters_p $inverters_n] {
+    foreach item [concat $resistors [list $reference] $replicas $caps $pmos $nmos $switches $inverters_p $inverters_n] {
         dict for {terminal channel} [dict get $item channels] {
             lappend pairs [dict get $item nets $terminal] $channel
         }
@@ -700,26 +701,39 @@ proc ::lawvce::plan_bias::layout {groups} {
                     [up [expr {[lindex [dict get $first box] 3] + $resistor_gap}]]]
     set placed [list $first $second]
 
+    # the reference at the left and the replicas at the right end, above the resistors
+    set y [up [expr {[lindex [extent $placed] 3] + $resistor_gap}]]
+    set pins {}
+    set terminals {}
+    set x [up [expr {$left + $resistor_offset + 2.0}]]
+    foreach net {pb1 gb} {
+        set rect [list Metal2 $x 0 [up [expr {$x + $pin_width}]] $pin_height]
+        dict set pins $net $rect
+        lappend terminals [dict create net $net channel c0 rect $rect]
+        set x [up [expr {$x + $pin_pitch}]]
+    }
+    set avoid [list c0 [concat [item_risers $placed c0] [risers $terminals c0]]]
+    set reference [put $reference $left $y]
+    set trial [row $replicas 0 $y]
+    set start [up [expr {max([lindex [dict get $reference box] 2] + $gap,
+                             [lindex [extent $placed] 2] - [lindex [extent $trial] 2])}]]
+    set band [concat [list $reference] [row $replicas $start $y $avoid]]
+    lappend placed {*}$band
+
     set y [up [lindex [extent $placed] 3]]
     dict set bottoms c1 $y
     set y [expr {$y + [dict get $heights c1]}]
-    set band [row $passives $left $y [list c1 [item_risers $placed c1]]]
-    lappend placed {*}$band
-
-    set y [up [lindex [extent $band] 3]]
-    dict set bottoms c2 $y
-    set y [expr {$y + [dict get $heights c2]}]
-    set avoid [list c2 [item_risers $band c2]]
+    set avoid [list c1 [item_risers $band c1]]
     set pmos [row $pmos $left $y $avoid]
     set nmos [row $nmos [up [expr {[lindex [extent $pmos] 2] + $group_gap}]] $y $avoid]
-    set reference [lindex [row [list $reference] [up [expr {[lindex [extent $nmos] 2] + $group_gap}]] $y $avoid] 0]
-    set band [concat $pmos $nmos [list $reference]]
+    set caps [row $caps [up [expr {[lindex [extent $nmos] 2] + $group_gap}]] $y $avoid]
+    set band [concat $pmos $nmos $caps]
     lappend placed {*}$band
     set wells [list [well $pmos]]
 
     set y [up [lindex [extent $band] 3]]
-    dict set bottoms c3 $y
-    set y [expr {$y + [dict get $heights c3]}]
+    dict set bottoms c2 $y
+    set y [expr {$y + [dict get $heights c2]}]
     set array [array $plan $left $y $heights]
     foreach channel [dict get $array channels] {
         dict set bottoms {*}$channel
@@ -749,16 +763,7 @@ proc ::lawvce::plan_bias::layout {groups} {
     set height [up [expr {$y + $pin_height}]]
     set width [up [expr {max([lindex [extent $placed] 2], [dict get $array right]) + 1.0}]]
 
-    # pins as router terminals at the bottom and top edges
-    set pins {}
-    set terminals {}
-    set x [up [expr {$left + $resistor_offset + 2.0}]]
-    foreach net {pb1 gb} {
-        set rect [list Metal2 $x 0 [up [expr {$x + $pin_width}]] $pin_height]
-        dict set pins $net $rect
-        lappend terminals [dict create net $net channel c0 rect $rect]
-        set x [up [expr {$x + $pin_pitch}]]
-    }
+    # trim pins as router terminals at the top edge
     set x [up [expr {[lindex [extent $band] 2] + 3.0}]]
     for {set bit 0} {$bit < $bits} {incr bit} {
         set rect [list Metal2 $x [up [expr {$height - $pin_height}]] [up [expr {$x + $pin_width}]] $height]
