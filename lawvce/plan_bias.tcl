@@ -5,7 +5,7 @@ namespace eval ::lawvce::plan_bias {
     variable fixed {MN1 MN2 RREF MP1 MP2 MS1 MS2 MS3 MR0 QR1 RR1 MI1 MD1 MP1P MK1 CD1 CC1 QB RBB MBD}
     variable bit_rows {MT MW MIP MIN}
 
-    # unit rows of the current array; an odd count leaves the last row its own channel
+    # rows of the unit array, two to a channel
     variable array_rows 7
 
     # spaces in um: devices of a row, a well group to the NMOS beside it, a
@@ -87,7 +87,8 @@ proc ::lawvce::plan_bias::select {groups} {
     dict create groups $selected bits [expr {[lindex $bits end] + 1}]
 }
 
-# nets by terminal; the body must be the net that the cell ties it to
+# The nets of a row must be as many as its kind has pins, and its body
+# must be the net that the cell ties wells or substrate to.
 proc ::lawvce::plan_bias::check_nets {group} {
     set device [dict get $group device]
     set nets [dict get $group nets]
@@ -167,10 +168,11 @@ proc ::lawvce::plan_bias::routed_item {item} {
         }
     }
     set device [::lawvce::route::device $instance [dict get $item nets] $channels [dict get $item sides]]
+    set placed [::lawvce::plan::terminals $instance]
     set terminals {}
     foreach terminal [dict get $device terminals] {
         foreach {name fraction} [dict get $item fractions] {
-            if {[dict get $terminal net] eq [dict get $item nets $name]} {
+            if {[dict get $terminal rect] in [dict get $placed terminals $name]} {
                 lassign [dict get $terminal rect] layer x1 y1 x2 y2
                 dict set terminal x [up [expr {$x1 + $fraction * ($x2 - $x1)}]]
             }
@@ -178,7 +180,7 @@ proc ::lawvce::plan_bias::routed_item {item} {
         lappend terminals $terminal
     }
     dict set device terminals $terminals
-    set outline [dict get [::lawvce::plan::terminals $instance] outline]
+    set outline [dict get $placed outline]
     set shapes [concat [list [list outline {*}$outline]] [dict get $device rects]]
     dict merge $item [dict create device $device box [bounds $shapes]]
 }
@@ -625,14 +627,15 @@ proc ::lawvce::plan_bias::layout {groups} {
     set height [finger_height $pmos]
     set pmos [concat [list [tap_item TN1 ntap1 $vdd c1 $height]] $pmos [list [tap_item TN2 ntap1 $vdd c1 $height]]]
 
-    set mirror [dict get $groups MN2]
-    set half [expr {[llength [dict get $mirror instances]] / 2}]
+    # the beta multiplier's unit between the two halves of its K units
+    set multiplier [dict get $groups MN2]
+    set count [llength [dict get $multiplier instances]]
     set nmos {}
-    for {set index 0} {$index < [llength [dict get $mirror instances]]} {incr index} {
-        if {$index == $half} {
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index == $count / 2} {
             lappend nmos [group_item [dict get $groups MN1] 0 {S c1 D c2 G c2}]
         }
-        lappend nmos [group_item $mirror $index {S c1 D c2 G c2}]
+        lappend nmos [group_item $multiplier $index {S c1 D c2 G c2}]
     }
     set others [lmap device {MS2 MK1 MS3 MI1} {group_item [dict get $groups $device] 0 {S c1 D c2 G c2}}]
     set height [finger_height [concat $nmos $others]]
