@@ -132,6 +132,12 @@ than the space of their layer. It fails on two nets given one track, on a net
 given two tracks, on a terminal that reaches into its channel, on a net of one
 terminal that is no port and on a track that runs past its channel.
 
+A net's Metal4 join can be given its own x (``joins`` in the route
+specification), so that the joins of many nets stand side by side where
+nothing else runs on Metal4. A via pad on a Metal1 terminal shorter than the
+pad, such as the strip of a 0.3 um MOS finger, is lengthened until pad and
+terminal hold the least Metal1 area.
+
 The router does not reach terminals above Metal2 (the plates of a cmim), bend
 a riser around a shape in its way, share a track between nets or move a join
 that collides, and the caller keeps the devices of a row apart. It does not
@@ -146,3 +152,100 @@ by 90 degrees), and runs the kit's run_drc.py on it with ``--mp=1
 22b87fb it reported no violation. The three decks run as signoff runs them
 (main deck flat without FEOL, main deck deep without BEOL, maximal deck flat)
 reported no item either.
+
+Bias cell
+---------
+
+lawvce/plan_bias.tcl draws the cell lna_bias from the bias rows of
+sizing.csv. ``::lawvce::plan_bias::cell GROUPS`` takes the instance groups of
+the sizing table and returns the cell, and ``::lawvce::plan_bias::pins
+GROUPS`` returns its port pins in the cell's frame. The rows of lna_rf are
+left out, and the cell fails on a missing bias row, on a row with too few
+nets and on a body that is not the net its well or the substrate is tied to
+(vdd for PMOS, vss for NMOS, npn13G2 and rppd).
+
+The cell is a stack of bands with a routing channel between each two, and
+the whole cell is wired in one call of the channel router. Nets that have
+tracks in several channels are joined on Metal4 in a spine along the left
+edge, vss and vdd outermost, and these two run on to their straps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - band, bottom up
+     - holds
+   * - bottom edge
+     - the pins of pb1 and gb, the vss strap
+   * - resistors
+     - RR1, and RBB above it moved 3 um to the right, both straight and
+       lying along the cell; above them RREF at the left and QR1 and QB
+       with a ptap1 at the right end, next to the ends of RR1 and RBB
+   * - MOS and caps
+     - MS1, MP1P, MD1, MBD, MP1 and MP2 in one NWell between two ntap1;
+       four MN2, MN1 and four MN2 between two ptap1, then MS2, MK1, MS3,
+       MI1 and a ptap1; CD1 and CC1
+   * - unit array
+     - MR0 and MT0 to MT6
+   * - switches
+     - MW0 to MW6, in the NWell of the array
+   * - inverters
+     - MIP0 to MIP6 in an NWell with an ntap1, MIN0 to MIN6 with a ptap1
+   * - top edge
+     - the trim pins, the vdd strap
+
+The units of MR0 and of the trim legs form one array of 7 rows of 27
+units, with a dummy at each end of every row. The units of each leg are
+spread at even steps over the positions taken row by row, so the centroid of
+every leg of more than one unit lies within one row and one column of the
+centre of the array. The rows stand in pairs about a shared channel. The
+upper row of a pair is mirrored and moved by half a column, so that the drain
+risers of the two rows do not meet in the channel. The sources run on Metal1
+to an ntap1 rail, 1 um wide, that lies between two pairs and ties the NWell
+to vdd. The gates of a row are one GatPoly bar on the channel side, contacted
+once, above the bar past the last unit. A dummy has its drain, source and
+gate on the rail (its gate is contacted on the rail side and stops short of
+the bar), because LVS drops only devices whose drain, gate and source share
+one net. A position of the array that no unit takes stays empty.
+
+The router reaches no cmim plate, so each plate of CD1 and CC1 is brought
+out past the Metal5 plate to a Metal2 pad that the router takes. The top
+plate leaves on a TopMetal1 tab to a stack down from TopMetal1 on the side
+of the array, the bottom plate on a Metal5 tab to a stack down from Metal5
+on the other side. A riser that enters a channel from one side can meet a
+riser of another net that enters it from the other side at the same x, so a
+band is moved to the right, device by device, until its risers keep 0.6 um
+from those of the band across the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - pin
+     - layer
+     - box in the cell frame (um)
+   * - pb1
+     - Metal2
+     - 14.30, 0.00 to 14.70, 1.00
+   * - gb
+     - Metal2
+     - 16.30, 0.00 to 16.70, 1.00
+   * - trim[k], k = 0 to 6
+     - Metal2
+     - 48.67 + 2k, 128.21 to 49.07 + 2k, 129.21
+   * - vss
+     - Metal5
+     - 0.00, 0.00 to 180.37, 3.00
+   * - vdd
+     - Metal5
+     - 0.00, 126.21 to 180.37, 129.21
+
+The cell measures 180.37 by 129.21 um (23306 um2) on the sizing at commit
+f46370f. ``tclsh tests/bias_cell.tcl views/sizing.csv build`` writes the
+cell alone with port labels (build/layout/lna_bias.json), a netlist of the
+bias rows (build/netlist/lna_bias.spice) and a signoff configuration of that
+one cell (build/bias/scratch.toml). After place.py, the kit's run_drc.py
+with ``--mp=1 --no_density`` reported no violation, and ``signoff run
+build/bias/scratch.toml --only drawn`` passed drc, lvs and pex, also with
+``parasitics = "rc"``. The same passed with 6 and 9 array rows and with MR0
+at 60 units, where two positions stay empty.
