@@ -234,7 +234,7 @@ proc ::lawvce::plan_bias::row {items left bottom {avoid {}} {gap ""}} {
             set clear 1
             foreach riser [item_risers [list $trial] $channel] {
                 foreach other $others {
-                    if {abs($riser - $other) < $riser_clear} {
+                    if {abs(round(($riser - $other) * 1000.0)) < round($riser_clear * 1000.0)} {
                         set clear 0
                     }
                 }
@@ -574,6 +574,16 @@ proc ::lawvce::plan_bias::array {plan left bottom heights} {
 # the vdd strap at the top edge. Channels lie between
 # these bands, and nets in several channels are joined in a spine at the left.
 proc ::lawvce::plan_bias::layout {groups} {
+    variable last
+    if {[info exists last] && [lindex $last 0] eq $groups} {
+        return [lindex $last 1]
+    }
+    set layout [draw $groups]
+    set last [list $groups $layout]
+    return $layout
+}
+
+proc ::lawvce::plan_bias::draw {groups} {
     variable name
     variable gap
     variable group_gap

@@ -120,6 +120,15 @@ test plan-bias-tallest "a tap takes the tallest finger of its group, in either o
     list [::lawvce::plan_bias::finger_height [list $short $tall]] [::lawvce::plan_bias::finger_height [list $tall $short]]
 } -result {6 6}
 
+test plan-bias-riser-clear "a device whose riser comes 0.595 um from a riser across the channel moves right, one at 0.6 um stays" -body {
+    set tap [::lawvce::plan_bias::tap_item T1 ptap1 vss c]
+    set riser [lindex [::lawvce::plan_bias::item_risers [::lawvce::plan_bias::row [list $tap] 0 0] c] 0]
+    lmap distance {0.6 0.595} {
+        set placed [::lawvce::plan_bias::row [list $tap] 0 0 [list c [list [expr {$riser + $distance}]]]]
+        format %.3f [lindex [dict get [lindex $placed 0] box] 0]
+    }
+} -result {0.000 1.200}
+
 # pins
 
 test plan-bias-pins-edge "pb1 and gb end on the bottom edge, the trim pins on the top edge, and the straps reach both sides" -body {
