@@ -204,9 +204,9 @@ risers of the two rows do not meet in the channel. The sources run on Metal1
 to an ntap1 rail, 1 um wide, that lies between two pairs and ties the NWell
 to vdd. The gates of a row are one GatPoly bar on the channel side, contacted
 once, above the bar past the last unit. A dummy has its drain, source and
-gate on the rail (its gate is contacted on the rail side and stops short of
-the bar), because LVS drops only devices whose drain, gate and source share
-one net. A position of the array that no unit takes stays empty.
+gate on the rail, because LVS drops only devices whose drain, gate and
+source share one net. Its gate stops short of the bar and is contacted on the
+rail side. A position of the array that no unit takes stays empty.
 
 The router reaches no cmim plate, so each plate of CD1 and CC1 is brought
 out past the Metal5 plate to a Metal2 pad that the router takes. The top

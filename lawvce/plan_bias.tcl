@@ -1,30 +1,28 @@
 namespace eval ::lawvce::plan_bias {
     variable name lna_bias
 
-    # rows of sizing.csv that the cell draws, besides the four rows of each trim bit
+    # bias rows besides the four of each trim bit
     variable fixed {MN1 MN2 RREF MP1 MP2 MS1 MS2 MS3 MR0 QR1 RR1 MI1 MD1 MP1P MK1 CD1 CC1 QB RBB MBD}
     variable bit_rows {MT MW MIP MIN}
 
     # rows of the unit array, two to a channel
     variable array_rows 7
 
-    # spaces in um: devices of a row, a well group to the NMOS beside it, a
-    # tap beside its devices, the tap width, the unit columns, the rail to
-    # its units, and the two long resistors
+    # spaces and widths in um
     variable gap 1.0
     variable group_gap 2.5
-    variable tap 1.0
     variable column_gap 0.32
     variable rail_gap 0.5
     variable resistor_gap 1.0
     variable resistor_offset 3.0
+    variable tap 1.0
 
-    # the joins of nets in several channels stand in a spine at the left edge
+    # Metal4 joins in a spine at the left edge
     variable spine_start 0.6
     variable spine_pitch 0.6
     variable spine_clear 1.5
 
-    # risers of two nets from both sides of a channel keep this far apart, two pads and a space
+    # two pads and a space, between risers entering a channel from both sides
     variable riser_clear 0.6
 
     variable strap 3.0
@@ -53,7 +51,7 @@ proc ::lawvce::plan_bias::bounds {rects} {
 }
 
 # Groups of the bias rows by device name. Every fixed row and the four rows
-# of every trim bit must be there; rows of the RF cell are left out.
+# of every trim bit must be there, and rows of the RF cell are left out.
 proc ::lawvce::plan_bias::select {groups} {
     variable fixed
     variable bit_rows
@@ -420,9 +418,9 @@ proc ::lawvce::plan_bias::array_pairs {plan} {
 # two rows do not meet in the channel. The sources of both rows run on
 # Metal1 to an ntap1 rail on the far side. The gates of a row are one
 # GatPoly bar along the channel side, contacted above it past the last unit.
-# Dummies end every row with drain, source and gate on the rail, so that
-# LVS drops them as shorted; their gates stop short of the bar and are
-# contacted on the rail side.
+# Dummies end every row with drain, source and gate on the rail, because LVS
+# drops only a device whose three terminals share a net. Their gates stop
+# short of the bar and are contacted on the rail side.
 proc ::lawvce::plan_bias::array {plan left bottom heights} {
     variable column_gap
     variable rail_gap
@@ -567,12 +565,6 @@ proc ::lawvce::plan_bias::array {plan left bottom heights} {
         channels $channels top $y right [expr {$units_right + 0.5}]
 }
 
-# The cell from the bottom edge up: pins of pb1 and gb and the vss strap,
-# the two long resistors with the reference and the npn13G2s above them,
-# the MOS of the reference, start-up and replica loop beside the caps, the
-# unit array, the trim switches, the trim inverters, and the trim pins under
-# the vdd strap at the top edge. Channels lie between
-# these bands, and nets in several channels are joined in a spine at the left.
 proc ::lawvce::plan_bias::layout {groups} {
     variable last
     if {[info exists last] && [lindex $last 0] eq $groups} {
@@ -714,7 +706,7 @@ proc ::lawvce::plan_bias::draw {groups} {
                     [up [expr {[lindex [dict get $first box] 3] + $resistor_gap}]]]
     set placed [list $first $second]
 
-    # the reference at the left and the replicas at the right end, above the resistors
+    # reference and replicas above the resistors
     set y [up [expr {[lindex [extent $placed] 3] + $resistor_gap}]]
     set pins {}
     set terminals {}
