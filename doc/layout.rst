@@ -241,11 +241,14 @@ from those of the band across the channel.
      - 0.00, 126.21 to 180.37, 129.21
 
 The cell measures 180.37 by 129.21 um (23306 um2) on the sizing at commit
-f46370f. ``tclsh tests/bias_cell.tcl views/sizing.csv build`` writes the
+5ca8ac2. ``tclsh tests/bias_cell.tcl views/sizing.csv build`` writes the
 cell alone with port labels (build/layout/lna_bias.json), a netlist of the
 bias rows (build/netlist/lna_bias.spice) and a signoff configuration of that
 one cell (build/bias/scratch.toml). After place.py, the kit's run_drc.py
 with ``--mp=1 --no_density`` reported no violation, and ``signoff run
-build/bias/scratch.toml --only drawn`` passed drc, lvs and pex, also with
-``parasitics = "rc"``. The same passed with 6 and 9 array rows and with MR0
-at 60 units, where two positions stay empty.
+build/bias/scratch.toml --only drawn`` passed drc, lvs (48 devices and 11
+ports) and pex, also with ``parasitics = "rc"``. That extraction holds
+1460 fF of wiring capacitance, of which 532 fF are on pg (mostly the gate
+bars), 282 fF on rc1, which adds to the 2 pF of CC1, and 64 fF each on pb1
+and gb. The same passed with 6 and 9 array rows and with MR0 at 60 units,
+where two positions stay empty.
