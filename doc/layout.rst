@@ -195,10 +195,12 @@ edge, vss and vdd outermost, and these two run on to their straps.
      - the trim pins, the vdd strap
 
 The units of MR0 and of the trim legs form one array of 7 rows of 27
-units, with a dummy at each end of every row. The units of each leg are
-spread at even steps over the positions taken row by row, so the centroid of
-every leg of more than one unit lies within one row and one column of the
-centre of the array. The rows stand in pairs about a shared channel. The
+units, with a dummy at each end of every row. When the units do not fill the
+rows evenly, the rows nearest the centre take one unit more than the others,
+and every row still ends in its dummies. The units of each leg are spread at
+even steps over the positions taken row by row, so the centroid of every leg
+of more than one unit lies within one row and one column of the centre of
+the array. The rows stand in pairs about a shared channel. The
 upper row of a pair is mirrored and moved by half a column, so that the drain
 risers of the two rows do not meet in the channel. The sources run on Metal1
 to an ntap1 rail, 1 um wide, that lies between two pairs and ties the NWell
@@ -206,7 +208,7 @@ to vdd. The gates of a row are one GatPoly bar on the channel side, contacted
 once, above the bar past the last unit. A dummy has its drain, source and
 gate on the rail, because LVS drops only devices whose drain, gate and
 source share one net. Its gate stops short of the bar and is contacted on the
-rail side. A position of the array that no unit takes stays empty.
+rail side.
 
 The router reaches no cmim plate, so each plate of CD1 and CC1 is brought
 out past the Metal5 plate to a Metal2 pad that the router takes. The top
@@ -250,5 +252,6 @@ build/bias/scratch.toml --only drawn`` passed drc, lvs (48 devices and 11
 ports) and pex, also with ``parasitics = "rc"``. That extraction holds
 1460 fF of wiring capacitance, of which 532 fF are on pg (mostly the gate
 bars), 282 fF on rc1, which adds to the 2 pF of CC1, and 64 fF each on pb1
-and gb. The same passed with 6 and 9 array rows and with MR0 at 60 units,
-where two positions stay empty.
+and gb. The same passed with 6 and 9 array rows, with MR0 at 60 units, and on
+the sizing of main at commit b38f921 (MR0 at 63 units, caps of 36.515 um,
+23300 um2).

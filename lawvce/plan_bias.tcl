@@ -317,8 +317,8 @@ proc ::lawvce::plan_bias::cap_item {item} {
 # The units of MR0 and of every trim leg, one row-major array of positions.
 # Each leg's units are spread over the array at even steps, so that a leg
 # and its mirror image about the centre hold about the same positions.
-# Dummies end every row. Positions inside a row that no unit takes stay
-# empty, because a dummy there would take its gate from the row's bar.
+# Rows differ by one unit at most, and a dummy ends every row, so that every
+# unit has the same neighbours.
 proc ::lawvce::plan_bias::array_plan {groups bits} {
     variable array_rows
     set legs [list [dict get $groups MR0]]
@@ -346,7 +346,18 @@ proc ::lawvce::plan_bias::array_plan {groups bits} {
     }
     set rows $array_rows
     set columns [expr {($count + $rows - 1) / $rows}]
-    set positions [expr {$rows * $columns}]
+
+    # rows nearest the centre take the units left over, a unit each
+    set lengths {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend lengths [expr {$count / $rows}]
+    }
+    set by_distance [lsort -real -index 1 [lmap row [lsearch -all $lengths *] {
+        list $row [expr {abs($row - ($rows - 1) / 2.0)}]
+    }]]
+    foreach item [lrange $by_distance 0 [expr {$count % $rows - 1}]] {
+        lset lengths [lindex $item 0] [expr {[lindex $lengths [lindex $item 0]] + 1}]
+    }
 
     set order {}
     foreach leg $legs {
@@ -361,25 +372,16 @@ proc ::lawvce::plan_bias::array_plan {groups bits} {
     }
     set order [lsort -real -index 0 [lsort -integer -index 1 $order]]
 
-    set spares [expr {$positions - $count}]
-    set empty {}
-    for {set spare 0} {$spare < $spares} {incr spare} {
-        lappend empty [expr {int(($spare + 0.5) * $positions / $spares)}]
-    }
     set cells {}
     set next 0
-    for {set position 0} {$position < $positions} {incr position} {
-        set row [expr {$position / $columns}]
-        set column [expr {$position % $columns + 1}]
-        if {$position in $empty} {
-            continue
-        }
-        lassign [lindex $order $next] ideal size name net
-        lappend cells [list $row $column $name $net]
-        incr next
-    }
     for {set row 0} {$row < $rows} {incr row} {
-        lappend cells [list $row 0 {} {}] [list $row [expr {$columns + 1}] {} {}]
+        set length [lindex $lengths $row]
+        for {set column 1} {$column <= $length} {incr column} {
+            lassign [lindex $order $next] ideal size name net
+            lappend cells [list $row $column $name $net]
+            incr next
+        }
+        lappend cells [list $row 0 {} {}] [list $row [expr {$length + 1}] {} {}]
     }
     dict create rows $rows columns $columns cells $cells kind [dict get $first kind] \
         parameters $parameters gate $gate supply $supply \
@@ -493,6 +495,9 @@ proc ::lawvce::plan_bias::array {plan left bottom heights} {
         set shift [expr {$mirror ? $offset : 0}]
 
         # units and dummies
+        set end [tcl::mathfunc::max {*}[lmap cell [dict get $plan cells] {
+            expr {[lindex $cell 0] == $row ? [lindex $cell 1] : [continue]}
+        }]]
         foreach cell [dict get $plan cells] {
             lassign $cell cell_row column name net
             if {$cell_row != $row} {
@@ -543,9 +548,9 @@ proc ::lawvce::plan_bias::array {plan left bottom heights} {
 
         # gate bar from the first unit to short of the last dummy, and its contact
         set first [expr {$units_left + $shift + $pitch + $finger_left}]
-        set last [expr {$units_left + $shift + ($columns - 1) * $pitch + $finger_left - $poly_space}]
+        set last [expr {$units_left + $shift + $end * $pitch + $finger_left - $poly_space}]
         lappend rects [list GatPoly $first $bar_y1 [format %.3f $last] $bar_y2]
-        set contact_x [expr {$units_left + $shift + ($columns - 2) * $pitch + $drain_middle + 0.55}]
+        set contact_x [expr {$units_left + $shift + ($end - 1) * $pitch + $drain_middle + 0.55}]
         set contact_y [expr {$mirror ? $bar_y1 - $bar / 2.0 : $bar_y2 + $bar / 2.0}]
         set contact [::lawvce::geometry::poly_contact [format %.3f $contact_x] [format %.3f $contact_y]]
         lappend rects {*}$contact

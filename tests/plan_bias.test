@@ -1,7 +1,7 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-set rows [::lawvce::schematic::read_sizing [file join $::root views sizing.csv]]
-set groups [::lawvce::plan::instance_groups $rows]
+set sizing [::lawvce::schematic::read_sizing [file join $::root views sizing.csv]]
+set groups [::lawvce::plan::instance_groups $sizing]
 set layout [::lawvce::plan_bias::layout $groups]
 set cell [dict get $layout cell]
 
@@ -77,10 +77,8 @@ test plan-bias-unit "a leg whose units differ from the array's fails" -body {
 
 test plan-bias-array-spread "every leg of more than one unit has its centroid within one column and one row of the array's centre" -body {
     set plan [::lawvce::plan_bias::array_plan [dict get [::lawvce::plan_bias::select $groups] groups] 7]
-    set rows [dict get $plan rows]
-    set columns [dict get $plan columns]
-    set centre_row [expr {($rows - 1) / 2.0}]
-    set centre_column [expr {($columns + 1) / 2.0}]
+    set centre_row [expr {([dict get $plan rows] - 1) / 2.0}]
+    set centre_column [expr {([dict get $plan columns] + 1) / 2.0}]
     set sums {}
     foreach place [dict get $plan cells] {
         lassign $place row column name net
@@ -99,20 +97,29 @@ test plan-bias-array-spread "every leg of more than one unit has its centroid wi
             lappend far $net
         }
     }
-    list $rows $columns [dict size $sums] $far
+    list [dict get $plan rows] [dict get $plan columns] [dict size $sums] $far
 } -result {7 27 8 {}}
 
-test plan-bias-array-ends "every row of the array ends in a dummy on both sides" -body {
-    set plan [::lawvce::plan_bias::array_plan [dict get [::lawvce::plan_bias::select $groups] groups] 7]
-    set ends {}
+test plan-bias-array-ends "with 63 units in MR0 the middle row takes the one unit left over, and every row ends in a dummy on both sides" -body {
+    set groups63 [::lawvce::plan::instance_groups [lmap row $sizing {
+        if {[dict get $row device] eq "MR0"} {
+            dict set row parameters [string map {m=62 m=63} [dict get $row parameters]]
+        }
+        set row
+    }]]
+    set plan [::lawvce::plan_bias::array_plan [dict get [::lawvce::plan_bias::select $groups63] groups] 7]
+    set lengths {}
+    set kinds {}
     foreach place [dict get $plan cells] {
         lassign $place row column name
-        if {$column == 0 || $column == [dict get $plan columns] + 1} {
-            lappend ends [expr {$name eq "" ? "dummy" : $name}]
+        dict lappend kinds $row [expr {$name eq "" ? "dummy" : "unit"}]
+        if {$name ne ""} {
+            dict incr lengths $row
         }
     }
-    lsort -unique $ends
-} -result {dummy}
+    set ends [lsort -unique [lmap {row list} $kinds {list [lindex $list end-1] [lindex $list end]}]]
+    list [dict get $plan columns] [lmap row [lsort -integer [dict keys $lengths]] {dict get $lengths $row}] $ends
+} -result {28 {27 27 27 28 27 27 27} {{dummy dummy}}}
 
 test plan-bias-tallest "a tap takes the tallest finger of its group, in either order" -body {
     set short [::lawvce::plan_bias::item [::lawvce::plan::pcell_instance A sg13_lv_pmos {w 10 l 1 ng 2} 0 0] {} {}]
