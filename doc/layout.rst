@@ -243,7 +243,7 @@ from those of the band across the channel.
      - 0.00, 126.21 to 180.37, 129.21
 
 The cell measures 180.37 by 129.21 um (23306 um2) on the sizing at commit
-5ca8ac2. ``tclsh tests/bias_cell.tcl views/sizing.csv build`` writes the
+73ab7c6. ``tclsh tests/bias_cell.tcl views/sizing.csv build`` writes the
 cell alone with port labels (build/layout/lna_bias.json), a netlist of the
 bias rows (build/netlist/lna_bias.spice) and a signoff configuration of that
 one cell (build/bias/scratch.toml). After place.py, the kit's run_drc.py
