@@ -175,4 +175,16 @@ test plan-bias-pins-proc "the pins proc gives what the layout holds, and the sta
         [lsort [lmap label [dict get $labelled labels] {lindex $label 1}]] [llength [dict get $cell labels]]
 } -result {1 {gb pb1 {trim[0]} {trim[1]} {trim[2]} {trim[3]} {trim[4]} {trim[5]} {trim[6]} vdd vss} 0}
 
+# the cell alone
+
+test plan-bias-alone-netlist "the netlist of the cell alone holds every bias row once, with its nets in a plain list, and no RF row" -body {
+    source [file join $::root tests bias_cell.tcl]
+    set ports {pb1 gb vdd vss}
+    set text [::bias_cell::netlist $groups $sizing $ports]
+    set lines [split [string trim $text] \n]
+    set devices [lmap line $lines {expr {[regexp {^X(\S+)} $line -> device] ? $device : [continue]}}]
+    list [lindex $lines 1] [llength $devices] [llength [lsort -unique $devices]] [expr {"CIN" in $devices}] \
+        [lsearch -inline -glob $lines {XMIP0 *}] [lindex $lines end]
+} -result {{.subckt lna_bias pb1 gb vdd vss} 48 48 0 {XMIP0 tn0 trim[0] vdd vdd sg13_lv_pmos w=3e-07 l=1.3e-07 ng=1 m=1} .ends}
+
 cleanupTests
