@@ -53,6 +53,26 @@ proc ::lawvce::route::box_of {rect} {
     ::lawvce::geometry::box_nm $rect
 }
 
+# A via pad on a terminal shorter than the pad, such as the strip of a
+# narrow MOS, can leave the two under the least Metal1 area, so the pad is
+# lengthened along the terminal until they hold it.
+proc ::lawvce::route::fill_pad {stack terminal} {
+    set area [dict get [::lawvce::geometry::conductor Metal1] area]
+    set index [lsearch -index 0 $stack Metal1]
+    lassign [box_of [lindex $stack $index]] px1 py1 px2 py2
+    lassign [box_of $terminal] tx1 ty1 tx2 ty2
+    while 1 {
+        set overlap [expr {max(0, min($px2, $tx2) - max($px1, $tx1)) * max(0, min($py2, $ty2) - max($py1, $ty1))}]
+        set union [expr {($px2 - $px1) * ($py2 - $py1) + ($tx2 - $tx1) * ($ty2 - $ty1) - $overlap}]
+        if {$union >= $area} {
+            break
+        }
+        set py1 [expr {$py1 - $::lawvce::geometry::grid}]
+        set py2 [expr {$py2 + $::lawvce::geometry::grid}]
+    }
+    lreplace $stack $index $index [::lawvce::geometry::rect Metal1 $px1 $py1 $px2 $py2]
+}
+
 # track order of one channel: the given order, or by the leftmost riser
 proc ::lawvce::route::track_order {channel nets lefts} {
     set name [dict get $channel name]
@@ -87,7 +107,7 @@ proc ::lawvce::route::track_order {channel nets lefts} {
 
 # Terminals go up or down on Metal2 risers to one Metal3 track a net in
 # each channel, and a net with tracks in several channels is joined on
-# Metal4 at its leftmost riser. A riser rises from the middle of its
+# Metal4 at its leftmost riser, or at the x that joins gives for it. A riser rises from the middle of its
 # terminal unless the terminal gives its x. The result is checked for
 # shorts and spaces against itself and the given obstacles before it is
 # returned.
@@ -222,7 +242,8 @@ proc ::lawvce::route::route {spec} {
         if {[lindex $rect 0] eq "Metal1"} {
             set left [expr {max($x1, $x - $riser / 2)}]
             set right [expr {min($x2, $x + $riser / 2)}]
-            foreach item [::lawvce::geometry::via_stack Metal1 $riser_layer [um $left] [um $y1] [um $right] [um $y2]] {
+            set stack [::lawvce::geometry::via_stack Metal1 $riser_layer [um $left] [um $y1] [um $right] [um $y2]]
+            foreach item [fill_pad $stack $rect] {
                 lappend rects [list {*}$item $net]
             }
         }
@@ -238,7 +259,14 @@ proc ::lawvce::route::route {spec} {
         dict lappend spans [list $name $net] $x
     }
 
-    # joins across channels
+    # joins across channels, at the leftmost riser unless given
+    set joins [expr {[dict exists $spec joins] ? [dict get $spec joins] : {}}]
+    dict for {net x} $joins {
+        set names [lmap name [dict keys $tracks] {expr {[dict exists $tracks $name $net] ? $name : [continue]}}]
+        if {[llength $names] < 2} {
+            error "join of net $net: the net has tracks in [llength $names] channel[expr {[llength $names] == 1 ? "" : "s"}], so there is nothing to join"
+        }
+    }
     set joined {}
     dict for {net number} $count {
         set names [lsort [lmap name [dict keys $tracks] {expr {[dict exists $tracks $name $net] ? $name : [continue]}}]]
@@ -252,6 +280,9 @@ proc ::lawvce::route::route {spec} {
             }
         }
         set x [tcl::mathfunc::min {*}$xs]
+        if {[dict exists $joins $net]} {
+            set x [nm [dict get $joins $net] "join of net $net"]
+        }
         set ys [lmap name $names {dict get $tracks $name $net}]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
