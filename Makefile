@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc wiring model model-schematic datasheet cace-views cace-install cace unit test clean
 
-all: netlist layout sweep choose plots size benches schematic cace-views
+all: netlist layout sweep choose plots size benches schematic cace-views model
 
 netlist: build/netlist/npn_cell.spice
 
@@ -124,10 +124,12 @@ trim-spread: build/netlist/lna.spice $(BENCHES)
 wiring:
 	$(LAWVCE) wiring $(TARGET)
 
-# The model is fitted to build/extracted/lna.spice and fails with "no extracted
-# netlist" until signoff/lna.toml gives lna a layout, so it is not in all yet.
-model: build/lawvce/sizing.csv
+# the two-port model, fitted to the extracted lna and held to it
+model: build/extracted/lna.spice build/lawvce/sizing.csv
 	$(LAWVCE) model $(TARGET)
+
+build/extracted/lna.spice: build/gds/lna.gds build/netlist/lna.spice signoff/lna.toml
+	signoff extract signoff/lna.toml lna
 
 # the same fit on the schematic netlist, into build/va/schematic
 model-schematic: build/netlist/lna.spice build/lawvce/sizing.csv
