@@ -59,14 +59,14 @@ model must lie within 0.5 dB of the block at 1.8, 2.7 and 3.6 GHz (the
 frequencies of the target file), and build/va/model_check.csv holds the
 comparison. A model that does not compile, and a missing netlist, fail.
 
-``make model`` fits the extracted netlist and fails with "no extracted
-netlist" while signoff/lna.toml gives lna no layout, so it is not part of
-``make`` yet. ``make model-schematic`` runs the same fit on
-build/netlist/lna.spice into build/va/schematic/, and views/lna.va is that
-fit until the block is extracted. Its first line names the command and the
-netlist it came from.
+``make model``, part of ``make``, fits build/extracted/lna.spice, which
+``signoff extract signoff/lna.toml lna`` writes from the layout with the
+wiring capacitance, and views/lna.va is that fit (under [[rebuilt]]). Its
+first line names the command and the netlist it came from. ``make
+model-schematic`` runs the same fit on build/netlist/lna.spice into
+build/va/schematic/.
 
-.. list-table:: model against the schematic, ``make model-schematic`` at commit 3bffc49
+.. list-table:: model against the extracted block, ``make model`` at commit f0e6ddc
    :header-rows: 1
    :widths: 16 16 22 22 24
 
@@ -77,49 +77,52 @@ netlist it came from.
      - difference (dB)
    * - S21
      - 1.8 GHz
-     - 19.0426
-     - 19.0438
-     - +0.0012
+     - 17.9545
+     - 17.9578
+     - +0.0033
    * - S21
      - 2.7 GHz
-     - 18.0059
-     - 18.0060
-     - +0.0001
+     - 16.2644
+     - 16.2631
+     - -0.0013
    * - S21
      - 3.6 GHz
-     - 16.8666
-     - 16.8660
-     - -0.0005
+     - 14.5915
+     - 14.5937
+     - +0.0022
    * - S11
      - 1.8 GHz
-     - -9.3053
-     - -9.3055
-     - -0.0002
+     - -8.0293
+     - -8.0261
+     - +0.0032
    * - S11
      - 2.7 GHz
-     - -9.3826
-     - -9.3822
-     - +0.0004
+     - -7.2400
+     - -7.2414
+     - -0.0013
    * - S11
      - 3.6 GHz
-     - -9.3663
-     - -9.3669
-     - -0.0006
+     - -6.6284
+     - -6.6262
+     - +0.0022
    * - NF
      - 1.8 GHz
-     - 2.8315
-     - 2.8294
-     - -0.0021
+     - 2.8786
+     - 2.8764
+     - -0.0022
    * - NF
      - 2.7 GHz
-     - 2.8510
-     - 2.8518
-     - +0.0008
+     - 2.9445
+     - 2.9454
+     - +0.0009
    * - NF
      - 3.6 GHz
-     - 2.8829
-     - 2.8817
-     - -0.0012
+     - 3.0410
+     - 3.0396
+     - -0.0013
+
+The fit to the schematic at commit 3bffc49 held the same figures within
+0.0021 dB.
 
 The admittances of the schematic take three poles, with numerators of order
 four, and Ycor takes two. The largest fit error is 0.021 % of Y22 and 0.1 %
