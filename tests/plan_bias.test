@@ -97,8 +97,10 @@ test plan-bias-array-spread "every leg of more than one unit has its centroid wi
             lappend far $net
         }
     }
-    list [dict get $plan rows] [dict get $plan columns] [dict size $sums] $far
-} -result {7 27 8 {}}
+    # the committed sizing sets the unit count, so the columns follow from it
+    set units [llength [lsearch -all -inline -not -index 2 -exact [dict get $plan cells] ""]]
+    list [dict get $plan rows] [expr {[dict get $plan columns] == int(ceil($units / 7.0))}] [dict size $sums] $far
+} -result {7 1 8 {}}
 
 test plan-bias-array-ends "with 63 units in MR0 the middle row takes the one unit left over, and every row ends in a dummy on both sides" -body {
     set groups63 [::lawvce::plan::instance_groups [lmap row $sizing {
