@@ -1,10 +1,10 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots wiring model model-schematic datasheet cace cace-check}
-    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|wiring|model|model-schematic|datasheet|cace|cace-check TARGET"
+    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots wiring model model-schematic datasheet cace cace-check views}
+    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|wiring|model|model-schematic|datasheet|cace|cace-check|views TARGET"
 }
 
-foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route plan_bias plan_rf wiring model datasheet cace} {
+foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route plan_bias plan_rf lef wiring model datasheet cace} {
     source [file join $::lawvce::home $part.tcl]
 }
 
@@ -42,6 +42,7 @@ proc ::lawvce::main {arguments} {
             datasheet   { ::lawvce::datasheet::run $target $build }
             cace        { ::lawvce::cace::write $target $build }
             cace-check  { ::lawvce::cace::check $target $build }
+            views       { ::lawvce::lef::write $build }
         }
     } message]} {
         puts stderr "lawvce $command: $message"
