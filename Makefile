@@ -10,9 +10,9 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc wiring model model-schematic datasheet cace-views cace-install cace unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc wiring views model model-schematic datasheet cace-views cace-install cace unit test clean
 
-all: netlist layout sweep choose plots size benches schematic cace-views model
+all: netlist layout sweep choose plots size benches schematic views cace-views model
 
 netlist: build/netlist/npn_cell.spice
 
@@ -123,6 +123,12 @@ trim-spread: build/netlist/lna.spice $(BENCHES)
 # wiring capacitance of the RF nets in the netlist that signoff run extracts
 wiring:
 	$(LAWVCE) wiring $(TARGET)
+
+# the LEF of lna from its layout plan, which views/lna.lef holds committed
+views: build/lef/lna.lef
+
+build/lef/lna.lef: build/layout/lna.json build/lawvce/sizing.csv lawvce/lef.tcl lawvce/pcells.tcl lawvce/geometry.tcl
+	$(LAWVCE) views $(TARGET)
 
 # the two-port model, fitted to the extracted lna and held to it
 model: build/extracted/lna.spice build/lawvce/sizing.csv
