@@ -1,11 +1,11 @@
 Views of the block
 ==================
 
-The block is handed to the level above as a symbol (views/lna.sym), a
-two-port Verilog-A model (views/lna.va), a datasheet (doc/datasheet.md) and a
-CACE datasheet (cace/lna.yaml). Every view is generated from the output of
-lawvce and of signoff, so a second target file rebuilds them all. The LEF
-view waits for the layout plan of the block and is not built yet.
+The block is handed to the level above as a symbol (views/lna.sym), a LEF
+(views/lna.lef), a two-port Verilog-A model (views/lna.va), a datasheet
+(doc/datasheet.md) and a CACE datasheet (cace/lna.yaml). Every view is
+generated from the output of lawvce and of signoff, so a second target file
+rebuilds them all.
 
 .. list-table::
    :header-rows: 1
@@ -14,6 +14,9 @@ view waits for the layout plan of the block and is not built yet.
    * - view
      - command
      - reads
+   * - views/lna.lef
+     - ``make views`` (``lawvce views``), run by ``make``
+     - build/layout/lna.json, build/lawvce/sizing.csv, the kit's sg13g2_tech.lef
    * - views/lna.va
      - ``make model`` (``lawvce model``)
      - build/extracted/lna.spice, views/trim.csv, benches/templates/sp.sp and nf.sp
@@ -23,6 +26,57 @@ view waits for the layout plan of the block and is not built yet.
    * - cace/lna.yaml, cace/templates/
      - ``make cace-views`` (``lawvce cace``), run by ``make``
      - signoff/lna.limits.toml, signoff/lna.toml, views/lna.sym, views/trim.csv, benches/templates/
+
+LEF
+---
+
+The LEF holds lna as one macro of class BLOCK. Its size is the bounding box
+of everything the layout plan draws, with the terminals and outlines of the
+PCells placed as the plan places them. The ports and their kinds come from
+the sizing table, as in the schematic, and every port is a pin on the metal
+and box of its label in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - pin
+     - direction
+     - use
+     - layer
+   * - rfin
+     - INPUT
+     - SIGNAL
+     - TopMetal1
+   * - rfout
+     - OUTPUT
+     - SIGNAL
+     - Metal5
+   * - vdd
+     - INOUT
+     - POWER
+     - Metal5
+   * - vss
+     - INOUT
+     - GROUND
+     - Metal3
+   * - trim[6] to trim[0]
+     - INPUT
+     - SIGNAL
+     - Metal2
+
+Every metal layer that the plan draws on is blocked over the whole cell
+except the pin boxes on that layer. The pins lie on the cell's edges, so the
+level above reaches them from outside and never routes over the block. Cut
+layers are not listed. Layer names are those of the kit's technology LEF, and
+the writer fails on metal that this LEF does not route, on a port without a
+label, on a label that names no port, and on a label that is not wholly on
+drawn metal of its own layer.
+
+``lawvce views`` and ``signoff run signoff/lna.toml --only drawn`` at commit
+f67752a wrote a macro of 263.785 by 257.085 um with 11 pins, and signoff's
+lef check passed its three items: the size, the pins on their own nets'
+metal, and no metal under neither a PIN nor an OBS.
 
 Verilog-A model
 ---------------

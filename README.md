@@ -6,7 +6,7 @@ lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulatio
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches, its schematic and its layout |
+| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches, its schematic, its layout and its LEF |
 | `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), the trim code sweep (`trim-sweep`), then `signoff run signoff/lna.toml`, the datasheet from that run and the CACE run held to it |
 
 Single steps have targets of their own.
@@ -31,6 +31,7 @@ Single steps have targets of their own.
 | `trim-sweep` | `lawvce trim-sweep` | the supply current at every trim code at typical, slow_hot and fast_hot (build/lawvce/trim_sweep.csv); fails on a step back of a whole LSB |
 | `trim-spread` | `signoff sim` and `lawvce trim-spread` | 300 mismatch samples at fast_hot on other seeds, outside CI: the greatest current and the codes at an end of the range (build/lawvce/trim_spread.csv) |
 | `crossings` | `signoff sim signoff/crossings.toml BENCH --schematic` | the benches at the crossing corners of passives against transistors, outside CI |
+| `views` | `lawvce views` | the LEF of lna from its layout plan (build/lef/lna.lef), which views/lna.lef holds committed |
 | `model` | `lawvce model` | the Verilog-A model fitted to build/extracted/lna.spice, compiled by openvaf into build/va/, and its S21, S11 and NF against the block; not in `make` until lna has a layout, and fails with "no extracted netlist" before |
 | `model-schematic` | `lawvce model-schematic` | the same fit on build/netlist/lna.spice, into build/va/schematic/ |
 | `datasheet` | `lawvce datasheet` | doc/datasheet.md and build/datasheet/*.png from the last `signoff run` |
@@ -40,7 +41,7 @@ Single steps have targets of their own.
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
 
-The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and doc/lna.rst, the bench rules in doc/benches.rst, the layout in doc/layout.rst, the model, datasheet and CACE views in doc/views.rst and the review of the plan in doc/design_review.rst. doc/datasheet.md is generated.
+The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and doc/lna.rst, the bench rules in doc/benches.rst, the layout in doc/layout.rst, the LEF, model, datasheet and CACE views in doc/views.rst and the review of the plan in doc/design_review.rst. doc/datasheet.md is generated.
 
 ## CACE and plain decks
 
