@@ -127,7 +127,7 @@ wiring:
 # the LEF of lna from its layout plan, which views/lna.lef holds committed
 views: build/lef/lna.lef
 
-build/lef/lna.lef: build/layout/lna.json build/lawvce/sizing.csv lawvce/lef.tcl lawvce/pcells.tcl lawvce/geometry.tcl
+build/lef/lna.lef: build/layout/lna.json build/lawvce/sizing.csv lawvce/lef.tcl lawvce/pcells.tcl lawvce/geometry.tcl lawvce/schematic.tcl
 	$(LAWVCE) views $(TARGET)
 
 # the two-port model, fitted to the extracted lna and held to it
