@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc wiring views model model-schematic datasheet cace-views cace-install cace unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc wiring views model model-schematic datasheet cace-views cace-install cace schematic-runs unit test clean
 
 all: netlist layout sweep choose plots size benches schematic views cace-views model
 
@@ -104,6 +104,7 @@ lna-report: build/netlist/lna.spice
 crossings: build/netlist/lna.spice signoff/crossings.toml
 	corners=$$(python3 -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("signoff/crossings.toml", "rb"))["corner"]))') || exit 1; \
 	status=0; \
+	mkdir -p build/signoff/schematic
 	for bench in sp nf supply step; do \
 		signoff sim signoff/crossings.toml $$bench --schematic --corner $$corners --samples 0 -j 2 --out build/signoff/crossings/$$bench || status=1; \
 	done; \
@@ -162,7 +163,19 @@ build/cace-venv/bin/cace: cace/requirements.txt
 
 # CACE on the schematic, held to the schematic values of the last signoff run
 cace: build/cace-venv/bin/cace build/netlist/lna.spice
+	$(MAKE) schematic-runs
 	$(LAWVCE) cace-check $(TARGET)
+
+# The benches on the schematic, which CACE is held to. signoff sim exits 1 when
+# a row misses, as s11 does, so its status is not judged here; cace-check fails
+# when a run left no values.
+schematic-runs: build/netlist/lna.spice $(BENCHES)
+	mkdir -p build/signoff/schematic
+	for bench in sp nf supply step; do \
+		rm -rf build/signoff/schematic/$$bench; \
+		signoff sim signoff/lna.toml $$bench --schematic --out build/signoff/schematic/$$bench > build/signoff/schematic_$$bench.log 2>&1 \
+			|| echo "signoff sim $$bench --schematic exited nonzero, see build/signoff/schematic_$$bench.log"; \
+	done
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -170,6 +183,7 @@ unit:
 test: unit check-noise check-extracted check-lna lna-report trim-sweep build/cace-venv/bin/cace
 	signoff run signoff/lna.toml
 	$(LAWVCE) datasheet $(TARGET)
+	$(MAKE) schematic-runs
 	$(LAWVCE) cace-check $(TARGET)
 
 clean:

@@ -4,6 +4,7 @@ namespace eval ::lawvce::cace {
     # benches that CACE runs through a template of its own
     variable benches {sp nf supply step}
     variable diodes {mos_tt dio_tt mos_ss dio_ss mos_ff dio_ff}
+    variable schematic_benches {sp nf supply step}
     # corner rows that differ from signoff's by more than this fail lawvce cace-check;
     # CACE prints three decimals
     variable agreement 0.002
@@ -432,12 +433,33 @@ proc ::lawvce::cace::run_cace {groups build} {
     }
 }
 
-# the last CACE run held to the last signoff run
+# Once lna has a layout, signoff run prints only the extracted figures, so
+# the schematic figures that CACE is held to come from signoff sim runs of
+# each bench on the schematic, under build/signoff/schematic/BENCH.
+proc ::lawvce::cace::schematic_values {specification build} {
+    variable schematic_benches
+    set values {}
+    foreach bench $schematic_benches {
+        set path [file join $build signoff schematic $bench spec values.csv]
+        if {![file exists $path]} {
+            error "$path: no schematic run of $bench (signoff sim signoff/lna.toml $bench --schematic --out build/signoff/schematic/$bench)"
+        }
+        dict for {row found} [::lawvce::datasheet::read_values $path [dict keys $specification]] {
+            if {[dict exists $values $row]} {
+                error "$path: row $row is also in the run of another bench"
+            }
+            dict set values $row $found
+        }
+    }
+    return $values
+}
+
+# the last CACE run held to the schematic runs of signoff
 proc ::lawvce::cace::check {target build} {
     set specification [specification]
     set groups [groups $specification [dict keys [::lawvce::limits::corners]]]
     run_cace $groups $build
-    set values [::lawvce::datasheet::read_values [file join $build signoff lna spec values.csv] [dict keys $specification]]
+    set values [schematic_values $specification $build]
     lassign [compare $specification $groups [last_run $build] $values] compared missed
     puts "cace_figures_compared = $compared"
     puts "cace_figures_missed = [llength $missed]"

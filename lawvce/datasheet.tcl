@@ -5,7 +5,8 @@ package require sha256
 namespace eval ::lawvce::datasheet {
     variable table_columns {Row Limit Worst Unit Where Least Greatest Status}
     variable value_columns {row where value unit netlist}
-    variable netlists {extracted schematic}
+    # signoff names the extracted netlist layout
+    variable netlists {layout schematic}
     # table.md prints five significant digits
     variable rounding 1e-4
     # pin, direction in the symbol, kind, type in CACE and function

@@ -87,7 +87,7 @@ foreach {name file message} {
     nan     datasheet_values_nan.csv     {*datasheet_values_nan.csv line 4: value 'nan' is not a finite number}
     header  datasheet_values_header.csv  {*datasheet_values_header.csv: header 'row,corner,value,unit,netlist' is not row,where,value,unit,netlist}
     unknown datasheet_values_unknown.csv {*datasheet_values_unknown.csv line 4: no row gain in the specification}
-    netlist datasheet_values_netlist.csv {*datasheet_values_netlist.csv line 2: netlist 'drawn' is not one of extracted, schematic}
+    netlist datasheet_values_netlist.csv {*datasheet_values_netlist.csv line 2: netlist 'drawn' is not one of layout, schematic}
     empty   datasheet_values_empty.csv   {*datasheet_values_empty.csv: no values}
 } {
     test datasheet-values-$name "a garbled values.csv fails and names its fault" -body {
