@@ -31,6 +31,8 @@ proc ::lawvce::benches::generate {template name trim} {
     dict for {kind mark} $marks {
         set found($kind) [lsearch -all -exact $lines $mark]
     }
+    # the hold mark may be indented like the reset before it in a loop
+    set found(hold) [lsearch -all -exact [lmap line $lines {string trimleft $line}] [dict get $marks hold]]
     if {[llength $found(dut)] != 1 || $found(dut) > $start} {
         error "$template: not exactly one '[dict get $marks dut]' line ahead of .control"
     }
@@ -71,8 +73,11 @@ proc ::lawvce::benches::generate {template name trim} {
         } elseif {$line eq [dict get $marks trim]} {
             append text "set num_threads=1\n"
             append text [::lawvce::trim::control $bits $target $supply_source]
-        } elseif {$line eq [dict get $marks hold]} {
-            append text [::lawvce::trim::hold $bits]
+        } elseif {[string trimleft $line] eq [dict get $marks hold]} {
+            set indent [string range $line 0 end-[string length [dict get $marks hold]]]
+            foreach held [split [string trimright [::lawvce::trim::hold $bits] \n] \n] {
+                append text "$indent$held\n"
+            }
         } else {
             append text "$line\n"
         }
