@@ -9,7 +9,7 @@ TCLSH := tclsh
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings settling plots size size-search benches schematic unit test clean
 
 all: netlist layout sweep choose plots size benches schematic
 
@@ -55,7 +55,7 @@ size-search: build/lawvce/bias_point.csv $(SIZE_SOURCES)
 	$(LAWVCE) size-search $(TARGET)
 
 # lawvce size writes build/lawvce/trim.csv beside sizing.csv
-BENCHES := $(foreach bench,sp nf supply step,build/benches/$(bench).sp)
+BENCHES := $(foreach bench,sp nf supply step p1db iip3,build/benches/$(bench).sp)
 
 benches: $(BENCHES)
 

@@ -1,5 +1,5 @@
 namespace eval ::lawvce::benches {
-    variable names {sp nf supply step}
+    variable names {sp nf supply step p1db iip3}
     variable supply_source vsup
     variable supply_node vdd
     # lines of a template that the generator replaces
