@@ -96,6 +96,21 @@ crossings: build/netlist/lna.spice signoff/crossings.toml
 	done; \
 	exit $$status
 
+# The large-signal benches with every settling time doubled, at the five corners,
+# outside CI. Each .param line of a settling time is rewritten as twice its
+# value, and the rule fails when a bench has no such line.
+settling: build/netlist/lna.spice signoff/settling.toml benches/p1db.sp benches/iip3.sp
+	mkdir -p build/settling
+	for bench in p1db iip3; do \
+		sed -E 's/^\.param (first_settle|settle)=(.+)$$/.param \1={2*(\2)}/' benches/$$bench.sp > build/settling/$$bench.sp || exit 1; \
+		grep -q '^\.param settle={2\*' build/settling/$$bench.sp || { echo "benches/$$bench.sp sets no settle"; exit 1; }; \
+	done
+	status=0; \
+	for bench in p1db iip3; do \
+		signoff sim signoff/settling.toml $${bench}_settling --schematic --samples 0 -j 4 --out build/signoff/settling/$$bench || status=1; \
+	done; \
+	exit $$status
+
 # every trim code at typical and the two hot corners; fails on a step back of a whole LSB
 trim-sweep: build/netlist/lna.spice build/lawvce/sizing.csv
 	$(LAWVCE) trim-sweep $(TARGET)
