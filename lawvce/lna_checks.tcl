@@ -1,6 +1,8 @@
 namespace eval ::lawvce::lna_checks {
     variable gain_bound_db 2.5
     variable noise_bound_db 0.1
+    # gain of the p1db bench at its lowest power against S21 of the sp bench
+    variable small_gain_bound_db 0.3
     variable frequency 2.7e9
     variable hbt_figures {gm gpi go gx cbe cbc cbep cbcp}
     variable mos_figures {gm gds cgs cgsol cgd cgdol cjd cjs}
@@ -301,6 +303,7 @@ proc ::lawvce::lna_checks::run {target build} {
     variable frequency
     variable gain_bound_db
     variable noise_bound_db
+    variable small_gain_bound_db
     lassign [inputs $build] rows netlist trim
     set folder [file join $build lawvce checks lna]
     set benches [file join $build benches]
@@ -318,6 +321,16 @@ proc ::lawvce::lna_checks::run {target build} {
     set passed [judge $gain_error $gain_bound_db]
     if {!$passed} {
         puts "FAIL s21_hand_error_db"
+    }
+
+    set small [dict get [run_deck [file join $folder p1db] p1db \
+        [wrap [file join $benches p1db.sp] $netlist] gain_small_db] gain_small_db]
+    puts [format "gain_small_db = %.4f" $small]
+    set small_error [expr {$small - $bench}]
+    puts [format "gain_small_error_db = %.4f" $small_error]
+    if {![judge $small_error $small_gain_bound_db]} {
+        puts "FAIL gain_small_error_db"
+        set passed 0
     }
 
     set direct [dict get [run_deck [file join $folder nf] nf \

@@ -103,6 +103,12 @@ foreach {difference passed} {0.099 1 0.101 0 -0.099 1 -0.101 0} {
     } -result $passed
 }
 
+foreach {difference passed} {0.29 1 0.31 0 -0.29 1 -0.31 0} {
+    test lna-checks-small-gain-judge-$difference "the p1db bench's gain at its lowest power meets S21 at 2.7 GHz within 0.3 dB either way" -body {
+        ::lawvce::lna_checks::judge $difference $::lawvce::lna_checks::small_gain_bound_db
+    } -result $passed
+}
+
 # inputs
 
 test lna-checks-run-no-sizing "the check fails without a sizing table" -body {
