@@ -29,6 +29,7 @@ rsource source rfin 50
 .control
 * @TRIM@
 
+set first_run = 1
 foreach tone -40 -34
   alterparam tone_dbm=$tone
   reset
@@ -77,8 +78,9 @@ foreach tone -40 -34
     let index = index + 1
   end
   let input_dbm = $tone
-  if $tone eq -40
+  if $first_run eq 1
     set plot_low = $curplot
+    set first_run = 0
   else
     set plot_high = $curplot
   end
@@ -104,7 +106,7 @@ print iip3_lower_dbm iip3_upper_dbm iip3_dbm
 
 * An intercept read off a product that does not rise at 3 dB/dB, or off a
 * tone that does not rise at 1 dB/dB, is no third-order intercept. The
-* tests are written so that a slope that is not a number fails too.
+* conditions are written so that a slope that is not a number fails too.
 if not (abs(slope_tone_lower - 1) le 0.1 and abs(slope_tone_upper - 1) le 0.1)
   echo "Error: the tones rise at $&slope_tone_lower and $&slope_tone_upper dB/dB, not 1 +- 0.1"
 end

@@ -34,13 +34,11 @@ foreach megahertz 1800 2700 3600
   alterparam freq_mhz=$megahertz
   reset
   * @HOLD@
-  let step_exact = 1/($megahertz*1e6*p1db_points)
-  set tstep = "$&step_exact"
+  let tstep = 1/($megahertz*1e6*p1db_points)
   let tstop = p1db_first_hold + (p1db_steps - 1)*p1db_hold
-  let first_end = p1db_first_hold
   delete all
-  stop when time > $&first_end
-  tran $tstep $&tstop 0 $tstep
+  stop when time > $&p1db_first_hold
+  tran $&tstep $&tstop 0 $&tstep
 
   * window of whole periods
   let frequency = $megahertz*1e6
