@@ -96,20 +96,19 @@ crossings: build/netlist/lna.spice signoff/crossings.toml
 	done; \
 	exit $$status
 
-# The large-signal benches with every settling time doubled, at the five corners,
-# outside CI. Each .param line of a settling time is rewritten as twice its
-# value, and the rule fails when a bench has no such line.
+# The large-signal benches with every settling time scaled by SETTLING_FACTOR
+# (doubled unless set), at SETTLING_CORNERS, outside CI. Each .param line of a
+# settling time is rewritten, and the rule fails when a bench has no such line.
+SETTLING_FACTOR ?= 2
+SETTLING_CORNERS ?= typical,slow_hot,fast_cold,slow_cold,fast_hot
+
 settling: build/netlist/lna.spice signoff/settling.toml benches/p1db.sp benches/iip3.sp
-	mkdir -p build/settling
+	mkdir -p build/settling/x$(SETTLING_FACTOR)
 	for bench in p1db iip3; do \
-		sed -E 's/^\.param (first_settle|settle)=(.+)$$/.param \1={2*(\2)}/' benches/$$bench.sp > build/settling/$$bench.sp || exit 1; \
-		grep -q '^\.param settle={2\*' build/settling/$$bench.sp || { echo "benches/$$bench.sp sets no settle"; exit 1; }; \
+		sed -E 's/^\.param (first_settle|settle)=(.+)$$/.param \1={$(SETTLING_FACTOR)*(\2)}/' benches/$$bench.sp > build/settling/x$(SETTLING_FACTOR)/$$bench.sp || exit 1; \
+		grep -q '^\.param settle={$(SETTLING_FACTOR)\*' build/settling/x$(SETTLING_FACTOR)/$$bench.sp || { echo "benches/$$bench.sp sets no settle"; exit 1; }; \
 	done
-	status=0; \
-	for bench in p1db iip3; do \
-		signoff sim signoff/settling.toml $${bench}_settling --schematic --samples 0 -j 4 --out build/signoff/settling/$$bench || status=1; \
-	done; \
-	exit $$status
+	signoff sim signoff/settling.toml p1db_settling iip3_settling -D factor=$(SETTLING_FACTOR) --schematic --corner $(SETTLING_CORNERS) --samples 0 -j 4 --out build/signoff/settling/x$(SETTLING_FACTOR)
 
 # every trim code at typical and the two hot corners; fails on a step back of a whole LSB
 trim-sweep: build/netlist/lna.spice build/lawvce/sizing.csv
