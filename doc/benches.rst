@@ -12,9 +12,6 @@ single-threaded. signoff sets ``num_threads=1`` for its own runs, and each
 bench sets it again as its first control line, so that the runs of
 ``make check-lna`` are single-threaded too.
 
-The sp, nf, supply and step benches are built. The p1db and iip3 benches
-are not built yet, and this page describes them as planned.
-
 .. list-table::
    :header-rows: 1
    :widths: 10 40 28 22
@@ -41,17 +38,19 @@ are not built yet, and this page describes them as planned.
      - as planned
      - idd_on_ma, settle_us
    * - p1db
-     - single-tone transient at 2.7 GHz, input power stepped by 2 dB
-     - 8 powers
-     - ip1db_dbm
+     - one tone at 1.8, 2.7 and 3.6 GHz in turn, input power stepped up by
+       2 dB from -40 dBm
+     - at most 20 powers a frequency
+     - ip1db_dbm, gain_small_db
    * - iip3
-     - two tones at 2.65 and 2.75 GHz, -40 dBm each, 20 ns window after
-       5 ns of settling
-     - one run
+     - two tones at 2.65 and 2.75 GHz, -40 and -34 dBm a tone
+     - two runs
      - iip3_dbm
 
-The band is 1.8 to 3.6 GHz. Each short form must take under a minute a corner
-on the extracted netlist on one core. Every bench also prints the trim code
+The band is 1.8 to 3.6 GHz. Each short form of the small-signal benches must
+take under a minute a corner on the extracted netlist on one core, and the
+two large-signal benches together under two minutes, which they do not meet
+(see Large-signal benches). Every bench also prints the trim code
 (trim_code) and the supply current after the trim (trim_ma).
 
 Generated benches
@@ -80,8 +79,8 @@ template is an ordinary bench with three marks, each on a line of its own.
      - the line after ``.control``
      - ``set num_threads=1`` and the trim search
    * - ``* @HOLD@``
-     - the line after every ``reset``
-     - the code set again, bit by bit
+     - the line after every ``reset``, with the same indent
+     - the code set again, bit by bit, with that indent
 
 The generator fails on a template that breaks one of these rules, that has no
 supply source ``vsup vdd 0``, that instantiates ``xdut`` itself, or that names
@@ -196,10 +195,11 @@ are not in the locked file and are carried by signoff/lna.toml.
    * - ip1db
      - p1db.ip1db_dbm
      - at least -25 dBm
-     - stretch, 2.7 GHz
+     - stretch, least over 1.8, 2.7 and 3.6 GHz
 
-IIP3 is recorded as a goal with no bound, because the specification gives it
-no limit.
+The locked row names 2.7 GHz, and the bench judges the least of the three
+frequencies, which is never above the figure at 2.7 GHz. IIP3 is recorded as
+a goal with no bound, because the specification gives it no limit.
 
 Small-signal benches
 --------------------
@@ -298,14 +298,240 @@ a small current sink is added at the base-bias node.
 Large-signal benches
 --------------------
 
-The p1db bench steps the input power of a single 2.7 GHz tone by 2 dB over
-8 powers and prints the input 1 dB compression point. The eight powers must
-span the compression point, because a point outside them would be an
-extrapolation.
+The p1db and iip3 benches are transients. Each drives rfin from a 50 ohm
+source of stated available power, loads rfout with 50 ohm and reads the
+output power at each frequency of interest by a single-bin DFT over a window
+of whole periods, after the bias network has settled under drive. The trim
+search runs first, so the drive is applied with the code held.
 
-The iip3 bench applies two tones at 2.65 and 2.75 GHz of -40 dBm each,
-discards the first 5 ns and takes the third-order products from the following
-20 ns window.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - setting
+     - p1db
+     - iip3
+   * - tones
+     - one, at 1.8, 2.7 and 3.6 GHz in turn
+     - 2.65 and 2.75 GHz of equal power
+   * - input power
+     - -40 dBm, then up in steps of 2 dB, at most 20 steps (-2 dBm)
+     - -40 and -34 dBm a tone, one run each
+   * - settling
+     - 800 ns at -40 dBm, 400 ns at every later step
+     - 500 ns
+   * - window
+     - the last 10 ns of each step (18, 27 and 36 periods)
+     - the last 20 ns of the run (one period of 50 MHz, 53 and 55 periods
+       of the tones)
+   * - time step
+     - a sixteenth of the period, as tstep and tmax
+     - 20 ps as tstep and tmax, 1000 samples in the window
+   * - tolerances
+     - ngspice defaults
+     - ``reltol=1e-4``, ``trtol=70``
+   * - figures
+     - ip1db_1800mhz_dbm, ip1db_2700mhz_dbm, ip1db_3600mhz_dbm, the least
+       of them as ip1db_dbm, the gain at -40 dBm at each frequency
+       (gain_1800mhz_db and so on) and at 2.7 GHz as gain_small_db
+     - iip3_lower_dbm, iip3_upper_dbm, the lesser as iip3_dbm, and the
+       slopes slope_tone_lower, slope_tone_upper, slope_im3_lower and
+       slope_im3_upper
+
+P1dB bench
+~~~~~~~~~~
+
+The source is a behavioural voltage whose power steps in time. The run is
+paused at the end of each step (``stop when`` and ``resume``), the gain of
+that step is read from its window, and the bench moves to the next frequency
+at the first step whose gain is more than 1 dB under the gain at -40 dBm.
+The 1 dB point is interpolated between that step and the one before, with
+the gain as a ratio taken as linear in the input power in mW. This is exact
+for third-order compression.
+
+ngspice shortens its time steps where the block compresses hard, so the
+samples of a window are not always evenly spaced. The bench therefore
+integrates the output against the cosine and the sine of the tone by the
+trapezoid rule over exactly the window, with the output at both ends
+interpolated. The run is void when the window is not a whole number of
+periods at a frequency, when a step has no output at the tone, or when the
+gain has not fallen 1 dB by the highest power.
+
+gain_small_db is the gain at -40 dBm at 2.7 GHz. ``make check-lna`` runs the
+bench at typical and compares gain_small_db with S21 at 2.7 GHz from the sp
+bench, within 0.3 dB. The block is not small-signal at -40 dBm, because the
+rectified drive already raises its bias. In ``make check-lna`` at commit
+18c1b14, gain_small_db was 18.26 dB against an S21 of 18.01 dB, 0.25 dB
+over it and 0.05 dB inside the bound.
+
+IIP3 bench
+~~~~~~~~~~
+
+The two tones come from two sine sources in series behind one 50 ohm
+resistor. Each run reads the output at 2.55, 2.65, 2.75 and 2.85 GHz. The
+intercept of each side is the input power plus half the distance from the
+tone down to its neighbouring product, at -40 dBm: 2.55 GHz against
+2.65 GHz for the lower side and 2.85 GHz against 2.75 GHz for the upper
+side. The slopes are the rise of each output power from -40 to -34 dBm over
+the 6 dB of the input.
+
+The run is void when a tone rises at a slope outside 1 +- 0.1 dB/dB, when a
+product rises at a slope outside 3 +- 0.3 dB/dB, when the window is not a
+whole number of periods of both tones, or when the samples of the window are
+not evenly spaced. A slope that is not a number also voids the run.
+
+A single-bin DFT of evenly spaced samples over whole periods is exact for
+every frequency under half the sample rate, so the error of the window
+comes from the simulation alone. On the test block below, whose products at
+-40 dBm lie 59 dB under the tones, the default reltol of 1e-3 gave a product
+slope of 3.10 dB/dB and an intercept 0.28 dB over the closed form. With
+reltol = 1e-4 the slope is 2.995 dB/dB and the intercept lies within
+0.03 dB. reltol also tightens the truncation-error control, which then
+shortened the steps on the filtered test block and left the window unevenly
+sampled, so trtol is raised to 70 and the step stays at tmax.
+
+Settling under drive
+~~~~~~~~~~~~~~~~~~~~
+
+Under drive the base-emitter junctions rectify, the collector currents rise
+and the bias points of both stages follow over several hundred nanoseconds.
+In a staircase the bias lags the power, and the lag lowers the gain of each
+step. The lag matters most at slow_hot, where the gain expands least before
+it compresses and the 1 dB point lies where the bias is still moving. The
+settling was chosen from runs with both settling times of the p1db bench
+scaled by a factor, ``make settling SETTLING_FACTOR=F
+SETTLING_CORNERS=slow_hot``, at slow_hot.
+
+.. list-table:: ip1db at slow_hot with both settling times of the p1db bench scaled (``make settling``)
+   :header-rows: 1
+   :widths: 12 28 20 20 20
+
+   * - factor
+     - settling at -40 dBm, later steps
+     - 1.8 GHz (dBm)
+     - 2.7 GHz (dBm)
+     - 3.6 GHz (dBm)
+   * - 0.25
+     - 200 ns, 100 ns
+     - -22.604
+     - -21.236
+     - -19.864
+   * - 0.5
+     - 400 ns, 200 ns
+     - -22.445
+     - -21.017
+     - -19.636
+   * - 1
+     - 800 ns, 400 ns
+     - -22.389
+     - -20.949
+     - -19.567
+   * - 2
+     - 1600 ns, 800 ns
+     - -22.365
+     - -20.919
+     - -19.534
+
+The row of factor 1 is the bench itself, run by ``signoff sim
+signoff/lna.toml p1db --schematic --samples 0``. Each doubling raises the
+1 dB point by half or less of the rise of the doubling before, so the bench
+lies within 0.07 dB of a staircase held until it settles. A factor of
+0.5 would meet the doubled-settling bound of 0.1 dB by only 0.03 dB at
+3.6 GHz, and the bench takes twice that settling for a margin.
+
+The bench holds 800 ns at -40 dBm and 400 ns at every later step. The iip3
+bench settles 500 ns. The run with every settling time doubled (``make
+settling``) moved the figures as below, against ``signoff sim
+signoff/lna.toml BENCH --schematic --samples 0``. Both ran on the benches of
+commit 777f7bc, except the doubled iip3 run, which ran on those of commit
+43a6d66, whose control lines differ only in how the run at the lower power
+is kept. The iip3 runs are void, because the products of the present block
+rise at 1.6 to 2.3 dB/dB, and the table compares the figures that they print
+before the slope check.
+
+.. list-table:: figures with the settling of the benches and with every settling time doubled
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - ip1db_dbm
+     - doubled
+     - largest move at one frequency (dB)
+     - iip3_dbm
+     - doubled
+     - move (dB)
+   * - typical
+     - -20.722
+     - -20.725
+     - 0.008
+     - -23.550
+     - -23.545
+     - 0.005
+   * - slow_hot
+     - -22.389
+     - -22.365
+     - 0.033
+     - -22.191
+     - -22.189
+     - 0.002
+   * - fast_cold
+     - -20.107
+     - -20.097
+     - 0.023
+     - -24.925
+     - -24.921
+     - 0.004
+   * - slow_cold
+     - -22.137
+     - -22.132
+     - 0.011
+     - -23.605
+     - -23.591
+     - 0.014
+   * - fast_hot
+     - -19.423
+     - -19.421
+     - 0.003
+     - -22.661
+     - -22.661
+     - 0.000
+
+No figure moves by more than 0.033 dB, against the bound of 0.1 dB.
+
+Run time
+~~~~~~~~
+
+Run by ``signoff sim signoff/lna.toml BENCH --schematic --samples 0 -j 4``,
+each run on one core of four, the p1db bench took 661 to 811 s a corner and
+the iip3 bench 97 to 101 s. The p1db bench at typical took 652 s with
+``--corner typical -j 1``, and the iip3 bench at fast_hot, the last of its
+runs and alone, 43 s. Both benches together therefore take about 12 minutes
+a corner on one core, six times the two minutes that the plan allows. The
+time goes to the settling, about 5 us of simulated time at each frequency in
+steps of a sixteenth of a period, and the table of factors above shows that
+shorter settling moves the 1 dB point by more than the doubled-settling
+bound allows. ``signoff run`` and ``make check-lna`` in CI run the p1db
+bench six times.
+
+Test block
+~~~~~~~~~~
+
+tests/large_signal.test generates both benches from their templates with the
+trim table of the tests, replaces the block by a made-up one from
+tests/cases/ and runs them, so the control code of the product is the code
+under test. benches_cubic.spice has a 50 ohm input and gives
+y = a1 x + a3 x^3 of the input voltage behind 50 ohm. For a tone of
+amplitude A at the input, A^2 = 4/3 a1 / abs(a3) at the intercept and
+A^2 = (1 - 10^(-1/20)) 4/3 a1 / abs(a3) at the 1 dB point. With a1 = 14 and
+a3 = -2000 both benches reproduce these within 0.2 dB. The other cases plant
+a window of 10.1 ns and of 19 ns on a copy of the bench, put the slopes of
+the tones and of the products on each side of their bands (with a
+fifth-order term from benches_fifth.spice), put the 1 dB point 0.2 dB under
+and over the highest power, and make each frequency and each side the least
+in turn with the filters of benches_filtered.spice. A block without
+compression or without output voids the run. ngspice evaluates ``x^3`` and
+``pow(x, 3)`` in a behavioural source as the cube of ``abs(x)``, so the
+made-up blocks write their powers as products.
 
 Mismatch
 --------
