@@ -506,7 +506,7 @@ each run on one core of four, the p1db bench took 661 to 811 s a corner and
 the iip3 bench 97 to 101 s. The p1db bench at typical took 652 s with
 ``--corner typical -j 1``, and the iip3 bench at fast_hot, the last of its
 runs and alone, 43 s. Both benches together therefore take about 12 minutes
-a corner on one core, six times the two minutes that the plan allows. The
+a corner on one core, six times the two minutes allowed for them. The
 time goes to the settling, about 5 us of simulated time at each frequency in
 steps of a sixteenth of a period, and the table of factors above shows that
 shorter settling moves the 1 dB point by more than the doubled-settling

@@ -28,6 +28,7 @@ Single steps have targets of their own.
 | `trim-sweep` | `lawvce trim-sweep` | the supply current at every trim code at typical, slow_hot and fast_hot (build/lawvce/trim_sweep.csv); fails on a step back of a whole LSB |
 | `trim-spread` | `signoff sim` and `lawvce trim-spread` | 300 mismatch samples at fast_hot on other seeds, outside CI: the greatest current and the codes at an end of the range (build/lawvce/trim_spread.csv) |
 | `crossings` | `signoff sim signoff/crossings.toml BENCH --schematic` | the benches at the crossing corners of passives against transistors, outside CI |
+| `settling` | `signoff sim signoff/settling.toml` | the p1db and iip3 benches with every settling time scaled by `SETTLING_FACTOR` (twice unless set) at `SETTLING_CORNERS`, outside CI |
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
 
