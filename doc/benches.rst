@@ -121,7 +121,7 @@ Rows
 
 The rows below hold on the extracted netlist at each of the five corners of
 signoff/lna.limits.toml (typical, slow_hot, fast_cold, slow_cold and
-fast_hot) unless the last column says otherwise. The four rows marked as added
+fast_hot) unless the last column says otherwise. The five rows marked as added
 are not in the locked file and are carried by signoff/lna.toml.
 
 .. list-table::
@@ -196,10 +196,18 @@ are not in the locked file and are carried by signoff/lna.toml.
      - p1db.ip1db_dbm
      - at least -25 dBm
      - stretch, least over 1.8, 2.7 and 3.6 GHz
+   * - added
+     - iip3.iip3_dbm
+     - none
+     - stretch, the worse side, from -40 dBm a tone
 
 The locked row names 2.7 GHz, and the bench judges the least of the three
 frequencies, which is never above the figure at 2.7 GHz. IIP3 is recorded as
-a goal with no bound, because the specification gives it no limit.
+a goal with no bound, because the specification gives it no limit. signoff
+runs only the benches that rows use, so signoff/lna.toml adds a stretch row
+iip3 on iip3.iip3_dbm with no limit, and the iip3 bench runs at every corner.
+The goal itself stays open, because it names iip3.iip3_dbm, and signoff
+names the figures of a run spec.ROW.VIEW (spec.iip3.schematic here).
 
 Small-signal benches
 --------------------
