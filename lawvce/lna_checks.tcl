@@ -1,6 +1,8 @@
 namespace eval ::lawvce::lna_checks {
     variable gain_bound_db 2.5
     variable noise_bound_db 0.1
+    # gain of the p1db bench at its lowest power against S21 of the sp bench
+    variable small_gain_bound_db 0.3
     variable frequency 2.7e9
     variable hbt_figures {gm gpi go gx cbe cbc cbep cbcp}
     variable mos_figures {gm gds cgs cgsol cgd cgdol cjd cjs}
@@ -334,6 +336,26 @@ proc ::lawvce::lna_checks::run {target build} {
     }
     if {!$passed} {
         error "bench checks failed"
+    }
+}
+
+# The p1db bench's gain at its lowest power against the sp bench's S21 at
+# 2.7 GHz. The p1db bench takes about 11 minutes a corner, so this runs
+# outside CI (make check-p1db).
+proc ::lawvce::lna_checks::small_gain {target build} {
+    variable small_gain_bound_db
+    lassign [inputs $build] rows netlist trim
+    set folder [file join $build lawvce checks p1db]
+    set benches [file join $build benches]
+    set bench [dict get [run_deck [file join $folder sp] sp [wrap [file join $benches sp.sp] $netlist] {s21_2g7_db}] s21_2g7_db]
+    set small [dict get [run_deck [file join $folder p1db] p1db \
+        [wrap [file join $benches p1db.sp] $netlist] gain_small_db] gain_small_db]
+    puts [format "s21_bench_db = %.4f" $bench]
+    puts [format "gain_small_db = %.4f" $small]
+    set small_error [expr {$small - $bench}]
+    puts [format "gain_small_error_db = %.4f" $small_error]
+    if {![judge $small_error $small_gain_bound_db]} {
+        error "FAIL gain_small_error_db"
     }
 }
 

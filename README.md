@@ -26,7 +26,7 @@ Single steps have targets of their own.
 | `schematic` | `lawvce schematic-lna` | lna schematic, symbol and netlist |
 | `check-noise`, `check-yopt` | `lawvce check-noise`, `lawvce check-yopt` | noise parameters against direct NF, Yopt, hand and scaling checks |
 | `check-extracted` | `lawvce check-extracted` | the check point on the extracted npn_cell |
-| `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run |
+| `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run, and the small-signal gain of the p1db bench against S21 of the sp bench |
 | `lna-report` | `lawvce report-lna` | the LNA operating point and trim code at every corner, its noise shares, and the input admittance at b1 split by element |
 | `trim-sweep` | `lawvce trim-sweep` | the supply current at every trim code at typical, slow_hot and fast_hot (build/lawvce/trim_sweep.csv); fails on a step back of a whole LSB |
 | `trim-spread` | `signoff sim` and `lawvce trim-spread` | 300 mismatch samples at fast_hot on other seeds, outside CI: the greatest current and the codes at an end of the range (build/lawvce/trim_spread.csv) |
@@ -38,6 +38,7 @@ Single steps have targets of their own.
 | `cace-views` | `lawvce cace` | build/cace/lna.yaml and build/cace/templates/, which cace/ holds committed |
 | `cace-install` | | CACE at the version of cace/requirements.txt in build/cace-venv |
 | `cace` | `lawvce cace-check` | CACE on the schematic, every figure held to the schematic value of the last `signoff run` |
+| `settling` | `signoff sim signoff/settling.toml` | the p1db and iip3 benches with every settling time scaled by `SETTLING_FACTOR` (twice unless set) at `SETTLING_CORNERS`, outside CI |
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
 
