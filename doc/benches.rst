@@ -206,11 +206,12 @@ are not in the locked file and are carried by signoff/lna.toml.
 
 The locked row names 2.7 GHz, and the bench judges the least of the three
 frequencies, which is never above the figure at 2.7 GHz. IIP3 is recorded as
-a goal with no bound, because the specification gives it no limit. signoff
-runs only the benches that rows use, so signoff/lna.toml adds a stretch row
-iip3 on iip3.iip3_dbm with no limit, and the iip3 bench runs at every corner.
-The goal itself stays open, because it names iip3.iip3_dbm, and signoff
-names the figures of a run spec.ROW.VIEW (spec.iip3.schematic here).
+a goal with no bound, because the specification gives it no limit. Neither
+bench is in signoff/lna.toml yet, because together they take about six
+times the time allowed for them (see Run time), which ``signoff run`` in CI
+cannot carry, so ip1db stands as not measured and the goal as open. The goal
+would stay open even with the iip3 bench run, because it names
+iip3.iip3_dbm, and signoff names the figures of a run spec.ROW.VIEW.
 
 Small-signal benches
 --------------------
@@ -368,11 +369,12 @@ interpolated. The run is void when the window is not a whole number of
 periods at a frequency, when a step has no output at the tone, or when the
 gain has not fallen 1 dB by the highest power.
 
-gain_small_db is the gain at -40 dBm at 2.7 GHz. ``make check-lna`` runs the
-bench at typical and compares gain_small_db with S21 at 2.7 GHz from the sp
+gain_small_db is the gain at -40 dBm at 2.7 GHz. ``make check-p1db``, outside
+CI, runs the bench at typical and compares gain_small_db with S21 at 2.7 GHz from the sp
 bench, within 0.3 dB. The block is not small-signal at -40 dBm, because the
 rectified drive already raises its bias. In ``make check-lna`` at commit
-18c1b14, gain_small_db was 18.26 dB against an S21 of 18.01 dB, 0.25 dB
+18c1b14, where this check was run before it moved to ``make check-p1db``,
+gain_small_db was 18.26 dB against an S21 of 18.01 dB, 0.25 dB
 over it and 0.05 dB inside the bound.
 
 IIP3 bench
@@ -521,8 +523,7 @@ a corner on one core, six times the two minutes allowed for them. The
 time goes to the settling, about 5 us of simulated time at each frequency in
 steps of a sixteenth of a period, and the table of factors above shows that
 shorter settling moves the 1 dB point by more than the doubled-settling
-bound allows. ``signoff run`` and ``make check-lna`` in CI run the p1db
-bench six times.
+bound allows. This is why neither bench runs in CI yet.
 
 Test block
 ~~~~~~~~~~
