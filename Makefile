@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings plots size size-search benches schematic router-drc wiring views model model-schematic datasheet cace-views cace-install cace schematic-runs unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings settling check-p1db plots size size-search benches schematic router-drc wiring views model model-schematic datasheet cace-views cace-install cace schematic-runs unit test clean
 
 all: netlist layout sweep choose plots size benches schematic views cace-views model
 
@@ -68,7 +68,7 @@ size-search: build/lawvce/bias_point.csv $(SIZE_SOURCES)
 	$(LAWVCE) size-search $(TARGET)
 
 # lawvce size writes build/lawvce/trim.csv beside sizing.csv
-BENCHES := $(foreach bench,sp nf supply step,build/benches/$(bench).sp)
+BENCHES := $(foreach bench,sp nf supply step p1db iip3,build/benches/$(bench).sp)
 
 benches: $(BENCHES)
 
@@ -95,6 +95,10 @@ build/extracted/npn_cell.spice: build/gds/npn_cell.gds build/netlist/npn_cell.sp
 check-lna: build/netlist/lna.spice $(BENCHES)
 	$(LAWVCE) check-lna $(TARGET)
 
+# the p1db bench's small-signal gain against S21, outside CI
+check-p1db: build/netlist/lna.spice $(BENCHES)
+	$(LAWVCE) check-p1db $(TARGET)
+
 lna-report: build/netlist/lna.spice
 	$(LAWVCE) report-lna $(TARGET)
 
@@ -109,6 +113,20 @@ crossings: build/netlist/lna.spice signoff/crossings.toml
 		signoff sim signoff/crossings.toml $$bench --schematic --corner $$corners --samples 0 -j 2 --out build/signoff/crossings/$$bench || status=1; \
 	done; \
 	exit $$status
+
+# The large-signal benches with every settling time scaled by SETTLING_FACTOR
+# (doubled unless set), at SETTLING_CORNERS, outside CI. Each .param line of a
+# settling time is rewritten, and the rule fails when a bench has no such line.
+SETTLING_FACTOR ?= 2
+SETTLING_CORNERS ?= typical,slow_hot,fast_cold,slow_cold,fast_hot
+
+settling: build/netlist/lna.spice signoff/settling.toml benches/p1db.sp benches/iip3.sp
+	mkdir -p build/settling/x$(SETTLING_FACTOR)
+	for bench in p1db iip3; do \
+		sed -E 's/^\.param (first_settle|settle)=(.+)$$/.param \1={$(SETTLING_FACTOR)*(\2)}/' benches/$$bench.sp > build/settling/x$(SETTLING_FACTOR)/$$bench.sp || exit 1; \
+		grep -q '^\.param settle={$(SETTLING_FACTOR)\*' build/settling/x$(SETTLING_FACTOR)/$$bench.sp || { echo "benches/$$bench.sp sets no settle"; exit 1; }; \
+	done
+	signoff sim signoff/settling.toml p1db_settling iip3_settling -D factor=$(SETTLING_FACTOR) --schematic --corner $(SETTLING_CORNERS) --samples 0 -j 4 --out build/signoff/settling/x$(SETTLING_FACTOR)
 
 # every trim code at typical and the two hot corners; fails on a step back of a whole LSB
 trim-sweep: build/netlist/lna.spice build/lawvce/sizing.csv

@@ -1,5 +1,5 @@
 namespace eval ::lawvce::benches {
-    variable names {sp nf supply step}
+    variable names {sp nf supply step p1db iip3}
     variable supply_source vsup
     variable supply_node vdd
     # lines of a template that the generator replaces
@@ -49,6 +49,8 @@ proc ::lawvce::benches::generate_for {template name dut} {
     dict for {kind mark} $marks {
         set found($kind) [lsearch -all -exact $lines $mark]
     }
+    # the hold mark may be indented like the reset before it in a loop
+    set found(hold) [lsearch -all -exact [lmap line $lines {string trimleft $line}] [dict get $marks hold]]
     if {[llength $found(dut)] != 1 || $found(dut) > $start} {
         error "$template: not exactly one '[dict get $marks dut]' line ahead of .control"
     }
@@ -85,8 +87,14 @@ proc ::lawvce::benches::generate_for {template name dut} {
             append text [dict get $dut instance]
         } elseif {$line eq [dict get $marks trim]} {
             append text [dict get $dut control]
-        } elseif {$line eq [dict get $marks hold]} {
-            append text [dict get $dut hold]
+        } elseif {[string trimleft $line] eq [dict get $marks hold]} {
+            set indent [string range $line 0 end-[string length [dict get $marks hold]]]
+            set held [string trimright [dict get $dut hold] \n]
+            if {$held ne ""} {
+                foreach part [split $held \n] {
+                    append text "$indent$part\n"
+                }
+            }
         } else {
             append text "$line\n"
         }

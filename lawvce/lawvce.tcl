@@ -1,7 +1,7 @@
 namespace eval ::lawvce {
     variable home [file dirname [file normalize [info script]]]
-    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna report-lna trim-sweep trim-spread plots wiring model model-schematic datasheet cace cace-check views}
-    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|report-lna|trim-sweep|trim-spread|plots|wiring|model|model-schematic|datasheet|cace|cace-check|views TARGET"
+    variable commands {schematic schematic-lna size size-search benches plan sweep choose check-noise check-yopt check-extracted check-lna check-p1db report-lna trim-sweep trim-spread plots wiring model model-schematic datasheet cace cace-check views}
+    variable usage "usage: lawvce schematic|schematic-lna|size|size-search|benches|plan|sweep|choose|check-noise|check-yopt|check-extracted|check-lna|check-p1db|report-lna|trim-sweep|trim-spread|plots|wiring|model|model-schematic|datasheet|cace|cace-check|views TARGET"
 }
 
 foreach part {util limits trim target noise sweep choose plots checks lna_checks schematic size benches geometry pcells plan route plan_bias plan_rf lef wiring model datasheet cace} {
@@ -32,6 +32,7 @@ proc ::lawvce::main {arguments} {
             check-yopt  { ::lawvce::checks::run $target $build {yopt} }
             check-extracted { ::lawvce::checks::run $target $build {extracted} }
             check-lna   { ::lawvce::lna_checks::run $target $build }
+            check-p1db  { ::lawvce::lna_checks::small_gain $target $build }
             report-lna  { ::lawvce::lna_checks::report $target $build }
             trim-sweep  { ::lawvce::trim::sweep $build {typical slow_hot fast_hot} }
             trim-spread { ::lawvce::trim::spread_report $build }
