@@ -4,7 +4,10 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
 TARGET ?= targets/lna_1g8_3g6.tcl
 LAWVCE := tclsh bin/lawvce
-KLAYOUT := klayout -zz
+# Every KLayout run gets a temporary folder of its own, because the kit's PCell
+# library writes a module to a fixed name in TMPDIR and removes it, so two runs
+# at once (faults built side by side) can lose it.
+KLAYOUT := TMPDIR=$$(mktemp -d) klayout -zz
 TCLSH := tclsh
 PYTHON_EXE ?= python3
 
