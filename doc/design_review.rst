@@ -169,8 +169,9 @@ Findings on the plan
        overwritten by ``lawvce plan``.
      - medium
      - The feedback_short and metal_spacing faults both patch
-       lawvce/plan.tcl and rebuild with ``make layout``.
-     - Not built yet: the faults check in each CI run.
+       lawvce/plan_rf.tcl and rebuild with ``make layout``.
+     - The faults check in each CI run, which reports metal_spacing caught
+       by drc and feedback_short by lvs (see Faults in doc/layout.rst).
    * - R14
      - The kit's VBIC card was fitted for VCE 0.4 to 2.0 V and VBE 0.65 to
        0.96 V, and a floor plus margin under 0.4 V would bias the block
@@ -322,5 +323,5 @@ cases T1 to T5.
      - Halving the input emitters may not fail S11.
      - low
      - The input_emitters fault names spec:nf.
-     - Not built: the fault comes with the LNA layout and stands in
-       signoff/pending.
+     - The faults check in each CI run, which reports input_emitters caught
+       by spec:nf at 5.30 dB (see Faults in doc/layout.rst).

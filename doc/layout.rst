@@ -350,6 +350,92 @@ joined instead to the junction of the metal around them (a scratch edit of
 the same netlist), least S21 at typical is 14.27 dB and NF at slow_hot
 3.51 dB, against 13.71 dB and 4.34 dB.
 
+Faults
+------
+
+Four [[fault]] entries of signoff/lna.toml plant three faults in the layout
+and the sizing of lna. ``signoff run`` applies each patch of tests/faults/ to
+a copy of the project, runs the entry's build in that copy and then the check
+that must fail. The two patches on lawvce/plan_rf.tcl add their rectangle
+after the plan's own check of shorts and spaces, because that check refuses
+either fault before a GDS is written. ``lawvce size`` refuses the committed
+sizing under the input_emitters patch, so that fault's build writes
+build/lawvce/sizing.csv straight from the patched rules with
+``tclsh tests/faults/sizing_rules.tcl TARGET build`` and then runs ``make
+schematic layout``. On a clean tree that script writes the rows of
+views/sizing.csv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 12 42
+
+   * - fault
+     - patch
+     - must fail
+     - signoff printed
+   * - metal_spacing
+     - metal_spacing.patch: the vdd strap of lna_rf widened on Metal3 by
+       0.2 um, 0.1 um from the pb1 track
+     - drc
+     - caught by drc:lna/M3.b at (110.827, 66.185), which M3.e also flags
+   * - feedback_short
+     - feedback_short.patch: Metal1 over RF1 from its PLUS head to its MINUS
+       head, so c1 and f1 are one net
+     - lvs
+     - caught by lvs:lna: 9 rppd in the layout and 10 in the schematic, 41
+       nets against 42, with c1, f1 and f2 of the schematic unmatched
+   * - feedback_short_s21
+     - feedback_short.patch
+     - spec:s21
+     - spec:s21 fails without the fault too, so it can catch nothing
+   * - input_emitters
+     - input_emitters.patch: Q1 at Nx 5 and 3 (8 emitters) in place of 10
+       and 7, with RB2, RR1 and RBB unchanged
+     - spec:nf
+     - caught by spec:nf: 5.297 dB at fast_hot, 4.400 to 5.297 dB over the
+       five corners
+
+signoff judges the spec rows on a layout that fails LVS. Under
+feedback_short the least S21 is -4.38 dB at fast_hot (-3.90 to -4.38 dB
+over the corners), but without the fault it is 13.97 dB at fast_hot against
+16 dB, so the feedback_short_s21 entry stands in signoff/pending until s21
+is met. Without the input_emitters fault the largest NF is 3.464 dB at
+slow_hot, only 0.036 dB inside the limit. Should nf fail on the clean
+design, signoff reports that entry as one that can catch nothing. With Q1
+halved the trim runs to its last code (127) at slow_hot and slow_cold.
+
+The figures above are from ``signoff run signoff/lna.toml --only faults -j
+2`` on two cores at commit 4ea8787. It runs two faults at a time, and
+each took the time below from its copy to its verdict. A whole ``signoff
+run`` takes the clean drc, lvs and spec items from its own checks, so the
+faults add these times and no more. With --only faults the clean items are
+judged again, and the whole spec took another 20 minutes on one core,
+because each of these runs gets the cores divided by the number of faults.
+The run took 1317 s in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - fault
+     - time (s)
+     - verdict
+   * - bcor_sign, largest_vce
+     - 3 each
+     - caught
+   * - metal_spacing
+     - 29
+     - caught
+   * - feedback_short
+     - 14
+     - caught
+   * - feedback_short_s21
+     - 38
+     - fails, pending
+   * - input_emitters
+     - 36
+     - caught
+
 Plan format
 -----------
 
