@@ -108,12 +108,11 @@ lna-report: build/netlist/lna.spice
 # Only the corners written in signoff/crossings.toml are named, because signoff sim
 # would also run the five of the specification. Mismatch rows are left out. Every
 # bench runs even after one misses a row, and the target fails at the end.
-crossings: build/netlist/lna.spice signoff/crossings.toml
+crossings: build/netlist/lna.spice build/gds/lna.gds signoff/crossings.toml
 	corners=$$(python3 -c 'import tomllib; print(",".join(c["name"] for c in tomllib.load(open("signoff/crossings.toml", "rb"))["corner"]))') || exit 1; \
 	status=0; \
-	mkdir -p build/signoff/schematic
 	for bench in sp nf supply step; do \
-		signoff sim signoff/crossings.toml $$bench --schematic --corner $$corners --samples 0 -j 2 --out build/signoff/crossings/$$bench || status=1; \
+		signoff sim signoff/crossings.toml $$bench --corner $$corners --samples 0 -j 2 --out build/signoff/crossings/$$bench || status=1; \
 	done; \
 	exit $$status
 
