@@ -193,11 +193,9 @@ RF net capacitance
 ``make wiring`` (``lawvce wiring``) sums the wiring capacitance of rfin, b1,
 c1, b2, c2 and rfout in the netlist that ``signoff run`` extracts
 (build/signoff/lna/netlists/lna.spice), to vss and to the other nets, and
-writes build/layout/wiring.csv. While lna fails LVS that netlist carries no
-schematic net names, so the figures below are from an extraction of lna_rf
-alone: a scratch configuration of kind analog with lna_rf, its six pins
-labelled, and a netlist of the RF rows, run with ``signoff run ... --only
-drawn`` (DRC, LVS and extraction passed) at commit 59e8320.
+writes build/layout/wiring.csv. The figures below are from ``make wiring``
+after ``make test`` at commit 364e083. An extraction of lna_rf alone at
+commit 59e8320 gave the same within 0.4 fF.
 
 .. list-table::
    :header-rows: 1
@@ -209,14 +207,14 @@ drawn`` (DRC, LVS and extraction passed) at commit 59e8320.
      - in all (fF)
      - largest coupling (fF)
    * - rfin
-     - 11.41
-     - 12.37
-     - 23.78
+     - 11.38
+     - 12.43
+     - 23.80
      - b1 8.88
    * - b1
-     - 92.87
-     - 23.75
-     - 116.62
+     - 92.47
+     - 24.05
+     - 116.52
      - rfin 8.88
    * - c1
      - 17.16
@@ -442,6 +440,64 @@ The run took 1317 s in all.
    * - input_emitters
      - 36
      - caught
+
+Crossings after extraction
+--------------------------
+
+``make crossings`` runs the benches on the extracted lna at the crossings of
+passives against transistors (signoff/crossings.toml: slow passives with
+fast transistors and fast passives with slow transistors, at 0, 27 and 70
+degrees C and 0.855 V), outside CI, through ``signoff sim
+signoff/crossings.toml BENCH --corner ...``. At commit 61d1496:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 24 34
+
+   * - row
+     - worst
+     - at
+     - result
+   * - s21
+     - 12.88 dB
+     - passives_fast_70
+     - missed at all six crossings (12.88 to 15.77 dB)
+   * - s11
+     - -6.48 dB
+     - passives_fast_27
+     - missed at all six
+   * - nf
+     - 3.72 dB
+     - passives_fast_70
+     - missed at passives_fast_70 only
+   * - s22
+     - -8.23 dB
+     - passives_slow_70
+     - met
+   * - stability
+     - 1.26
+     - passives_fast_70
+     - met
+   * - idd (0.9 V)
+     - 1.957 mA
+     - passives_fast_70
+     - met
+   * - startup
+     - 1.28 mA
+     - passives_slow_70
+     - met
+   * - settle
+     - 0.97 us
+     - passives_slow_0
+     - met
+   * - gain_at_075 (stretch)
+     - 41.5 dB
+     - passives_fast_0
+     - missed
+
+The misses stand in signoff/pending under lawvce:crossings. Fast passives
+with slow transistors are the worst pairing for S21 and NF, where the rppd
+loads RL1 and RL2 are lowest.
 
 Plan format
 -----------

@@ -392,16 +392,16 @@ Crossings
 ---------
 
 The five corners pair slow passives with slow transistors and fast passives
-with fast transistors. ``make crossings`` runs the crossings of passives
-against transistors outside CI through
-``signoff sim signoff/crossings.toml BENCH --schematic``.
-signoff/crossings.toml includes signoff/lna.toml and adds each crossing as a
-corner of its own (passives_slow_0, _27, _70 and passives_fast_0, _27, _70,
-at 0.855 V). In its run at commit b38f921, s21 missed at the three
-passives_fast corners (15.07 dB at passives_fast_70), s11 at all six
-(-9.00 dB at passives_fast_27) and nf at passives_fast_70 (3.53 dB), while
-idd, s22, stability, startup and settle held. These misses stand in
-signoff/pending.
+with fast transistors. signoff/crossings.toml includes signoff/lna.toml and
+adds each crossing of passives against transistors as a corner of its own
+(passives_slow_0, _27, _70 and passives_fast_0, _27, _70, at 0.855 V).
+``make crossings`` runs them outside CI through ``signoff sim
+signoff/crossings.toml BENCH``, on the extracted block once lna has a
+layout (Layout, Crossings after extraction). On the schematic, at commit
+b38f921 and with ``--schematic``, s21 missed at the three passives_fast
+corners (15.07 dB at passives_fast_70), s11 at all six (-9.00 dB at
+passives_fast_27) and nf at passives_fast_70 (3.53 dB), while idd, s22,
+stability, startup and settle held.
 
 Noise contributions
 -------------------
