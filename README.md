@@ -26,13 +26,14 @@ Single steps have targets of their own.
 | `schematic` | `lawvce schematic-lna` | lna schematic, symbol and netlist |
 | `check-noise`, `check-yopt` | `lawvce check-noise`, `lawvce check-yopt` | noise parameters against direct NF, Yopt, hand and scaling checks |
 | `check-extracted` | `lawvce check-extracted` | the check point on the extracted npn_cell |
-| `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run, and the small-signal gain of the p1db bench against S21 of the sp bench |
+| `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run |
+| `check-p1db` | `lawvce check-p1db` | the small-signal gain of the p1db bench against S21 of the sp bench at typical, outside CI, because the p1db bench takes about 11 minutes |
 | `lna-report` | `lawvce report-lna` | the LNA operating point and trim code at every corner, its noise shares, and the input admittance at b1 split by element |
 | `trim-sweep` | `lawvce trim-sweep` | the supply current at every trim code at typical, slow_hot and fast_hot (build/lawvce/trim_sweep.csv); fails on a step back of a whole LSB |
 | `trim-spread` | `signoff sim` and `lawvce trim-spread` | 300 mismatch samples at fast_hot on other seeds, outside CI: the greatest current and the codes at an end of the range (build/lawvce/trim_spread.csv) |
-| `crossings` | `signoff sim signoff/crossings.toml BENCH --schematic` | the benches at the crossing corners of passives against transistors, outside CI |
+| `crossings` | `signoff sim signoff/crossings.toml BENCH` | the benches on the extracted lna at the crossing corners of passives against transistors, outside CI |
 | `views` | `lawvce views` | the LEF of lna from its layout plan (build/lef/lna.lef), which views/lna.lef holds committed |
-| `model` | `lawvce model` | the Verilog-A model fitted to build/extracted/lna.spice, compiled by openvaf into build/va/, and its S21, S11 and NF against the block; not in `make` until lna has a layout, and fails with "no extracted netlist" before |
+| `model` | `lawvce model` | the Verilog-A model fitted to build/extracted/lna.spice (from `signoff extract`), compiled by openvaf into build/va/, and its S21, S11 and NF against the block; fails with "no extracted netlist" without a layout |
 | `model-schematic` | `lawvce model-schematic` | the same fit on build/netlist/lna.spice, into build/va/schematic/ |
 | `datasheet` | `lawvce datasheet` | doc/datasheet.md and build/datasheet/*.png from the last `signoff run` |
 | `cace-views` | `lawvce cace` | build/cace/lna.yaml and build/cace/templates/, which cace/ holds committed |
