@@ -6,7 +6,7 @@ lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulatio
 
 | command | what it does |
 |---|---|
-| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches, its schematic, its layout and its LEF |
+| `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches, its schematic, its layout, its LEF and the Verilog-A model fitted to the extracted block |
 | `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), the trim code sweep (`trim-sweep`), then `signoff run signoff/lna.toml`, the datasheet from that run and the CACE run held to it |
 
 Single steps have targets of their own.
