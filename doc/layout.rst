@@ -91,9 +91,10 @@ where gb reaches RG1.
 
 A ring of ptap1 under Metal1 surrounds the cell. Its lower side is the vss
 strap on Metal1 to Metal4, and its upper side is the substrate-tap guard
-between lna_rf and lna_bias. Every wire is drawn by hand with the primitives
-of lawvce/geometry.tcl, because the channel router would join nets on
-Metal4 across the devices and cannot reach a cap plate. Before the plan is
+between lna_rf and lna_bias. lawvce/plan_rf.tcl places every wire of the
+cell itself with the primitives of lawvce/geometry.tcl, because the channel
+router would join nets on Metal4 across the devices and cannot reach a cap
+plate. Before the plan is
 written, the wiring is checked against itself and the devices' metal for
 shorts and spaces. lawvce/plan_rf.tcl fails when a sizing row of the cell
 is missing or carries other nets than the floorplan draws, so a cap whose
