@@ -24,7 +24,7 @@ build/netlist/npn_cell.spice: $(TARGET) lawvce/schematic.tcl lawvce/target.tcl
 
 layout: build/gds/npn_cell.gds build/gds/lna.gds build/layout/lna.png
 
-PLAN_SOURCES := lawvce/plan.tcl lawvce/plan_rf.tcl lawvce/geometry.tcl lawvce/pcells.tcl lawvce/target.tcl
+PLAN_SOURCES := lawvce/plan.tcl lawvce/plan_rf.tcl lawvce/plan_bias.tcl lawvce/route.tcl lawvce/geometry.tcl lawvce/pcells.tcl lawvce/target.tcl
 
 build/layout/npn_cell.json build/layout/lna.json &: $(TARGET) build/lawvce/sizing.csv $(PLAN_SOURCES)
 	$(LAWVCE) plan $(TARGET)
@@ -181,7 +181,7 @@ build/cace-venv/bin/cace: cace/requirements.txt
 	python3 -m venv build/cace-venv
 	build/cace-venv/bin/pip install -r cace/requirements.txt
 
-# CACE on the schematic, held to the schematic values of the last signoff run
+# CACE on the schematic, held to signoff sim runs of the benches on the schematic
 cace: build/cace-venv/bin/cace build/netlist/lna.spice
 	$(MAKE) schematic-runs
 	$(LAWVCE) cace-check $(TARGET)

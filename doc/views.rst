@@ -237,8 +237,12 @@ CACE 2.13.0 (cace/requirements.txt) is installed from PyPI into
 build/cace-venv by ``.ci/run`` and by ``make cace-install``. ``make test``
 runs it on the schematic after ``signoff run``, through ``lawvce
 cace-check``, which then holds every figure of CACE to the schematic value
-that signoff printed for the same row, corner and sample, within 0.2 % or
-0.002 in the row's unit. CACE draws the same mismatch samples as signoff,
+of signoff for the same row, corner and sample, within 0.2 % or 0.002 in
+the row's unit. Once lna has a layout ``signoff run`` prints only extracted
+figures, so the schematic values come from ``signoff sim signoff/lna.toml
+BENCH --schematic`` for sp, nf, supply and step (``make schematic-runs``,
+under build/signoff/schematic/). In ``make test`` at commit 364e083 it
+compared 225 figures and missed none. CACE draws the same mismatch samples as signoff,
 because both load the ``_mismatch`` libraries with ``.option seed`` set to the
 sample's number, and plain ngspice keeps the mismatch across ``reset`` and
 ``alterparam``. CACE exits 2 when a row misses its limit, which is left to

@@ -38,7 +38,7 @@ Single steps have targets of their own.
 | `datasheet` | `lawvce datasheet` | doc/datasheet.md and build/datasheet/*.png from the last `signoff run` |
 | `cace-views` | `lawvce cace` | build/cace/lna.yaml and build/cace/templates/, which cace/ holds committed |
 | `cace-install` | | CACE at the version of cace/requirements.txt in build/cace-venv |
-| `cace` | `lawvce cace-check` | CACE on the schematic, every figure held to the schematic value of the last `signoff run` |
+| `cace` | `lawvce cace-check` | CACE on the schematic, every figure held to `signoff sim BENCH --schematic` runs of sp, nf, supply and step (`schematic-runs`) |
 | `settling` | `signoff sim signoff/settling.toml` | the p1db and iip3 benches with every settling time scaled by `SETTLING_FACTOR` (twice unless set) at `SETTLING_CORNERS`, outside CI |
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
