@@ -98,8 +98,9 @@ build/extracted/npn_cell.spice: build/gds/npn_cell.gds build/netlist/npn_cell.sp
 check-lna: build/netlist/lna.spice $(BENCHES)
 	$(LAWVCE) check-lna $(TARGET)
 
-# the p1db bench's small-signal gain against S21, outside CI
-check-p1db: build/netlist/lna.spice $(BENCHES)
+# the p1db bench's small-signal gain against S21, from the runs at typical
+# that the last signoff run left
+check-p1db:
 	$(LAWVCE) check-p1db $(TARGET)
 
 lna-report: build/netlist/lna.spice
@@ -119,16 +120,21 @@ crossings: build/netlist/lna.spice build/gds/lna.gds signoff/crossings.toml
 # The large-signal benches with every settling time scaled by SETTLING_FACTOR
 # (doubled unless set), at SETTLING_CORNERS, outside CI. Each .param line of a
 # settling time is rewritten, and the rule fails when a bench has no such line.
+# P1DB_BAND=1 runs the p1db bench at 1.8, 2.7 and 3.6 GHz.
 SETTLING_FACTOR ?= 2
 SETTLING_CORNERS ?= typical,slow_hot,fast_cold,slow_cold,fast_hot
+P1DB_BAND ?= 0
+SETTLING_JOBS ?= 4
+SETTLING_DIR := build/settling/band$(P1DB_BAND)/x$(SETTLING_FACTOR)
 
 settling: build/netlist/lna.spice signoff/settling.toml benches/p1db.sp benches/iip3.sp
-	mkdir -p build/settling/x$(SETTLING_FACTOR)
+	mkdir -p $(SETTLING_DIR)
 	for bench in p1db iip3; do \
-		sed -E 's/^\.param (first_settle|settle)=(.+)$$/.param \1={$(SETTLING_FACTOR)*(\2)}/' benches/$$bench.sp > build/settling/x$(SETTLING_FACTOR)/$$bench.sp || exit 1; \
-		grep -q '^\.param settle={$(SETTLING_FACTOR)\*' build/settling/x$(SETTLING_FACTOR)/$$bench.sp || { echo "benches/$$bench.sp sets no settle"; exit 1; }; \
+		sed -E -e 's/^\.param (first_settle|settle)=(.+)$$/.param \1={$(SETTLING_FACTOR)*(\2)}/' -e 's/^\.param band=.*$$/.param band=$(P1DB_BAND)/' benches/$$bench.sp > $(SETTLING_DIR)/$$bench.sp || exit 1; \
+		grep -q '^\.param settle={$(SETTLING_FACTOR)\*' $(SETTLING_DIR)/$$bench.sp || { echo "benches/$$bench.sp sets no settle"; exit 1; }; \
 	done
-	signoff sim signoff/settling.toml p1db_settling iip3_settling -D factor=$(SETTLING_FACTOR) --schematic --corner $(SETTLING_CORNERS) --samples 0 -j 4 --out build/signoff/settling/x$(SETTLING_FACTOR)
+	grep -q '^\.param band=$(P1DB_BAND)$$' $(SETTLING_DIR)/p1db.sp || { echo "benches/p1db.sp sets no band"; exit 1; }
+	signoff sim signoff/settling.toml p1db_settling iip3_settling -D factor=$(SETTLING_FACTOR) -D band=$(P1DB_BAND) --schematic --corner $(SETTLING_CORNERS) --samples 0 -j $(SETTLING_JOBS) --out build/signoff/settling/band$(P1DB_BAND)/x$(SETTLING_FACTOR)
 
 # every trim code at typical and the two hot corners; fails on a step back of a whole LSB
 trim-sweep: build/netlist/lna.spice build/lawvce/sizing.csv
@@ -202,6 +208,7 @@ unit:
 
 test: unit check-noise check-extracted check-lna lna-report trim-sweep build/cace-venv/bin/cace
 	signoff run signoff/lna.toml
+	$(LAWVCE) check-p1db $(TARGET)
 	$(LAWVCE) datasheet $(TARGET)
 	$(MAKE) schematic-runs
 	$(LAWVCE) cace-check $(TARGET)

@@ -7,6 +7,9 @@ set ::trim [::lawvce::trim::table [file join $::cases benches_trim.csv]]
 # to this copy of the bench only
 proc large_signal_run {name block parameters names {edits {}}} {
     set text [::lawvce::benches::generate [::lawvce::benches::template_path $name] $name $::trim]
+    if {$name eq "p1db" && [lsearch -exact $edits [band_line]] < 0} {
+        lappend edits [band_line] ".param band=1"
+    }
     foreach {from to} $edits {
         if {[string first $from $text] < 0} {
             error "the $name bench holds no '$from'"
@@ -31,6 +34,11 @@ proc template_parameter {name parameter} {
         error "the $name template sets no $parameter"
     }
     return $value
+}
+
+# the p1db cases run the whole band unless they edit the band themselves
+proc band_line {} {
+    return ".param band=[template_parameter p1db band]"
 }
 
 proc near {value expected tolerance} {
@@ -63,6 +71,15 @@ test large-signal-p1db-closed "the 1 dB point of a1 = 14, a3 = -2000 at every fr
         [near [dict get $values ip1db_dbm] $expected 0.2] \
         [near [dict get $values gain_small_db] [expr {20 * log10(14 / 2.0)}] 0.05]
 } -result {1 1 1 1 1}
+
+test large-signal-p1db-alone "the bench as committed runs 2.7 GHz alone" -body {
+    set values [large_signal_run p1db benches_cubic.spice {cubic_a1 14 cubic_a3 -2000} {ip1db_2700mhz_dbm ip1db_dbm gain_small_db} [list [band_line] [band_line]]]
+    set folder [file join [temporaryDirectory] p1db$::run_count]
+    set printed [::lawvce::read_file [file join $folder p1db.out]]
+    list [expr {[dict get $values ip1db_dbm] == [dict get $values ip1db_2700mhz_dbm]}] \
+        [near [dict get $values ip1db_dbm] [closed_ip1db_dbm 14 -2000] 0.2] \
+        [regexp {ip1db_1800mhz_dbm|ip1db_3600mhz_dbm} $printed]
+} -result {1 1 0}
 
 test large-signal-iip3-closed "the intercept of a1 = 14, a3 = -2000 on both sides, with the products 60 dB under the tones" -body {
     set values [large_signal_run iip3 benches_cubic.spice {cubic_a1 14 cubic_a3 -2000} $::iip3_names]

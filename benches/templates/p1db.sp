@@ -1,5 +1,6 @@
 lna input 1 dB compression point, one tone from 50 ohm
 .param freq_mhz=2700
+.param band=0
 .param low_dbm=-40
 .param step_db=2
 .param steps=20
@@ -9,6 +10,7 @@ lna input 1 dB compression point, one tone from 50 ohm
 .param points=16
 .param first_hold={first_settle + window}
 .param hold={settle + window}
+.csparam p1db_band={band}
 .csparam p1db_low_dbm={low_dbm}
 .csparam p1db_step_db={step_db}
 .csparam p1db_steps={steps}
@@ -29,8 +31,17 @@ rsource source rfin 50
 .control
 * @TRIM@
 
+* The specification's row is at 2.7 GHz. band=1 adds 1.8 and 3.6 GHz, which
+* triples the run time.
+if p1db_band eq 1
+  set frequencies = ( 1800 2700 3600 )
+else
+  set frequencies = ( 2700 )
+end
+
 set complete = 1
-foreach megahertz 1800 2700 3600
+set have_least = 0
+foreach megahertz $frequencies
   alterparam freq_mhz=$megahertz
   reset
   * @HOLD@
@@ -111,24 +122,28 @@ foreach megahertz 1800 2700 3600
     print ip1db_{$megahertz}mhz_dbm
     let gain_{$megahertz}mhz_db = gains[0]
     print gain_{$megahertz}mhz_db
-    set plot_$megahertz = $curplot
+    let ip1db_dbm = ip1db_{$megahertz}mhz_dbm
+    if $megahertz eq 2700
+      set gain_plot = $curplot
+    end
+    if $have_least eq 0
+      set least_plot = $curplot
+      set have_least = 1
+    else
+      let least_so_far = {$least_plot}.ip1db_dbm
+      if ip1db_dbm lt least_so_far
+        set least_plot = $curplot
+      end
+    end
   else
     set complete = 0
   end
 end
 
-* least over the three frequencies, once each has its 1 dB point
+* least over the frequencies, once each has its 1 dB point
 if $complete eq 1
-  let ip1db_dbm = {$plot_1800}.ip1db_1800mhz_dbm
-  let candidate = {$plot_2700}.ip1db_2700mhz_dbm
-  if candidate lt ip1db_dbm
-    let ip1db_dbm = candidate
-  end
-  let candidate = {$plot_3600}.ip1db_3600mhz_dbm
-  if candidate lt ip1db_dbm
-    let ip1db_dbm = candidate
-  end
-  let gain_small_db = {$plot_2700}.gain_2700mhz_db
+  let ip1db_dbm = {$least_plot}.ip1db_dbm
+  let gain_small_db = {$gain_plot}.gain_2700mhz_db
   print ip1db_dbm gain_small_db
 end
 .endc
