@@ -340,16 +340,13 @@ proc ::lawvce::lna_checks::run {target build} {
 }
 
 # The p1db bench's gain at its lowest power against the sp bench's S21 at
-# 2.7 GHz. The p1db bench takes about 11 minutes a corner, so this runs
-# outside CI (make check-p1db).
+# 2.7 GHz, both read from the runs at typical that signoff run left in its
+# folder, so no bench runs twice.
 proc ::lawvce::lna_checks::small_gain {target build} {
     variable small_gain_bound_db
-    lassign [inputs $build] rows netlist trim
-    set folder [file join $build lawvce checks p1db]
-    set benches [file join $build benches]
-    set bench [dict get [run_deck [file join $folder sp] sp [wrap [file join $benches sp.sp] $netlist] {s21_2g7_db}] s21_2g7_db]
-    set small [dict get [run_deck [file join $folder p1db] p1db \
-        [wrap [file join $benches p1db.sp] $netlist] gain_small_db] gain_small_db]
+    set runs [file join $build signoff lna spec]
+    set bench [dict get [run_log [file join $runs sp typical run.log] s21_2g7_db] s21_2g7_db]
+    set small [dict get [run_log [file join $runs p1db typical run.log] gain_small_db] gain_small_db]
     puts [format "s21_bench_db = %.4f" $bench]
     puts [format "gain_small_db = %.4f" $small]
     set small_error [expr {$small - $bench}]
@@ -357,6 +354,13 @@ proc ::lawvce::lna_checks::small_gain {target build} {
     if {![judge $small_error $small_gain_bound_db]} {
         error "FAIL gain_small_error_db"
     }
+}
+
+proc ::lawvce::lna_checks::run_log {path names} {
+    if {![file readable $path]} {
+        error "$path cannot be read; run signoff run signoff/lna.toml first"
+    }
+    ::lawvce::parse_values [::lawvce::read_file $path] $names $path
 }
 
 # operating point at every corner and noise shares at typical and slow_hot,

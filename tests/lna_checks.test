@@ -109,6 +109,26 @@ foreach {difference passed} {0.29 1 0.31 0 -0.29 1 -0.31 0} {
     } -result $passed
 }
 
+# the small-signal gain of the p1db bench, read from signoff's runs
+
+test lna-checks-small-gain-within "0.29 dB over S21 at 2.7 GHz passes" -body {
+    ::lawvce::lna_checks::small_gain {} [file join $::cases small_gain within]
+} -output "s21_bench_db = 16.0000\ngain_small_db = 16.2900\ngain_small_error_db = 0.2900\n"
+
+foreach case {over under} {
+    test lna-checks-small-gain-$case "0.31 dB $case S21 at 2.7 GHz fails" -body {
+        ::lawvce::lna_checks::small_gain {} [file join $::cases small_gain $case]
+    } -returnCodes error -output * -match glob -result {FAIL gain_small_error_db}
+}
+
+test lna-checks-small-gain-missing "a p1db run that signoff did not leave fails" -body {
+    ::lawvce::lna_checks::small_gain {} [file join $::cases small_gain missing]
+} -returnCodes error -match glob -result {*p1db/typical/run.log cannot be read*}
+
+test lna-checks-small-gain-garbled "a gain that is not a number fails" -body {
+    ::lawvce::lna_checks::small_gain {} [file join $::cases small_gain garbled]
+} -returnCodes error -match glob -result {*gain_small_db = '1.6.2' is not a number}
+
 # inputs
 
 test lna-checks-run-no-sizing "the check fails without a sizing table" -body {

@@ -27,7 +27,7 @@ Single steps have targets of their own.
 | `check-noise`, `check-yopt` | `lawvce check-noise`, `lawvce check-yopt` | noise parameters against direct NF, Yopt, hand and scaling checks |
 | `check-extracted` | `lawvce check-extracted` | the check point on the extracted npn_cell |
 | `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run |
-| `check-p1db` | `lawvce check-p1db` | the small-signal gain of the p1db bench against S21 of the sp bench at typical, outside CI, because the p1db bench takes about 11 minutes |
+| `check-p1db` | `lawvce check-p1db` | the small-signal gain of the p1db bench against S21 of the sp bench at typical, read from the runs that the last signoff run left; run by `make test` |
 | `lna-report` | `lawvce report-lna` | the LNA operating point and trim code at every corner, its noise shares, and the input admittance at b1 split by element |
 | `trim-sweep` | `lawvce trim-sweep` | the supply current at every trim code at typical, slow_hot and fast_hot (build/lawvce/trim_sweep.csv); fails on a step back of a whole LSB |
 | `trim-spread` | `signoff sim` and `lawvce trim-spread` | 300 mismatch samples at fast_hot on other seeds, outside CI: the greatest current and the codes at an end of the range (build/lawvce/trim_spread.csv) |
