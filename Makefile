@@ -13,7 +13,7 @@ PYTHON_EXE ?= python3
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings settling check-p1db plots size size-search benches schematic router-drc wiring views model model-schematic datasheet cace-views cace-install cace schematic-runs unit test clean
+.PHONY: all netlist layout sweep choose check-noise check-yopt check-extracted check-lna lna-report trim-sweep trim-spread crossings settling check-p1db large-signal plots size size-search benches schematic router-drc wiring views model model-schematic datasheet cace-views cace-install cace schematic-runs unit test clean
 
 all: netlist layout sweep choose plots size benches schematic views cace-views model
 
@@ -98,10 +98,20 @@ build/extracted/npn_cell.spice: build/gds/npn_cell.gds build/netlist/npn_cell.sp
 check-lna: build/netlist/lna.spice $(BENCHES)
 	$(LAWVCE) check-lna $(TARGET)
 
-# the p1db bench's small-signal gain against S21, from the runs at typical
-# that the last signoff run left
-check-p1db:
+# the p1db bench's small-signal gain against S21 on the schematic at typical.
+# signoff sim exits 1 when a row misses, so its status is not judged here;
+# check-p1db fails when a run left no figure.
+check-p1db: build/netlist/lna.spice signoff/large_signal.toml $(BENCHES)
+	rm -rf build/signoff/check_p1db
+	signoff sim signoff/large_signal.toml sp p1db --schematic --corner typical --samples 0 -j 2 --out build/signoff/check_p1db > build/signoff/check_p1db.log 2>&1 \
+		|| echo "signoff sim sp p1db --schematic exited nonzero, see build/signoff/check_p1db.log"
 	$(LAWVCE) check-p1db $(TARGET)
+
+# the large-signal benches on the extracted lna at every corner, outside CI
+LARGE_SIGNAL_JOBS ?= 5
+large-signal: build/netlist/lna.spice build/gds/lna.gds signoff/large_signal.toml benches/p1db.sp benches/iip3.sp
+	rm -rf build/signoff/large_signal
+	signoff sim signoff/large_signal.toml p1db iip3 --samples 0 -j $(LARGE_SIGNAL_JOBS) --out build/signoff/large_signal
 
 lna-report: build/netlist/lna.spice
 	$(LAWVCE) report-lna $(TARGET)
@@ -206,9 +216,8 @@ schematic-runs: build/netlist/lna.spice $(BENCHES)
 unit:
 	$(TCLSH) tests/all.tcl
 
-test: unit check-noise check-extracted check-lna lna-report trim-sweep build/cace-venv/bin/cace
+test: unit check-noise check-extracted check-lna check-p1db lna-report trim-sweep build/cace-venv/bin/cace
 	signoff run signoff/lna.toml
-	$(LAWVCE) check-p1db $(TARGET)
 	$(LAWVCE) datasheet $(TARGET)
 	$(MAKE) schematic-runs
 	$(LAWVCE) cace-check $(TARGET)

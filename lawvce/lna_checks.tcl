@@ -340,11 +340,11 @@ proc ::lawvce::lna_checks::run {target build} {
 }
 
 # The p1db bench's gain at its lowest power against the sp bench's S21 at
-# 2.7 GHz, both read from the runs at typical that signoff run left in its
-# folder, so no bench runs twice.
+# 2.7 GHz, both read from the runs on the schematic at typical that make
+# check-p1db leaves.
 proc ::lawvce::lna_checks::small_gain {target build} {
     variable small_gain_bound_db
-    set runs [file join $build signoff lna spec]
+    set runs [file join $build signoff check_p1db spec]
     set bench [dict get [run_log [file join $runs sp typical run.log] s21_2g7_db] s21_2g7_db]
     set small [dict get [run_log [file join $runs p1db typical run.log] gain_small_db] gain_small_db]
     puts [format "s21_bench_db = %.4f" $bench]
@@ -358,7 +358,7 @@ proc ::lawvce::lna_checks::small_gain {target build} {
 
 proc ::lawvce::lna_checks::run_log {path names} {
     if {![file readable $path]} {
-        error "$path cannot be read; run signoff run signoff/lna.toml first"
+        error "$path cannot be read; run make check-p1db"
     }
     ::lawvce::parse_values [::lawvce::read_file $path] $names $path
 }
