@@ -38,8 +38,8 @@ bench sets it again as its first control line, so that the runs of
      - as planned
      - idd_on_ma, settle_us
    * - p1db
-     - one tone at 1.8, 2.7 and 3.6 GHz in turn, input power stepped up by
-       2 dB from -40 dBm
+     - one tone at 2.7 GHz (with band=1 also at 1.8 and 3.6 GHz, in turn),
+       input power stepped up by 2 dB from -40 dBm
      - at most 20 powers a frequency
      - ip1db_dbm, gain_small_db
    * - iip3
@@ -50,7 +50,7 @@ bench sets it again as its first control line, so that the runs of
 The band is 1.8 to 3.6 GHz. Each short form of the small-signal benches must
 take under a minute a corner on the extracted netlist on one core, and the
 two large-signal benches together under two minutes, which they do not meet
-(see Large-signal benches). Every bench also prints the trim code
+(see Run time under Large-signal benches). Every bench also prints the trim code
 (trim_code) and the supply current after the trim (trim_ma). The sp and nf
 benches write their band figures with ``wrdata`` to sp_band.dat (S21, S11 and
 S22 in dB) and nf_band.dat (NF in dB) in the run folder, for the datasheet and
@@ -198,20 +198,24 @@ are not in the locked file and are carried by signoff/lna.toml.
    * - ip1db
      - p1db.ip1db_dbm
      - at least -25 dBm
-     - stretch, least over 1.8, 2.7 and 3.6 GHz
+     - stretch, at 2.7 GHz
    * - added
      - iip3.iip3_dbm
      - none
      - stretch, the worse side, from -40 dBm a tone
 
-The locked row names 2.7 GHz, and the bench judges the least of the three
-frequencies, which is never above the figure at 2.7 GHz. IIP3 is recorded as
-a goal with no bound, because the specification gives it no limit. Neither
-bench is in signoff/lna.toml yet, because together they take about six
-times the time allowed for them (see Run time), which ``signoff run`` in CI
-cannot carry, so ip1db stands as not measured and the goal as open. The goal
-would stay open even with the iip3 bench run, because it names
-iip3.iip3_dbm, and signoff names the figures of a run spec.ROW.VIEW.
+The locked row names 2.7 GHz, and the committed p1db bench measures 2.7 GHz
+alone. IIP3 is recorded as a goal with no bound, because the specification
+gives it no limit. Neither bench is in signoff/lna.toml. On the extracted
+block the p1db bench took 1053 to 1370 s a corner in ``signoff run`` at
+commit becaf70, which ran it, because every unit transistor of the mirrors
+and the trim DAC is a device of its own there. Five corners of that would
+add about 50 minutes to CI on two cores. The two benches are in
+signoff/large_signal.toml instead, and ``make large-signal`` runs them on the
+extracted block at every corner, outside CI. signoff runs a bench only for a
+row that uses it, and it names the figures of a run spec.ROW, so no
+``signoff run`` can measure the goal iip3.iip3_dbm, which stays on
+signoff/pending with a reason that starts with "tool:".
 
 Small-signal benches
 --------------------
@@ -324,7 +328,7 @@ search runs first, so the drive is applied with the code held.
      - p1db
      - iip3
    * - tones
-     - one, at 1.8, 2.7 and 3.6 GHz in turn
+     - one, at 2.7 GHz, or with band=1 at 1.8, 2.7 and 3.6 GHz in turn
      - 2.65 and 2.75 GHz of equal power
    * - input power
      - -40 dBm, then up in steps of 2 dB, at most 20 steps (-2 dBm)
@@ -333,7 +337,8 @@ search runs first, so the drive is applied with the code held.
      - 800 ns at -40 dBm, 400 ns at every later step
      - 500 ns
    * - window
-     - the last 10 ns of each step (18, 27 and 36 periods)
+     - the last 10 ns of each step (27 periods at 2.7 GHz, 18 and 36 at
+       1.8 and 3.6 GHz)
      - the last 20 ns of the run (one period of 50 MHz, 53 and 55 periods
        of the tones)
    * - time step
@@ -343,12 +348,19 @@ search runs first, so the drive is applied with the code held.
      - ngspice defaults
      - ``reltol=1e-4``, ``trtol=70``
    * - figures
-     - ip1db_1800mhz_dbm, ip1db_2700mhz_dbm, ip1db_3600mhz_dbm, the least
-       of them as ip1db_dbm, the gain at -40 dBm at each frequency
-       (gain_1800mhz_db and so on) and at 2.7 GHz as gain_small_db
+     - ip1db_2700mhz_dbm and the gain at -40 dBm, gain_2700mhz_db (with
+       band=1 also those of 1.8 and 3.6 GHz), the least 1 dB point of the
+       frequencies run as ip1db_dbm, and the gain at -40 dBm at 2.7 GHz as
+       gain_small_db
      - iip3_lower_dbm, iip3_upper_dbm, the lesser as iip3_dbm, and the
        slopes slope_tone_lower, slope_tone_upper, slope_im3_lower and
        slope_im3_upper
+
+The specification's row ip1db reads the 1 dB point at 2.7 GHz, so the
+committed p1db bench, which signoff runs, sets ``band=0`` and runs 2.7 GHz
+alone. With ``band=1`` it runs 1.8, 2.7 and 3.6 GHz in turn and prints the
+least of the three as ip1db_dbm. That takes three times as long, so it runs
+outside CI, by ``make settling SETTLING_FACTOR=1 P1DB_BAND=1``.
 
 P1dB bench
 ~~~~~~~~~~
@@ -369,13 +381,14 @@ interpolated. The run is void when the window is not a whole number of
 periods at a frequency, when a step has no output at the tone, or when the
 gain has not fallen 1 dB by the highest power.
 
-gain_small_db is the gain at -40 dBm at 2.7 GHz. ``make check-p1db``, outside
-CI, runs the bench at typical and compares gain_small_db with S21 at 2.7 GHz from the sp
-bench, within 0.3 dB. The block is not small-signal at -40 dBm, because the
-rectified drive already raises its bias. In ``make check-lna`` at commit
-18c1b14, where this check was run before it moved to ``make check-p1db``,
-gain_small_db was 18.26 dB against an S21 of 18.01 dB, 0.25 dB
-over it and 0.05 dB inside the bound.
+gain_small_db is the gain at -40 dBm at 2.7 GHz. ``make check-p1db``, in
+``make test``, runs the sp and p1db benches on the schematic at typical
+through ``signoff sim signoff/large_signal.toml`` and compares gain_small_db
+with S21 at 2.7 GHz from the sp bench, within 0.3 dB. The block is not
+small-signal at -40 dBm, because the rectified drive already raises its
+bias. In ``make check-p1db`` at commit 940d526 gain_small_db was 18.288 dB
+against an S21 of 18.006 dB, 0.282 dB over it and 0.018 dB inside the
+bound.
 
 IIP3 bench
 ~~~~~~~~~~
@@ -453,77 +466,92 @@ lies within 0.07 dB of a staircase held until it settles. A factor of
 3.6 GHz, and the bench takes twice that settling for a margin.
 
 The bench holds 800 ns at -40 dBm and 400 ns at every later step. The iip3
-bench settles 500 ns. The run with every settling time doubled (``make
-settling``) moved the figures as below, against ``signoff sim
-signoff/lna.toml BENCH --schematic --samples 0``. Both ran on the benches of
-commit 777f7bc, except the doubled iip3 run, which ran on those of commit
-43a6d66, whose control lines differ only in how the run at the lower power
-is kept. The iip3 runs are void, because the products of the present block
-rise at 1.6 to 2.3 dB/dB, and the table compares the figures that they print
+bench settles 500 ns. The table above was run with band=1 on the benches of
+commit 777f7bc. The runs below, on the benches of commit 3086959, compare
+``make settling SETTLING_FACTOR=1`` (the committed benches) with ``make
+settling`` (every settling time doubled), on the schematic at every corner.
+The iip3 runs are void, because the products of the present block rise at
+1.7 to 2.2 dB/dB, and the table compares the intercepts that they print
 before the slope check.
 
-.. list-table:: figures with the settling of the benches and with every settling time doubled
+.. list-table:: ip1db at 2.7 GHz and iip3 with the settling of the benches and with every settling time doubled
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
    * - corner
-     - ip1db_dbm
+     - ip1db (dBm)
      - doubled
-     - largest move at one frequency (dB)
-     - iip3_dbm
+     - move (dB)
+     - iip3 (dBm)
      - doubled
      - move (dB)
    * - typical
-     - -20.722
-     - -20.725
-     - 0.008
-     - -23.550
-     - -23.545
-     - 0.005
+     - -19.769
+     - -19.762
+     - 0.007
+     - -24.535
+     - -24.528
+     - 0.007
    * - slow_hot
-     - -22.389
-     - -22.365
-     - 0.033
-     - -22.191
-     - -22.189
-     - 0.002
+     - -21.034
+     - -21.008
+     - 0.026
+     - -23.281
+     - -23.276
+     - 0.005
    * - fast_cold
-     - -20.107
-     - -20.097
-     - 0.023
-     - -24.925
-     - -24.921
-     - 0.004
+     - -19.071
+     - -19.112
+     - 0.041
+     - -25.739
+     - -25.733
+     - 0.006
    * - slow_cold
-     - -22.137
-     - -22.132
-     - 0.011
-     - -23.605
-     - -23.591
-     - 0.014
-   * - fast_hot
-     - -19.423
-     - -19.421
+     - -20.676
+     - -20.673
      - 0.003
-     - -22.661
-     - -22.661
+     - -24.624
+     - -24.608
+     - 0.017
+   * - fast_hot
+     - -18.662
+     - -18.659
+     - 0.003
+     - -23.700
+     - -23.700
      - 0.000
 
-No figure moves by more than 0.033 dB, against the bound of 0.1 dB.
+No figure moves by more than 0.041 dB, against the bound of 0.1 dB.
 
 Run time
 ~~~~~~~~
 
-Run by ``signoff sim signoff/lna.toml BENCH --schematic --samples 0 -j 4``,
-each run on one core of four, the p1db bench took 661 to 811 s a corner and
-the iip3 bench 97 to 101 s. The p1db bench at typical took 652 s with
-``--corner typical -j 1``, and the iip3 bench at fast_hot, the last of its
-runs and alone, 43 s. Both benches together therefore take about 12 minutes
-a corner on one core, six times the two minutes allowed for them. The
-time goes to the settling, about 5 us of simulated time at each frequency in
-steps of a sixteenth of a period, and the table of factors above shows that
-shorter settling moves the 1 dB point by more than the doubled-settling
-bound allows. This is why neither bench runs in CI yet.
+In the runs of ``make settling SETTLING_FACTOR=1`` above, each on one core
+of five, the p1db bench at 2.7 GHz took 183 to 223 s a corner and the iip3
+bench 44 to 49 s, so both benches together take 230 to 270 s a corner on one
+core, about twice the two minutes allowed for them. With band=1
+(``P1DB_BAND=1``, each run on one core of six) the p1db bench took 539 to
+689 s a corner. The time goes to the settling under drive, about 5 us of
+simulated time at each frequency in steps of a sixteenth of a period.
+
+Shorter runs were tried on the schematic and rejected. Their figures are in
+doc/p1db_attempts.csv, made on copies of the bench of commit 8d993ae that
+differ only in the settings of the table.
+
+* Eight points a period halve the time. At typical the 1 dB point at
+  2.7 GHz lay within 0.06 dB of the run at 32 points, but the doubled
+  settling then moved it by 0.22 dB at typical, and the run at fast_hot
+  stopped with a time step too small, at both settlings.
+* Twelve points a period put the 1 dB point 0.09 dB from the run at 16
+  points and 0.12 dB from the run at 32, so it gains too little to pay.
+* A jump from -40 dBm straight to -30 dBm, with 400 ns and 200 ns of
+  settling, took 100 s a corner at eight points, but the doubled settling
+  moved the 1 dB point by up to 0.17 dB. At typical the gain is already
+  1.5 dB over its value at -40 dBm at -30 dBm, so the jump leaves the bias
+  far behind the power.
+
+The bench therefore keeps sixteen points a period, 2 dB steps from -40 dBm
+and the settling of the first table, and the two-minute bound stays unmet.
 
 Test block
 ~~~~~~~~~~
