@@ -4,6 +4,10 @@ vsup vdd 0 dc {vdd}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
+* KLU factors the extracted netlist with wire resistance about four times
+* faster than ngspice's default Sparse solver.
+.options klu
+
 .control
 * @TRIM@
 

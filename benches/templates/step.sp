@@ -7,6 +7,10 @@ vsup vdd 0 pwl(0 0 {tramp} {vdd} {tdown} {vdd} {tdown+10n} {0.95*vdd} {tup} {0.9
 rin rfin 0 50
 rout rfout 0 50
 
+* KLU factors the extracted netlist with wire resistance about four times
+* faster than ngspice's default Sparse solver.
+.options klu
+
 * Both power-ups start with every node at 0 V (uic), so no operating point can
 * place the reference in its on state before the ramp. The trim sources follow
 * vdd, so a set trim input ramps with the supply.
@@ -47,7 +51,7 @@ set fast_plot = $curplot
 alterparam tramp=10m
 reset
 * @HOLD@
-tran 1u 10.0015m 0 1u uic
+tran 1u 10.0015m 0 10u uic
 let idd = -i(vsup)
 meas tran idd_slow find idd at=10.001m
 let idd_fast_ma = {$fast_plot}.idd_fast*1e3
