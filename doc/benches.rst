@@ -119,6 +119,85 @@ eight operating points of the search no bench may name a plot such as
 the name of a plot in a variable (``set name = $curplot``), or uses
 ``setplot previous`` right after ``noise`` for the spectra.
 
+Solver
+------
+
+The sp, supply and step benches select ngspice's KLU solver (``.options
+klu``). With the wire resistance of ``parasitics = "rc"`` the extracted lna
+has 895 nodes, 2389 resistors and 973 capacitors, against 53 nodes and 337
+capacitors with ``"c"``. Every operating point of the trim search then needs
+dynamic gmin stepping (about 270 iterations), and the default Sparse solver
+takes about 15 ms an iteration where KLU takes about 3 ms. The nf bench keeps
+Sparse, because ngspice 45 has no noise analysis with KLU. The 10 ms ramp of
+the step bench is taken in steps of up to 10 us (about 1000 time points in
+place of 10000).
+
+The benches of commit 3a1e212 were run by ``signoff sim CONFIG BENCH
+--corner CORNER --samples 0 -j 1`` against those of commit 8d993ae at all
+five corners. On the schematic and with ``"c"`` no figure moved by more
+than 1e-5 of its unit (dB, mA or us), and no trim code changed. Magic's
+``"rc"`` extraction is not repeatable from run to run (973 or 975
+capacitors), so figures on it move by up to 0.003 dB between extractions
+whatever the solver. On one extracted netlist, KLU and Sparse agree within
+1e-6 of every figure.
+
+.. list-table:: ngspice time of one run on the extracted lna with ``"rc"``, one core (s)
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - bench
+     - typical
+     - slow_hot
+     - fast_cold
+     - slow_cold
+     - fast_hot
+   * - sp, Sparse
+     - 64
+     - 65
+     - 109
+     - 65
+     - 109
+   * - sp, KLU
+     - 18
+     - 18
+     - 29
+     - 15
+     - 24
+   * - supply, Sparse
+     - 49
+     - 54
+     - 80
+     - 44
+     - 129
+   * - supply, KLU
+     - 9
+     - 11
+     - 17
+     - 8
+     - 20
+   * - step, Sparse, 1 us steps
+     - 556
+     - 498
+     - 1187 (void)
+     - 470
+     - 812
+   * - step, KLU, 10 us steps
+     - 73
+     - 82
+     - 94
+     - 99
+     - 110
+   * - nf, Sparse
+     - 40
+     - 37
+     - 76
+     - 32
+     - 88
+
+With Sparse the step bench at fast_cold is void, because an operating point
+of its trim search failed after gmin stepping, source stepping and the
+transient operating point. With KLU it passes.
+
 Rows
 ----
 
