@@ -337,12 +337,23 @@ Cap plates), so about 1.1 dB of the loss follows from the sizing of the
 coupling and feedback capacitors, and the rest from the wiring of b1, b2 and
 the collectors (see RF net capacitance).
 
-The sign-off leaves the wire resistance out. With ``parasitics = "rc"`` the
-step bench took 15 to 17 minutes a corner on the extracted block, and the
-mismatch rows would add about 1.5 hours, past the 60 minutes that CI has on
-two cores. With ``"c"`` the step bench takes about 3 minutes at slow_cold
-(``signoff sim signoff/lna.toml step --corner slow_cold`` at commit
-6ecb972). On a scratch copy of the schematic netlist with the RF rows
+The sign-off leaves the wire resistance out. With ``parasitics = "rc"`` and
+the default Sparse solver the step bench took 8 to 20 minutes a corner on the
+extracted block and was void at fast_cold, where an operating point of the
+trim search failed to converge. With the KLU solver of commit 3a1e212 (see
+Solver on the Benches page) one run of each bench on one core took 15 to
+29 s (sp), 8 to 20 s (supply), 73 to 110 s (step) and 32 to 88 s (nf, which
+stays on Sparse). The configuration asks for 95 sp runs, 35 nf runs, 70
+supply runs and 5 step runs, so the spec group comes to about 4400 s of one
+core, about 37 minutes on two. With the faults, the drawn checks and the
+11 minutes of CI outside ``signoff run``, CI would take about 52 of its 60
+minutes. No whole run with ``"rc"`` has finished to confirm that estimate,
+so the sign-off stays on ``"c"`` for now. The figures are those of the runs
+``signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`` on a copy of
+signoff/lna.toml with ``parasitics = "rc"``, which is not committed. On the
+extracted block with ``"rc"``, S21 was 13.82 dB at typical and 13.34 dB at
+fast_hot, against 14.59 and 13.97 dB with ``"c"``, and NF was 3.52 to
+4.33 dB over the corners, against the limit of 3.5 dB. On a scratch copy of the schematic netlist with the RF rows
 replaced by the lna_rf netlist extracted with ``"rc"`` at commit 59e8320,
 least S21 at typical was 13.71 dB and NF at slow_hot 4.34 dB, so the wire
 resistance costs a further 0.9 dB of S21 that this sign-off does not see.
