@@ -348,12 +348,15 @@ supply runs and 5 step runs, so the spec group comes to about 4400 s of one
 core, about 37 minutes on two. With the faults, the drawn checks and the
 11 minutes of CI outside ``signoff run``, CI would take about 52 of its 60
 minutes. No whole run with ``"rc"`` has finished to confirm that estimate,
-so the sign-off stays on ``"c"`` for now. The figures are those of the runs
-``signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`` on a copy of
-signoff/lna.toml with ``parasitics = "rc"``, which is not committed. On the
-extracted block with ``"rc"``, S21 was 13.82 dB at typical and 13.34 dB at
-fast_hot, against 14.59 and 13.97 dB with ``"c"``, and NF was 3.52 to
-4.33 dB over the corners, against the limit of 3.5 dB. On a scratch copy of the schematic netlist with the RF rows
+so the sign-off stays on ``"c"`` for now. The times are those of the Solver table, from
+runs of ``signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`` on a
+copy of signoff/lna.toml with ``parasitics = "rc"``, which is not
+committed. The same runs, recorded in doc/rc_figures.csv, put S21 at 13.15
+(slow_hot) to 14.57 dB over the corners, 13.82 dB at typical and 13.34 dB at
+fast_hot against 14.59 and 13.97 dB with ``"c"``, and NF at 3.52 to 4.33 dB,
+against the limit of 3.5 dB. With ``"rc"`` the nf row would therefore fail
+on the clean block too, and the fault input_emitters, which is caught by
+spec:nf, would catch nothing. On a scratch copy of the schematic netlist with the RF rows
 replaced by the lna_rf netlist extracted with ``"rc"`` at commit 59e8320,
 least S21 at typical was 13.71 dB and NF at slow_hot 4.34 dB, so the wire
 resistance costs a further 0.9 dB of S21 that this sign-off does not see.
