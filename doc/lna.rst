@@ -480,6 +480,72 @@ The input conductance is about 10 mS, under the 20 mS that a match to
 stage-1 gain, about 130 degrees instead of 180, is why RF1 gives less
 conductance than (1 + A1) / RF1.
 
+Large-signal figures
+--------------------
+
+ip1db is the input 1 dB compression point at 2.7 GHz from the p1db bench,
+and the least over 1.8, 2.7 and 3.6 GHz comes from the same bench with
+band=1. The schematic figures are from ``make settling SETTLING_FACTOR=1``
+and ``make settling SETTLING_FACTOR=1 P1DB_BAND=1`` on the benches of commit
+3086959, the extracted ones from ``signoff run signoff/lna.toml`` at commit
+becaf70, which ran the p1db bench at 2.7 GHz (``make large-signal`` runs it
+now). The stretch limit is -25 dBm.
+
+.. list-table:: ip1db (dBm)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - schematic, 2.7 GHz
+     - schematic, least (at)
+     - extracted, 2.7 GHz
+     - iip3 run on the schematic
+   * - typical
+     - -19.77
+     - -20.81 (1.8 GHz)
+     - -17.94
+     - void
+   * - slow_hot
+     - -21.03
+     - -22.44 (1.8 GHz)
+     - -19.06
+     - void
+   * - fast_cold
+     - -19.07
+     - -20.17 (1.8 GHz)
+     - -17.35
+     - void
+   * - slow_cold
+     - -20.68
+     - -22.17 (1.8 GHz)
+     - -18.69
+     - void
+   * - fast_hot
+     - -18.66
+     - -19.59 (1.8 GHz)
+     - -16.97
+     - void
+
+At 2.7 GHz ip1db meets the stretch limit by 4.0 dB at slow_hot on the
+schematic (by 2.6 dB for the least over the band) and by 5.9 dB after
+extraction, where the gain is about 2 dB lower. The least point
+is always at 1.8 GHz, where the gain is highest.
+
+The block expands before it compresses. The base of each stage is fed from
+pb1 through an rppd (RB1, RB2) and is held close to a voltage, so the
+rectified drive raises the collector currents, and with them gm. At typical and
+1.8 GHz the gain rises from 19.35 dB at -40 dBm to 21.95 dB at -26 dBm and
+then falls by 2.4 dB over the next 4 dB (the steps of the p1db bench with
+eight points a period, attempt uniform_x1 of doc/p1db_attempts.csv, whose
+gains are in doc/p1db_steps.csv). For the same
+reason the iip3 run is void at every corner. From -40 to -34 dBm a tone the
+tones rise at 1.04 to 1.31 dB/dB and the third-order products at 1.67 to
+2.25 dB/dB, outside the bands of 1 +- 0.1 and 3 +- 0.3 dB/dB, so the block
+has no third-order intercept at those powers. The intercept that the bench
+prints before its slope check, -23.3 to -25.7 dBm, is no IIP3 and is not
+reported as one. A degenerated or current-fed base bias would cut the
+expansion at the cost of NF and headroom at 0.9 V, and is not built.
+
 Bench checks
 ------------
 
