@@ -7,7 +7,7 @@ lawvce sizes the low-noise stage of an RF front end on IHP SG13G2 from simulatio
 | command | what it does |
 |---|---|
 | `make` | the main job on the default target (targets/lna_1g8_3g6.tcl): npn_cell schematic and layout, the noise-parameter sweep, the bias choice and its plots, the sizing of the proof block, its benches, its schematic, its layout, its LEF and the Verilog-A model fitted to the extracted block |
-| `make test` | every test: the unit tests, the noise, extracted-cell and bench checks, the LNA report (`lna-report`), the trim code sweep (`trim-sweep`), then `signoff run signoff/lna.toml`, the datasheet from that run and the CACE run held to it |
+| `make test` | every test: the unit tests, the noise, extracted-cell and bench checks (with `check-p1db`), the LNA report (`lna-report`), the trim code sweep (`trim-sweep`), then `signoff run signoff/lna.toml`, the datasheet from that run and the CACE run held to it |
 
 Single steps have targets of their own.
 
@@ -27,7 +27,7 @@ Single steps have targets of their own.
 | `check-noise`, `check-yopt` | `lawvce check-noise`, `lawvce check-yopt` | noise parameters against direct NF, Yopt, hand and scaling checks |
 | `check-extracted` | `lawvce check-extracted` | the check point on the extracted npn_cell |
 | `check-lna` | `lawvce check-lna` | the sp and nf benches against a hand gain and a second noise run |
-| `check-p1db` | `lawvce check-p1db` | the small-signal gain of the p1db bench against S21 of the sp bench at typical, read from the runs that the last signoff run left; run by `make test` |
+| `check-p1db` | `signoff sim signoff/large_signal.toml` and `lawvce check-p1db` | the small-signal gain of the p1db bench against S21 of the sp bench on the schematic at typical |
 | `lna-report` | `lawvce report-lna` | the LNA operating point and trim code at every corner, its noise shares, and the input admittance at b1 split by element |
 | `trim-sweep` | `lawvce trim-sweep` | the supply current at every trim code at typical, slow_hot and fast_hot (build/lawvce/trim_sweep.csv); fails on a step back of a whole LSB |
 | `trim-spread` | `signoff sim` and `lawvce trim-spread` | 300 mismatch samples at fast_hot on other seeds, outside CI: the greatest current and the codes at an end of the range (build/lawvce/trim_spread.csv) |
@@ -39,7 +39,8 @@ Single steps have targets of their own.
 | `cace-views` | `lawvce cace` | build/cace/lna.yaml and build/cace/templates/, which cace/ holds committed |
 | `cace-install` | | CACE at the version of cace/requirements.txt in build/cace-venv |
 | `cace` | `lawvce cace-check` | CACE on the schematic, every figure held to `signoff sim BENCH --schematic` runs of sp, nf, supply and step (`schematic-runs`) |
-| `settling` | `signoff sim signoff/settling.toml` | the p1db and iip3 benches with every settling time scaled by `SETTLING_FACTOR` (twice unless set) at `SETTLING_CORNERS`, outside CI |
+| `large-signal` | `signoff sim signoff/large_signal.toml` | the p1db and iip3 benches on the extracted lna at every corner, outside CI, because the p1db bench takes about 20 minutes a corner there |
+| `settling` | `signoff sim signoff/settling.toml` | the p1db and iip3 benches on the schematic with every settling time scaled by `SETTLING_FACTOR` (twice unless set) at `SETTLING_CORNERS`, and the p1db bench over the band with `P1DB_BAND=1`, outside CI |
 
 Every rule sets `PDK=ihp-sg13g2` itself, because the machine's default kit is another one, and `PDK_ROOT` defaults to /opt/pdk. `LAWVCE_JOBS` sets how many ngspice processes the sweep runs at once (default `nproc`).
 
@@ -47,7 +48,7 @@ The methods are described in doc/noise_parameters.rst, doc/bias_choice.rst and d
 
 ## CACE and plain decks
 
-CACE runs on the schematic every row that has a bench: s21, s11, s22, stability, nf, idd, gain_at_075, startup and settle at the five corners, and the six mismatch rows at 30 seeds each. Its figures must agree with those of signoff on the schematic, so CACE is a second reading of the same benches and not the sign-off. Every row on the extracted block is judged by signoff on its plain ngspice decks in benches/, because CACE would extract the layout with its own Magic run, and other extractions differ from signoff's by more than 5 %. The area comes from signoff's LVS once the layout exists, and ip1db has no bench yet, so CACE runs neither.
+CACE runs on the schematic every row that has a bench: s21, s11, s22, stability, nf, idd, gain_at_075, startup and settle at the five corners, and the six mismatch rows at 30 seeds each. Its figures must agree with those of signoff on the schematic, so CACE is a second reading of the same benches and not the sign-off. Every row on the extracted block is judged by signoff on its plain ngspice decks in benches/, because CACE would extract the layout with its own Magic run, and other extractions differ from signoff's by more than 5 %. The area comes from signoff's LVS once the layout exists, and the p1db bench behind ip1db takes minutes a corner even on the schematic, so CACE runs neither.
 
 ## Tools
 
