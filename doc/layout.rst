@@ -345,10 +345,12 @@ Solver on the Benches page) one run of each bench on one core took 15 to
 29 s (sp), 8 to 20 s (supply), 73 to 110 s (step) and 32 to 88 s (nf, which
 stays on Sparse). The configuration asks for 95 sp runs, 35 nf runs, 70
 supply runs and 5 step runs, so the spec group comes to about 4400 s of one
-core, about 37 minutes on two. With the faults, the drawn checks and the
-11 minutes of CI outside ``signoff run``, CI would take about 52 of its 60
-minutes. No whole run with ``"rc"`` has finished to confirm that estimate,
-so the sign-off stays on ``"c"`` for now. The times are those of the Solver table, from
+core, about 37 minutes on two. A whole ``signoff run -j 2`` of that configuration on
+two cores (pinned with taskset, on the benches of commit da63ed7) then took
+53 min 43 s, recorded in doc/rc_figures.csv. With at least 11 minutes of CI
+outside ``signoff run`` that is past the 60 minutes of CI, so the sign-off
+stays on ``"c"``. That run failed the faults check, because input_emitters
+is caught by spec:nf, which fails on the clean block too with ``"rc"``. The times are those of the Solver table, from
 runs of ``signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`` on a
 copy of signoff/lna.toml with ``parasitics = "rc"``, which is not
 committed. The same runs, recorded in doc/rc_figures.csv, put S21 at 13.15
