@@ -278,23 +278,22 @@ are not in the locked file and are carried by signoff/lna.toml.
      - p1db.ip1db_dbm
      - at least -25 dBm
      - stretch, at 2.7 GHz
-   * - added
+   * - iip3
      - iip3.iip3_dbm
      - none
      - stretch, the worse side, from -40 dBm a tone
 
 The locked row names 2.7 GHz, and the committed p1db bench measures 2.7 GHz
-alone. IIP3 is recorded as a goal with no bound, because the specification
-gives it no limit. Neither bench is in signoff/lna.toml. On the extracted
+alone. The specification gives iip3 no limit, so the row is printed and
+gates nothing. Neither bench is in signoff/lna.toml. On the extracted
 block the p1db bench took 1053 to 1370 s a corner in ``signoff run`` at
 commit becaf70, which ran it, because every unit transistor of the mirrors
 and the trim DAC is a device of its own there. Five corners of that would
 add about 50 minutes to CI on two cores. The two benches are in
 signoff/large_signal.toml instead, and ``make large-signal`` runs them on the
-extracted block at every corner, outside CI. signoff runs a bench only for a
-row that uses it, and it names the figures of a run spec.ROW, so no
-``signoff run`` can measure the goal iip3.iip3_dbm, which stays on
-signoff/pending with a reason that starts with "tool:".
+extracted block at every corner, outside CI. ``signoff run`` therefore
+measures neither ip1db nor iip3, and the row lawvce:large_signal stays on
+signoff/pending.
 
 Small-signal benches
 --------------------

@@ -276,7 +276,10 @@ signoff, and any other failure of CACE fails the check.
      - CACE, 30 seeds at the row's corner
    * - p1db
      - ip1db
-     - neither, the bench is not built yet
+     - neither, ``make large-signal`` outside CI
+   * - iip3
+     - iip3
+     - neither, ``make large-signal`` outside CI
    * - area
      - area
      - signoff's LVS, once the layout exists

@@ -10,7 +10,7 @@ namespace eval ::lawvce::cace {
     variable agreement 0.002
     variable skipped_reasons {
         layout {the area is measured on the layout, which is not drawn yet, and signoff measures it in its own LVS}
-        bench {the bench is not built yet}
+        bench {the large-signal benches run in make large-signal, outside CACE}
     }
 }
 
