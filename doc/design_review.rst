@@ -266,7 +266,7 @@ Second round: trimmed bias
 After the first design missed s21 and s11 at the slow corners and the
 current tail at fast_hot, the plan's bias and sizing were changed to a bias
 trimmed at test and a sizing search. A second reading of that change found
-cases T1 to T5.
+cases T1 to T5, and a later reading of the documents found T6.
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +298,9 @@ cases T1 to T5.
        from pb1, and the search holds VCE1 at slow_hot over the floor plus
        0.05 V, at least twice the spread of its 30 samples.
      - The own rows s21_mismatch_slow_hot and nf_mismatch_slow_hot of
-       ``signoff run`` at commit b38f921 (16.05 dB and 3.40 dB, met). The
-       kept sizing is 41 mV short of the VCE1 constraint (LNA proof block,
-       Sizing).
+       ``signoff run`` at commit b38f921 (16.05 dB and 3.40 dB, met on the
+       schematic, both missed after extraction). The kept sizing is 41 mV
+       short of the VCE1 constraint (LNA proof block, Sizing).
    * - T3
      - A range fitted to the 30 seeds that judge it leaves dice outside it,
        and a binary search fails on a code that is not monotonic.
@@ -325,3 +325,10 @@ cases T1 to T5.
      - The input_emitters fault names spec:nf.
      - The faults check in each CI run, which reports input_emitters caught
        by spec:nf at 5.30 dB (see Faults in doc/layout.rst).
+   * - T6
+     - The documents hid that mismatch NF misses at fast_hot, that the rows
+       need vdd decoupled and vss without inductance, and that the
+       extraction lacks wire resistance.
+     - medium
+     - Stated in signoff/pending, LNA proof block and the datasheet.
+     - Not built.

@@ -27,13 +27,18 @@ The block holds kit devices only.
      - RF output, 50 ohm, AC-coupled through COUT
    * - vdd
      - supply
-     - 0.9 V (0.855 to 0.945 V)
+     - 0.9 V (0.855 to 0.945 V). The block has no supply decoupling of its
+       own, and the rows hold only with vdd decoupled at the block.
    * - vss
      - supply
-     - ground and substrate
+     - ground and substrate. The rows hold only with vss joined to the
+       ground of both RF ports without series inductance.
    * - trim[6] to trim[0]
      - input
      - trim code, CMOS levels, held static; a set bit raises the current
+
+The benches drive vdd from an ideal source and use vss as the ground of both
+RF ports.
 
 Circuit
 -------
@@ -332,8 +337,12 @@ stretch row gain_at_075 misses at every corner.
 Mismatch
 --------
 
-``signoff run signoff/lna.toml`` at commit b38f921 runs 30 fixed seeds with
-the trim applied in every sample.
+``signoff run signoff/lna.toml`` at commit b38f921 runs 30 fixed seeds on the
+schematic with the trim applied in every sample. After extraction the three
+S21 rows and nf_mismatch_slow_hot miss (Layout, Rows after extraction). The
+NF of the mismatch samples also misses the limit at fast_hot after
+extraction, and no row of the specification runs it there, so the sign-off
+does not report it.
 
 .. list-table::
    :header-rows: 1
@@ -575,5 +584,6 @@ Known weaknesses
   saturation while Q1 is not. The trim takes out the resulting offset of
   the current, but the replica does not copy Q1's base current exactly.
 * VCE1 at slow_hot is 19 mV over the floor at the nominal and under it in
-  some samples (0.494 V least, views/sizing_samples.csv), so the S21 and NF
-  rows at slow_hot over mismatch hold by 0.05 and 0.10 dB.
+  some samples (0.494 V least, views/sizing_samples.csv). The S21 and NF
+  rows at slow_hot over mismatch hold by 0.05 and 0.10 dB on the schematic,
+  and both miss after extraction.

@@ -5,6 +5,7 @@ package require sha256
 namespace eval ::lawvce::datasheet {
     variable table_columns {Row Limit Worst Unit Where Least Greatest Status}
     variable value_columns {row where value unit netlist}
+    variable rc_columns {netlist bench corner figure value}
     # signoff names the extracted netlist layout
     variable netlists {layout schematic}
     # table.md prints five significant digits
@@ -114,6 +115,71 @@ proc ::lawvce::datasheet::read_values {path names} {
         error "$path: no values"
     }
     return $values
+}
+
+# nf_max_db of the whole runs with wire resistance, by corner
+proc ::lawvce::datasheet::read_rc {path} {
+    variable rc_columns
+    set lines [split [string trim [::lawvce::read_file $path]] \n]
+    if {[lindex $lines 0] ne [join $rc_columns ,]} {
+        error "$path: header '[lindex $lines 0]' is not [join $rc_columns ,]"
+    }
+    set pairs {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [::csv::split $line]
+        if {[llength $fields] != [llength $rc_columns]} {
+            error "$path line $number: [llength $fields] fields, not [llength $rc_columns]"
+        }
+        lassign $fields netlist bench corner figure value
+        if {$netlist ne "rc" || $bench ne "nf" || $figure ne "nf_max_db"} continue
+        if {![::lawvce::noise::finite $value]} {
+            error "$path line $number: value '$value' is not a finite number"
+        }
+        lappend pairs [list $corner $value]
+    }
+    if {[llength $pairs] == 0} {
+        error "$path: no nf_max_db of the rc netlist"
+    }
+    return $pairs
+}
+
+# the sentences under the specification table on the extraction behind it
+proc ::lawvce::datasheet::extraction_text {parasitics rc_pairs nf_max rc_link} {
+    switch -- $parasitics {
+        rc {
+            return "The figures come from an extraction of wiring capacitance and wire resistance.\n"
+        }
+        c {}
+        default {
+            error "parasitics '$parasitics' is not one of c, rc"
+        }
+    }
+    set found [extremes $rc_pairs]
+    set over [llength [lmap pair $rc_pairs {
+        if {[lindex $pair 1] <= $nf_max} continue
+        lindex $pair 0
+    }]]
+    set range "[format %.2f [dict get $found least]] to [format %.2f [dict get $found greatest]] dB, $rc_link"
+    if {$over == [llength $rc_pairs]} {
+        set outcome "misses at every corner"
+    } elseif {$over == 0} {
+        set outcome "holds at every corner"
+    } else {
+        set outcome "misses at $over of [llength $rc_pairs] corners"
+    }
+    return "The figures come from an extraction of wiring capacitance without wire resistance. With wire resistance the nf row $outcome ($range).\n"
+}
+
+# the parasitics of lna in the configuration
+proc ::lawvce::datasheet::parasitics {config} {
+    set parsed [::lawvce::limits::parse $config]
+    set cells [::lawvce::limits::entries $parsed cell $config]
+    if {![dict exists $cells lna parasitics]} {
+        error "$config: cell lna has no parasitics"
+    }
+    dict get $cells lna parasitics
 }
 
 # least and greatest of {where value} pairs, with where each stands; the first
@@ -350,7 +416,7 @@ proc ::lawvce::datasheet::text {inputs} {
         append head "# lna datasheet\n\n"
         append head "lna is a low-noise amplifier for [format %g [expr {$low / 1e9}]] to [format %g [expr {$high / 1e9}]] GHz at "
         append head "[dict get $target vdd] V on [dict get $target kit]. "
-        append head "Every figure on this page comes from `$command` at commit $commit"
+        append head "The tables and plots on this page come from `$command` at commit $commit"
         append head [expr {$dirty ? " with uncommitted changes" : ""}]
         append head ", whose verdict was $verdict. "
         append head "Each row gives the least and the greatest value over the corners, and over the mismatch samples where the row has them, "
@@ -359,7 +425,9 @@ proc ::lawvce::datasheet::text {inputs} {
         append head "## Pins\n\n[join $pin_lines \n]\n\n"
 
         append head "## Conditions\n\n"
-        append head "The specification holds at every corner below. A corner names the libraries of the kit for MOS devices, HBTs, resistors and capacitors.\n\n"
+        append head "The specification applies at every corner below. A corner names the libraries of the kit for MOS devices, HBTs, resistors and capacitors. "
+        append head "The block has no supply decoupling of its own, so the rows hold only with vdd decoupled at the block "
+        append head "and with vss joined to the ground of both RF ports without series inductance.\n\n"
         append head "[join $corner_lines \n]\n\n"
         append head "The block is trimmed at test to a supply current of [format %.3f [dict get $trim target_ma]] mA "
         append head "at [format %g $::lawvce::trim::temperature] C and [format %g $::lawvce::trim::supply] V, "
@@ -368,7 +436,7 @@ proc ::lawvce::datasheet::text {inputs} {
         append head "and the code adds binary-weighted legs of 1 to [expr {1 << ([dict get $trim bits] - 1)}] units. "
         append head "Every run of the specification applies this trim first.\n\n"
 
-        append head "## Specification\n\n[join $row_lines \n]\n\n"
+        append head "## Specification\n\n[join $row_lines \n]\n\n$extraction\n"
 
         append head "## Band\n\n"
         append head "S21 and the noise figure over the band, from the sp and nf benches of the same run at each corner.\n\n"
@@ -392,8 +460,9 @@ proc ::lawvce::datasheet::area_text {rows} {
     error "the specification has no area row"
 }
 
-# paths: root, spec, report, config, limits, symbol, trim, images, image_link
-# (the folder of the images as the page links it) and output
+# paths: root, spec, report, config, limits, symbol, trim, rc (the runs with
+# wire resistance), rc_link (that file as the page names it), images,
+# image_link (the folder of the images as the page links it) and output
 proc ::lawvce::datasheet::write {paths target} {
     dict with paths {}
     set specification [spec_rows $config $limits]
@@ -432,6 +501,8 @@ proc ::lawvce::datasheet::write {paths target} {
         corner_lines [corner_lines $corners] \
         trim [::lawvce::trim::table $trim] \
         row_lines [row_lines $rows] area [area_text $rows] \
+        extraction [extraction_text [parasitics $config] [read_rc $rc] \
+            [::lawvce::limits::bound nf max $limits] $rc_link] \
         s21_image [file join $image_link s21.png] nf_image [file join $image_link nf.png]]
     ::lawvce::write_file $output [text $inputs]
 }
@@ -441,6 +512,7 @@ proc ::lawvce::datasheet::run {target build} {
     write [dict create root $root spec [file join $build signoff lna spec] \
         report [file join $build signoff lna report.json] config [file join $root signoff lna.toml] \
         limits [::lawvce::limits::path] symbol [file join $root views lna.sym] trim [file join $root views trim.csv] \
+        rc [file join $root doc rc_figures.csv] rc_link doc/rc_figures.csv \
         images [file join $build datasheet] image_link [file join .. $build datasheet] \
         output [file join $root doc datasheet.md]] $target
 }

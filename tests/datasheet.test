@@ -39,7 +39,7 @@ proc datasheet_paths {{report datasheet_report.json} {values datasheet_values.cs
     }
     dict create root $::root spec $spec report [file join $::cases $report] config $::config \
         limits $::limits symbol [file join $::root views lna.sym] trim [file join $::root views trim.csv] \
-        images [file join $folder images] image_link images output [file join $folder datasheet.md]
+        rc [file join $::cases datasheet_rc.csv] rc_link doc/rc_figures.csv images [file join $folder images] image_link images output [file join $folder datasheet.md]
 }
 
 # least and greatest
@@ -112,6 +112,55 @@ test datasheet-table-header "a table.md without the columns of signoff fails" -b
         [string match "*datasheet_table_header.md: header * is not the columns Row, Limit, Worst, Unit, Where, Least, Greatest, Status" $message]
 } -result {1 1}
 
+# the extraction under the specification table
+
+proc rc_text {file {parasitics c}} {
+    ::lawvce::datasheet::extraction_text $parasitics \
+        [::lawvce::datasheet::read_rc [file join $::cases $file]] 3.5 doc/rc_figures.csv
+}
+
+foreach {name file} {rising datasheet_rc.csv falling datasheet_rc_falling.csv} {
+    test datasheet-rc-$name "the nf of the rc runs, in either order, misses at every corner with its least and greatest" -body {
+        rc_text $file
+    } -result "The figures come from an extraction of wiring capacitance without wire resistance. With wire resistance the nf row misses at every corner (3.51 to 4.33 dB, doc/rc_figures.csv).\n"
+}
+
+test datasheet-rc-limit "an nf just over the limit misses and one at the limit holds" -body {
+    string match "*the nf row misses at 1 of 2 corners (3.50 to 3.50 dB,*" [rc_text datasheet_rc_limit.csv]
+} -result 1
+
+test datasheet-rc-under "an nf at or under the limit at every corner holds" -body {
+    string match "*the nf row holds at every corner (3.20 to 3.50 dB,*" [rc_text datasheet_rc_under.csv]
+} -result 1
+
+test datasheet-rc-parasitics-rc "a sign-off with wire resistance says so and gives no figures of its own" -body {
+    rc_text datasheet_rc.csv rc
+} -result "The figures come from an extraction of wiring capacitance and wire resistance.\n"
+
+test datasheet-rc-parasitics-unknown "parasitics other than c and rc fail" -body {
+    list [catch {rc_text datasheet_rc.csv rlc} message] $message
+} -result {1 {parasitics 'rlc' is not one of c, rc}}
+
+test datasheet-rc-parasitics-config "the parasitics of lna are read from the configuration, which must give them" -body {
+    list [::lawvce::datasheet::parasitics $::config] \
+        [catch {::lawvce::datasheet::parasitics $::limits} message] [string match {*no \[\[cell\]\] entries} $message]
+} -result {c 1 1}
+
+test datasheet-rc-missing "a missing record of the rc runs fails" -body {
+    list [catch {::lawvce::datasheet::read_rc /no/such/rc_figures.csv} message] $message
+} -result {1 {/no/such/rc_figures.csv: cannot be read}}
+
+foreach {name file message} {
+    number datasheet_rc_number.csv {*datasheet_rc_number.csv line 3: value '4.3x' is not a finite number}
+    fields datasheet_rc_fields.csv {*datasheet_rc_fields.csv line 2: 4 fields, not 5}
+    header datasheet_rc_header.csv {*datasheet_rc_header.csv: header 'netlist,corner,figure,value' is not netlist,bench,corner,figure,value}
+    empty  datasheet_rc_empty.csv  {*datasheet_rc_empty.csv: no nf_max_db of the rc netlist}
+} {
+    test datasheet-rc-$name "a garbled record of the rc runs fails and names its fault" -body {
+        list [catch {::lawvce::datasheet::read_rc [file join $::cases $file]} message] $message
+    } -match glob -result [list 1 $message]
+}
+
 # the page
 
 test datasheet-write "the page is written from the case run, names its generator and links both pictures" -body {
@@ -125,8 +174,11 @@ test datasheet-write "the page is written from the case run, names its generator
         [regexp -line {^\| slow_hot \| mos_ss \| hbt_wcs \| res_wcs \| cap_wcs \| 0.855 \| 70 \|$} $text] \
         [string match "*The area is not measured yet, because lna has no layout.*" $text] \
         [file exists [file join [dict get $paths images] s21.png]] [file exists [file join [dict get $paths images] nf.png]] \
-        [regexp {\!\[S21 over the band\]\(images/s21.png\)} $text]
-} -result {1 1 1 1 1 1 1 1 1}
+        [regexp {\!\[S21 over the band\]\(images/s21.png\)} $text] \
+        [string match "*The specification applies at every corner below.*" $text] \
+        [string match "*so the rows hold only with vdd decoupled at the block and with vss joined to the ground of both RF ports without series inductance.*" $text] \
+        [regexp {\| met on the schematic \|\n\nThe figures come from an extraction of wiring capacitance without wire resistance\. With wire resistance the nf row misses at every corner \(3\.51 to 4\.33 dB, doc/rc_figures\.csv\)\.\n\n## Band} $text]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 test datasheet-write-partial "a run of some checks alone is named by its --only" -body {
     set paths [datasheet_paths datasheet_report_partial.json]

@@ -8,3 +8,7 @@ unit = "mA"
 samples = 3
 about = "supply current, every mismatch sample"
 cell = "lna"
+
+[[cell]]
+name = "lna"
+parasitics = "c"
