@@ -80,21 +80,31 @@ proc ::lawvce::datasheet::read_table {path} {
 }
 
 # values.csv of signoff: row -> netlist -> {where value} pairs, in file order
-proc ::lawvce::datasheet::read_values {path names} {
-    variable value_columns
-    variable netlists
+# the records of a CSV file under a fixed header, each as {line fields}
+proc ::lawvce::datasheet::records {path columns} {
     set lines [split [string trim [::lawvce::read_file $path]] \n]
-    if {[lindex $lines 0] ne [join $value_columns ,]} {
-        error "$path: header '[lindex $lines 0]' is not [join $value_columns ,]"
+    if {[lindex $lines 0] ne [join $columns ,]} {
+        error "$path: header '[lindex $lines 0]' is not [join $columns ,]"
     }
-    set values {}
+    set records {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [::csv::split $line]
-        if {[llength $fields] != [llength $value_columns]} {
-            error "$path line $number: [llength $fields] fields, not [llength $value_columns]"
+        if {[llength $fields] != [llength $columns]} {
+            error "$path line $number: [llength $fields] fields, not [llength $columns]"
         }
+        lappend records [list $number $fields]
+    }
+    return $records
+}
+
+proc ::lawvce::datasheet::read_values {path names} {
+    variable value_columns
+    variable netlists
+    set values {}
+    foreach record [records $path $value_columns] {
+        lassign $record number fields
         lassign $fields row where value unit netlist
         if {$row ni $names} {
             error "$path line $number: no row $row in the specification"
@@ -120,18 +130,9 @@ proc ::lawvce::datasheet::read_values {path names} {
 # nf_max_db of the whole runs with wire resistance, by corner
 proc ::lawvce::datasheet::read_rc {path} {
     variable rc_columns
-    set lines [split [string trim [::lawvce::read_file $path]] \n]
-    if {[lindex $lines 0] ne [join $rc_columns ,]} {
-        error "$path: header '[lindex $lines 0]' is not [join $rc_columns ,]"
-    }
     set pairs {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [::csv::split $line]
-        if {[llength $fields] != [llength $rc_columns]} {
-            error "$path line $number: [llength $fields] fields, not [llength $rc_columns]"
-        }
+    foreach record [records $path $rc_columns] {
+        lassign $record number fields
         lassign $fields netlist bench corner figure value
         if {$netlist ne "rc" || $bench ne "nf" || $figure ne "nf_max_db"} continue
         if {![::lawvce::noise::finite $value]} {
