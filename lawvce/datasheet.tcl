@@ -158,10 +158,12 @@ proc ::lawvce::datasheet::extraction_text {parasitics rc_pairs nf_max rc_link} {
         }
     }
     set found [extremes $rc_pairs]
-    set over [llength [lmap pair $rc_pairs {
-        if {[lindex $pair 1] <= $nf_max} continue
-        lindex $pair 0
-    }]]
+    set over 0
+    foreach pair $rc_pairs {
+        if {[lindex $pair 1] > $nf_max} {
+            incr over
+        }
+    }
     set range "[format %.2f [dict get $found least]] to [format %.2f [dict get $found greatest]] dB, $rc_link"
     if {$over == [llength $rc_pairs]} {
         set outcome "misses at every corner"
